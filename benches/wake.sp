@@ -1,0 +1,77 @@
+wake bench: enable, calibrate, settle, then a 40 MHz tone
+.include $ROOT/cells/biquad.sp
+.include $ROOT/cells/filter.sp
+.include $ROOT/cells/replica.sp
+.include $ROOT/cells/core.sp
+.option method=gear reltol=1e-4
+.csparam vsup={vdd}
+.param tclk=31.25n ten=50n tflip=1.80u ttone=1.92u tstop=2.12u
+
+* IP supply, and a separate bench supply for buffers and the next stage
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+
+* reference through 1 kOhm
+VREFS vrefs 0 1.0
+RREF vrefs vref 1k
+
+* input: +50 mV DC, -50 mV DC, then a 40 MHz tone of 50 mV peak, 200 Ohm a side at 0.70 V
+VCMO cmo 0 0.70
+VSTEP vd vtone pwl(0 0.05 {tflip} 0.05 {tflip+1n} -0.05 {ttone} -0.05 {ttone+1n} 0)
+VTONE vtone 0 sin(0 0.05 40meg {ttone+1n})
+EINP inps cmo vd 0 0.5
+EINN inns cmo vd 0 -0.5
+RINP inps inp 200
+RINN inns inn 200
+
+* clock, reset and enable through kit buffers, 100 ps edges
+VCLK clks 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+VRST rsts 0 pwl(0 0 20n 0 20.1n {vdd})
+VEN ens 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+XBCLK clk clks vddb 0 sg13g2_buf_2
+XBRST rst_n rsts vddb 0 sg13g2_buf_1
+XBEN en ens vddb 0 sg13g2_buf_1
+
+* cal_sar in d_cosim
+.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar_cosim.vvp"] delay=10p
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p input_load=1f
+AIN [clk rst_n en cmp] [d_clk d_rst_n d_en d_cmp] to_logic
+ASAR [d_clk d_rst_n d_en d_cmp] [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_aen d_rep_rst d_rep_ofs d_rep_int d_cmp_smp d_cmp_clk] cal_sar_logic
+AOUT [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_aen d_rep_rst d_rep_ofs d_rep_int d_cmp_smp d_cmp_clk] [code5 code4 code3 code2 code1 code0 done aen rep_rst rep_ofs rep_int cmp_smp cmp_clk] from_logic
+
+* device under test
+XCORE vref inp inn outp outn aen code5 code4 code3 code2 code1 code0
++ rep_rst rep_ofs rep_int cmp_smp cmp_clk cmp vcm vbn vbp vbc ena enb vdd 0 core
+
+* next stage
+XLOAD outp outn lp ln lp ln vcm vbn vbp vbc ena enb vddb 0 gm_cell
+XLC lp ln cap_cmim w=30u l=30u
+XLCP lp 0 cap_cmim w=15u l=15u
+XLCN ln 0 cap_cmim w=15u l=15u
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(xcore.repp) v(xcore.repn) v(cmp_clk) v(done) v(en)
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd#branch
+tran 0.1n 2.12u 0 0.25n
+
+* supply current after DONE, DC input
+meas tran idd avg vdd#branch from=1.70u to=1.80u
+let idd_ma = -idd * 1e3
+echo "idd_ma = $&idd_ma"
+
+* code at the end
+let half = vsup / 2
+let last = length(v(done)) - 1
+let code = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half)
+let code = code + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
+echo "code = $&code"
+
+* waveforms for the post script
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let vrep = v(xcore.repp) - v(xcore.repn)
+wrdata wake_waveforms.txt vout vin vrep v(cmp_clk) v(done) v(en)
+.endc
+.end
