@@ -1,0 +1,139 @@
+// Cutoff calibration sequencer
+`timescale 1ps / 1ps
+
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [5:0] code,
+    output logic       done,
+    output logic       aen,
+    output logic       rep_rst,
+    output logic       rep_ofs,
+    output logic       rep_int,
+    output logic       cmp_smp,
+    output logic       cmp_clk
+);
+
+  typedef enum logic [1:0] {
+    WAIT,
+    STEP,
+    FINISHED
+  } state_t;
+
+  // EN low clears every register without a clock edge
+  // Release of the clear is asynchronous to clk. Only the synchroniser's first flop has
+  // D different from Q at that moment, and every other flop holds until sync_second rises.
+  logic clear_n;
+  assign clear_n = rst_n & en;
+
+  // two-flop synchroniser on EN
+  logic sync_first, sync_second;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      sync_first  <= 1'b0;
+      sync_second <= 1'b0;
+    end else begin
+      sync_first  <= 1'b1;
+      sync_second <= sync_first;
+    end
+  end
+
+  assign aen = en & sync_second;
+
+  // sequence state and its next values
+  state_t     state, state_next;
+  logic [3:0] wait_count, wait_count_next;
+  logic [2:0] phase, phase_next;
+  logic [2:0] bit_index, bit_index_next;
+  logic [5:0] code_next;
+
+  always_comb begin
+    state_next      = state;
+    wait_count_next = wait_count;
+    phase_next      = phase;
+    bit_index_next  = bit_index;
+    code_next       = code;
+
+    case (state)
+      WAIT: begin
+        if (sync_second) begin
+          if (wait_count == 4'd15) begin
+            state_next     = STEP;
+            phase_next     = 3'd0;
+            bit_index_next = 3'd5;
+            code_next      = 6'b100000;
+          end else begin
+            wait_count_next = wait_count + 4'd1;
+          end
+        end
+      end
+
+      STEP: begin
+        if (phase == 3'd4) begin
+          // decide the bit under test, then try the next one
+          if (cmp) code_next[bit_index] = 1'b0;
+          if (bit_index == 3'd0) begin
+            state_next = FINISHED;
+          end else begin
+            bit_index_next            = bit_index - 3'd1;
+            code_next[bit_index_next] = 1'b1;
+            phase_next                = 3'd0;
+          end
+        end else begin
+          phase_next = phase + 3'd1;
+        end
+      end
+
+      default: ;
+    endcase
+  end
+
+  // outputs decoded from the next state and registered
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      state      <= WAIT;
+      wait_count <= 4'd0;
+      phase      <= 3'd0;
+      bit_index  <= 3'd5;
+      code       <= 6'd0;
+      done       <= 1'b0;
+      rep_rst    <= 1'b0;
+      rep_ofs    <= 1'b0;
+      rep_int    <= 1'b0;
+      cmp_smp    <= 1'b0;
+    end else begin
+      state      <= state_next;
+      wait_count <= wait_count_next;
+      phase      <= phase_next;
+      bit_index  <= bit_index_next;
+      code       <= code_next;
+      done       <= (state_next == FINISHED);
+      rep_rst    <= (state_next == FINISHED) || (state_next == WAIT && sync_first)
+                    || (state_next == STEP && phase_next <= 3'd1);
+      rep_ofs    <= (state_next == STEP && phase_next == 3'd2);
+      rep_int    <= (state_next == STEP && phase_next == 3'd3);
+      cmp_smp    <= (state_next == STEP && phase_next == 3'd4);
+    end
+  end
+
+  // strobe in the second half of p4
+  // The falling-edge flop opens the pulse and the rising-edge flop closes it, and only
+  // one of them changes at a time, so the AND cannot glitch.
+  logic strobe_open, strobe_close;
+
+  always_ff @(negedge clk or negedge clear_n) begin
+    if (!clear_n) strobe_open <= 1'b0;
+    else strobe_open <= cmp_smp;
+  end
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) strobe_close <= 1'b0;
+    else strobe_close <= strobe_open;
+  end
+
+  assign cmp_clk = strobe_open & ~strobe_close;
+
+endmodule
