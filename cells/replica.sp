@@ -1,0 +1,68 @@
+* replica
+
+.subckt replica VIP VIN VCM OUTP OUTN RST RSTB OFS OFSB INT INTB VBN VBP VBC EN ENB VDD VSS
+
+* cell, with its common-mode sense on its own outputs
+XCELL GIP GIN CELLP CELLN CELLP CELLN VCM VBN VBP VBC EN ENB VDD VSS gm_cell
+
+* integrating capacitor and common-mode capacitance
+* The common-mode caps sit on the C_R side and never change sides, so they carry no offset charge
+* across the uncrossing. The cell outputs see equal caps on a dummy load in every phase where
+* neither crossing is closed (reset, comparison, after DONE), so the common-mode loop always has
+* its dominant pole.
+XCR OUTP OUTN cap_cmim w=41.6u l=41.6u ; C_R 2.6 pF, w_R T = 6 at 0.5 mS
+XCMP OUTP VSS cap_cmim w=18u l=18u ; 0.5 pF a side, the ratio of a filter node
+XCMN OUTN VSS cap_cmim w=18u l=18u
+XCDP DUMP VSS cap_cmim w=18u l=18u ; dummy load equal to the common-mode caps
+XCDN DUMN VSS cap_cmim w=18u l=18u
+
+* dummy select, high when neither OFS nor INT is
+XNH HOLDN OFS INT VDD VSS sg13g2_nor2_1
+XBH HOLD HOLDN VDD VSS sg13g2_buf_2
+XIH HOLDB HOLD VDD VSS sg13g2_inv_2
+
+* inputs to VIP and VIN during INT, to VCM otherwise
+* Every signal switch is a transmission gate of 2 kOhm or less at slow_cold, 1.14 V, 0.575 to 0.825 V
+XNIP GIP INT VIP VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPIP GIP INTB VIP VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNIN GIN INT VIN VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPIN GIN INTB VIN VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNCP GIP INTB VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPCP GIP INT VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNCN GIN INTB VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPCN GIN INT VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
+
+* straight onto C_R during INT
+XNSP CELLP INT OUTP VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPSP CELLP INTB OUTP VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNSN CELLN INT OUTN VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPSN CELLN INTB OUTN VDD sg13_lv_pmos w=8u l=0.3u ng=2
+
+* crossed onto C_R during OFS
+XNXP CELLP OFS OUTN VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPXP CELLP OFSB OUTN VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNXN CELLN OFS OUTP VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPXN CELLN OFSB OUTP VDD sg13_lv_pmos w=8u l=0.3u ng=2
+
+* dummy load otherwise
+XNDP CELLP HOLD DUMP VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPDP CELLP HOLDB DUMP VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNDN CELLN HOLD DUMN VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPDN CELLN HOLDB DUMN VDD sg13_lv_pmos w=8u l=0.3u ng=2
+
+* reset of C_R: both sides to VCM and a short across
+XNRP OUTP RST VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPRP OUTP RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNRN OUTN RST VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPRN OUTN RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNRS OUTP RST OUTN VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPRS OUTP RSTB OUTN VDD sg13_lv_pmos w=8u l=0.3u ng=2
+
+* reset of the cell outputs on the dummy load
+* The cell's own offset current flows in these switches during reset, so they never touch C_R.
+XNCR CELLP RST VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPCR CELLP RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
+XNCS CELLN RST VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPCS CELLN RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
+
+.ends replica
