@@ -67,7 +67,7 @@ while bit >= 0
     let place = place / 2
     let index = index - 1
   end
-  tran 50p 155.5n
+  tran 0.1n 155.5n 0 0.25n
   let decision = v(cmp)[length(v(cmp)) - 1]
   if decision < vs / 2
     let code = trial
@@ -99,10 +99,10 @@ let phase_rad = cph(v(outp) - v(outn))
 wrdata ac_calibrated.txt gain_db phase_rad
 
 * noise at the calibrated code
-noise v(outp, outn) vdiff dec 20 1meg 10meg
+* the first point of the sweep is 4 MHz
+noise v(outp, outn) vdiff dec 10 4meg 10meg
 setplot noise1
-meas noise vn_in find inoise_spectrum at=4meg
-let vn_in_nv = vn_in * 1e9
+let vn_in_nv = inoise_spectrum[0] * 1e9
 echo "vn_in_nv = $&vn_in_nv"
 
 * mid code, uncalibrated

@@ -1,4 +1,5 @@
 * replica reset residue
+.include $ROOT/cells/replica.sp
 
 * supply, reference, ladder and bias
 VDD vdd 0 {vdd}
@@ -43,7 +44,7 @@ XBI int int_src vdd 0 sg13g2_buf_4
 XII intb int vdd 0 sg13g2_inv_4
 
 * replica
-XREP vip vin vcm rep_outp rep_outn rst rstb ofs ofsb int intb vbn vbp vbc en enb vdd 0 replica
+XREP vip vin vcm rep_outp rep_outn cellp celln cellp celln rst rstb ofs ofsb int intb vbn vbp vbc en enb vdd 0 replica
 XWP rep_outp 0 cparasitic c=20f
 XWN rep_outn 0 cparasitic c=20f
 
@@ -57,7 +58,8 @@ let swing = v(rep_outp) - v(rep_outn)
 meas tran swing_v find swing at=25n
 meas tran residue_v find swing at=96n
 let swing_mv = 1000 * swing_v
-let residue_mv = 1000 * residue_v
+* the row bounds the size of the residue, either sign
+let residue_mv = 1000 * abs(residue_v)
 echo "swing before reset: $&swing_mv mV"
 if swing_mv > 240
   echo "residue_mv = $&residue_mv"

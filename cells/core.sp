@@ -42,7 +42,7 @@ XLAD VREF VCM VTP VTN VIP VIN ENA ENB VDD VSS ref_ladder
 XFLT INP INN OUTP OUTN VCM VBN VBP VBC ENA ENB VDD VSS filter
 
 * replica and comparator
-XREP VIP VIN VCM REPP REPN RST RSTB OFS OFSB INT INTB VBN VBP VBC ENA ENB VDD VSS replica
+XREP VIP VIN VCM REPP REPN REPCP REPCN REPCP REPCN RST RSTB OFS OFSB INT INTB VBN VBP VBC ENA ENB VDD VSS replica
 XFRONT REPP REPN VTP VTN VCM SMP SMPB CMPP CMPN VDD VSS cmp_front
 XSA CMPP CMPN CLKC CMP VDD VSS strongarm
 

@@ -1,9 +1,9 @@
 * replica
 
-.subckt replica VIP VIN VCM OUTP OUTN RST RSTB OFS OFSB INT INTB VBN VBP VBC EN ENB VDD VSS
+.subckt replica VIP VIN VCM OUTP OUTN CELLP CELLN CMSP CMSN RST RSTB OFS OFSB INT INTB VBN VBP VBC EN ENB VDD VSS
 
-* cell, with its common-mode sense on its own outputs
-XCELL GIP GIN CELLP CELLN CELLP CELLN VCM VBN VBP VBC EN ENB VDD VSS gm_cell
+* cell; the parent ties its common-mode sense to its outputs
+XCELL GIP GIN CELLP CELLN CMSP CMSN VCM VBN VBP VBC EN ENB VDD VSS gm_cell
 
 * integrating capacitor and common-mode capacitance
 * The common-mode caps sit on the C_R side and never change sides, so they carry no offset charge

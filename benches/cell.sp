@@ -1,0 +1,146 @@
+* cell
+VDD vdd 0 {vdd}
+
+* bias current from a mirror-like source
+IREF vdd irefs 10u
+RIREF irefs 0 2meg
+CIREF irefs 0 50f
+RISER irefs iref 100
+
+* code and enable drive
+VC5 c5s 0 {vdd}
+VC4 c4s 0 0
+VC3 c3s 0 0
+VC2 c2s 0 0
+VC1 c1s 0 0
+VC0 c0s 0 0
+RC5 c5s c5 100
+RC4 c4s c4 100
+RC3 c3s c3 100
+RC2 c2s c2 100
+RC1 c1s c1 100
+RC0 c0s c0 100
+VEN ens 0 {vdd}
+VENB enbs 0 0
+REN ens en 100
+RENB enbs enb 100
+
+* common mode from the ladder tap
+VVCM vcms 0 0.7
+RVCM vcms vcm 1k
+CVCM vcm 0 10p
+
+* differential input from stiff bench sources
+VIP inp vcm dc 0 ac 0.5
+VIN inn vcm dc 0 ac -0.5
+
+XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc en enb vdd 0 tail_dac
+XDUT inp inn outp outn outp outn vcm vbn vbp vbc en enb vdd 0 gm_cell
+
+* biquad 1 node 1: C1, caps to VSS and wiring
+XCF outp outn cap_cmim w=38.3u l=38.3u
+XCP outp 0 cap_cmim w=16.33u l=16.33u
+XCN outn 0 cap_cmim w=16.33u l=16.33u
+XWP outp 0 cparasitic c=20f
+XWN outn 0 cparasitic c=20f
+
+* next integrator input and the feedback cell output on the node
+XNEXT outp outn nxp nxn nxp nxn vcm vbn vbp vbc en enb vdd 0 gm_cell
+XCNF nxp nxn cap_cmim w=22.4u l=22.4u
+XCNP nxp 0 cap_cmim w=11.5u l=11.5u
+XCNN nxn 0 cap_cmim w=11.5u l=11.5u
+XPEER vcm vcm outp outn outp outn vcm vbn vbp vbc en enb vdd 0 gm_cell
+
+.option method=gear reltol=1e-4
+.csparam vsup={vdd}
+.nodeset v(outp)=0.7 v(outn)=0.7 v(nxp)=0.7 v(nxn)=0.7 v(vbn)=0.4 v(vbp)=0.65 v(vbc)=0.95
+.control
+set num_threads=1
+set gain_low = 1000
+set worst_dev = 0
+set worst_comp = 0
+set worst_nocomp = 0
+
+* sweep codes 0, 32 and 63 with and without the lead capacitors
+* The lead capacitors are removed by scaling the two gate capacitors by 1e-6, which needs the
+* schematic device names (run with --schematic until the layout labels them).
+foreach code 0 32 63
+  let b5 = floor($code/32)
+  let b4 = floor($code/16) - 2*floor($code/32)
+  let b3 = floor($code/8) - 2*floor($code/16)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b0 = $code - 2*floor($code/2)
+  alter vc5 dc = $&b5*vsup
+  alter vc4 dc = $&b4*vsup
+  alter vc3 dc = $&b3*vsup
+  alter vc2 dc = $&b2*vsup
+  alter vc1 dc = $&b1*vsup
+  alter vc0 dc = $&b0*vsup
+  foreach comp 1 0
+    if $comp = 1
+      alter @n.xdut.xka.nsg13_lv_nmos[mult] = 1
+      alter @n.xdut.xkb.nsg13_lv_nmos[mult] = 1
+    else
+      alter @n.xdut.xka.nsg13_lv_nmos[mult] = 1e-6
+      alter @n.xdut.xkb.nsg13_lv_nmos[mult] = 1e-6
+    end
+    ac dec 40 10k 1g
+    compose freqs values 30e6 50e6 70e6 90e6 110e6
+
+    * excess phase at typ, code 32, with the lead capacitors (benches/cell.sp run at typ)
+    let typical = vector(5)
+    let typical[0] = 0.1123
+    let typical[1] = 0.0286
+    let typical[2] = -0.0221
+    let typical[3] = -0.0635
+    let typical[4] = -0.1015
+
+    let h = v(outp) - v(outn)
+    let hdb = db(h)
+    let hph = cph(h)
+    meas ac gdc find hdb at=10k
+    let g3 = gdc - 3
+    meas ac fpole when hdb = g3
+    if $comp = 1
+      let low = $gain_low
+      if gdc < low
+        set gain_low = "$&gdc"
+      end
+    end
+    echo "code $code lead $comp: gain $&gdc dB, pole $&fpole Hz"
+
+    * remove the finite-gain lead of the dominant pole
+    let k = 0
+    while k < 5
+      let f = freqs[k]
+      meas ac phf find hph at=$&f
+      let excess = phf*180/pi + 90 - atan(fpole/f)*180/pi
+      echo "code $code lead $comp: $&f Hz excess $&excess deg"
+      if $comp = 1
+        let worst = $worst_comp
+        if abs(excess) > abs(worst)
+          set worst_comp = "$&excess"
+        end
+        let dev = excess - typical[k]
+        let worst = $worst_dev
+        if abs(dev) > abs(worst)
+          set worst_dev = "$&dev"
+        end
+      else
+        let worst = $worst_nocomp
+        if abs(excess) > abs(worst)
+          set worst_nocomp = "$&excess"
+        end
+      end
+      let k = k + 1
+    end
+  end
+end
+
+echo "gain_db = $gain_low"
+echo "excess_phase_deg = $worst_comp"
+echo "excess_phase_nocomp_deg = $worst_nocomp"
+echo "phase_dev_deg = $worst_dev"
+.endc
+.end

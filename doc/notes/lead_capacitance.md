@@ -1,0 +1,13 @@
+# Lead capacitance of the unbalanced pairs
+
+The pole-zero pair of the unbalanced pairs' source nodes (XA, XB) cancels the cascode pole at the pair drains. Without it the loaded cell lags by 3.8 to 4.7 degrees at 110 MHz (benches/cell.sp, code 0, all corners).
+
+## Failure with cap_cmim
+
+A floating cap_cmim between XA and XB (about 55 fF) cancelled the lag at typ to within 0.25 degrees, but left -0.47 degrees at fast_cold and +1.39 degrees at slow_cold at code 0. The MIM capacitance follows its own wcs/bcs spread and not the cascode's gate and junction capacitance, so the cancellation did not track.
+
+## Fix
+
+Each source node now carries an inversion-mode NMOS gate capacitor (26 um by 0.3 um, gate on VBC, source and drain on the node, about 90 fF). Its oxide capacitance tracks the cascode's Cgs, as the reference does with scaled tail devices. At code 0 to 63 the excess phase from 30 to 110 MHz is now within -0.19 to +0.22 degrees at typ, -0.16 to +0.19 at fast_cold and -0.19 to +0.32 at slow_hot.
+
+The spread over codes is still 0.32 degrees at typ, set by code 0, where the lead falls with current faster than the cascode lag does. slow_cold at code 0 is over-compensated by +0.97 degrees. Calibration moves slow corners to higher codes, where slow_cold is within +0.32 degrees.
