@@ -18,21 +18,21 @@ XM6 DP INN XB VSS sg13_lv_nmos w=72u l=0.2u ng=24
 XKA XA VBC XA VSS sg13_lv_nmos w=26u l=0.3u ng=10
 XKB XB VBC XB VSS sg13_lv_nmos w=26u l=0.3u ng=10
 
-* tails, 25 units of the tail_dac diode each
-* gm/ID 14, fT 2.3 GHz; L 0.5 um keeps the VBN load of nine cells near 2 pF
-XT1 XA VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=25
-XT2 YC VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=25
-XT3 XB VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=25
+* tails, 15:45:15 units of the tail_dac diode
+* gm/ID 14, fT 2.3 GHz; the centre pair carries 60% of the current for Gm/ID (doc/notes/triplet_ratio.md)
+XT1 XA VBN VSS VSS sg13_lv_nmos w=14.4u l=0.5u ng=15
+XT2 YC VBN VSS VSS sg13_lv_nmos w=43.2u l=0.5u ng=45
+XT3 XB VBN VSS VSS sg13_lv_nmos w=14.4u l=0.5u ng=15
 
 * cascodes
-* gm/ID 14, fT 5.2 GHz; L 0.3 um for gm/gds, which the cascode pole trades against
-XC1 OUTN VBC DN VSS sg13_lv_nmos w=24u l=0.3u ng=8
-XC2 OUTP VBC DP VSS sg13_lv_nmos w=24u l=0.3u ng=8
+* gm/ID 17, fT 4 GHz; wide for a low VDSAT, so the pair drains sit higher
+XC1 OUTN VBC DN VSS sg13_lv_nmos w=39u l=0.3u ng=13
+XC2 OUTP VBC DP VSS sg13_lv_nmos w=39u l=0.3u ng=13
 
 * code-tracking loads, about 75% of the side current
-* gm/ID 10; L 1.5 um gives about 6 uS a side at typ, half the output conductance
-XL1 OUTN VBP VDD VDD sg13_lv_pmos w=105u l=1.5u ng=35
-XL2 OUTP VBP VDD VDD sg13_lv_pmos w=105u l=1.5u ng=35
+* gm/ID 10; L 2 um gives about 5 uS a side at typ
+XL1 OUTN VBP VDD VDD sg13_lv_pmos w=91u l=2u ng=35
+XL2 OUTP VBP VDD VDD sg13_lv_pmos w=91u l=2u ng=35
 
 * common-mode loads, three times the DDA diode
 * gm/ID 10; L 0.75 um keeps the CMG pole well above the CM loop crossover (doc/notes/cm_phase_margin.md)

@@ -65,12 +65,12 @@ XB5 VSS CODE5 K5 VDD sg13_lv_pmos w=8u l=0.13u ng=1
 XN1 VBN VBN VSS VSS sg13_lv_nmos w=6.72u l=0.5u ng=7
 
 * load replica for VBP
-* 14 tail units through a cascode into 20 load fingers, so the code-tracking loads carry
-* about 75% of the side current and the CMFB loads the rest. Nine cells put about 21 pF on
-* VBP, so a full-scale step settles to 1% in 96 ns and the CMFB carries the error meanwhile.
-XP1 RT VBN VSS VSS sg13_lv_nmos w=13.44u l=0.5u ng=14
-XP2 VBP VBC RT VSS sg13_lv_nmos w=12u l=0.3u ng=4
-XP3 VBP VBP VDD VDD sg13_lv_pmos w=60u l=1.5u ng=20
+* 28 tail units through a cascode into 40 load fingers, so the code-tracking loads carry
+* about 75% of the side current and the CMFB loads the rest. Nine cells put about 24 pF on
+* VBP, so a full-scale step settles to 1% in 93 ns and the CMFB carries the error meanwhile.
+XP1 RT VBN VSS VSS sg13_lv_nmos w=26.88u l=0.5u ng=28
+XP2 VBP VBC RT VSS sg13_lv_nmos w=24u l=0.3u ng=8
+XP3 VBP VBP VDD VDD sg13_lv_pmos w=104u l=2u ng=40
 
 * cascode replica for VBC
 * Fed from VPR, not VBP, because a VBP feed let VBC and VBP latch at zero current.

@@ -8,16 +8,16 @@ Margins are VDS - VDSAT from the operating point of one cell beside a second cel
 
 | Device | Target | typ, code 22 | slow_hot, code 63 | slow_cold, code 40 |
 |---|---|---|---|---|
-| PMOS code-tracking load | 60 mV | 326 mV | 222 mV | 260 mV |
-| NMOS cascode | 60 mV | 86 mV | 55 mV | 97 mV |
-| outer input pairs | 50 mV | 38 mV | 28 mV | 185 mV |
-| outer tails | 50 mV | 148 mV | 64 mV | 83 mV |
-| centre tail | 50 mV | 68 mV | -37 mV | 9 mV |
+| PMOS code-tracking load | 60 mV | 276 mV | 137 mV | 217 mV |
+| NMOS cascode | 60 mV | 50 mV | 81 mV | 101 mV |
+| outer input pairs | 50 mV | 89 mV | 53 mV | 199 mV |
+| outer tails | 50 mV | 171 mV | 89 mV | 99 mV |
+| centre tail | 50 mV | 37 mV | -75 mV | -22 mV |
 
-The centre pair runs at six times the outer pairs' current density, so its source sits about 65 mV lower and its tail is the first to leave saturation. Widening the centre pair would raise that node, but it degrades HD3 by 20 dB (see triplet_ratio.md). VBC comes from a fixed replica stack, so at slow_cold it rises to 1.05 V and favours the pairs over the tails, while at slow_hot it favours the cascode.
+The centre pair runs at a high current density for linearity, so its source sits near 0.12 V at slow_hot and code 63 and its tail cannot saturate. Moving current into the centre pair for Gm/ID made this worse (it was -37 mV with equal tails). A wider centre pair restores the node but costs 10 dB of HD3, and a wider tail gains at most 40 mV because the kit's VDSAT does not fall below about 0.11 V. The remaining fixes are a smaller current at code 63 (a larger DAC offset, since calibration needs about 2.5:1 of current) or a higher VCM.
 
-Because Gm follows the tail current almost linearly, calibration needs far less than the 87/24 current range. A larger DAC offset would lower the current at code 63 and recover most of the slow_hot margin.
+The wider cascode (39 um) lets the pair drains sit higher, which brought the outer pairs and the cascode within target at slow_hot. The output common mode sits 45 mV high at slow_cold and code 0 (0.745 V).
 
 ## DC gain
 
-benches/cell.sp measures a lowest gain over codes 0, 32 and 63 of 28.5 dB at typ, 28.9 dB at slow_cold, 30.8 dB at fast_cold and 26.7 dB at slow_hot, at a node with two cells. One cell alone loaded only by its caps to VSS measures about 36 dB at typ and code 0. Both are short of the 34 dB and 40 dB targets. The output conductance splits between the PMOS loads (about 7.5 uS a side at typ) and the cascoded NMOS side (about 8 uS), whose input devices and cascodes both sit within 0.1 V of VDSAT.
+benches/cell.sp measures a lowest gain over codes 0, 32 and 63 of 30.2 dB at typ, 30.4 dB at slow_cold, 32.8 dB at fast_cold and 27.4 dB at slow_hot, at a node with two cells. At typ and code 22 each output sees about 5.3 uS from the code-tracking load, 2.9 uS from the CMFB load and 13.8 uS through the cascode. The cascode term dominates because the L = 0.2 um input devices present about 176 uS at the cascode source while the cascode's own gm/gds is only 13, so longer loads alone cannot reach 34 dB.

@@ -10,4 +10,4 @@ A floating cap_cmim between XA and XB (about 55 fF) cancelled the lag at typ to 
 
 Each source node now carries an inversion-mode NMOS gate capacitor (26 um by 0.3 um, gate on VBC, source and drain on the node, about 90 fF). Its oxide capacitance tracks the cascode's Cgs, as the reference does with scaled tail devices. At code 0 to 63 the excess phase from 30 to 110 MHz is now within -0.19 to +0.22 degrees at typ, -0.16 to +0.19 at fast_cold and -0.19 to +0.32 at slow_hot.
 
-The spread over codes is still 0.32 degrees at typ, set by code 0, where the lead falls with current faster than the cascode lag does. slow_cold at code 0 is over-compensated by +0.97 degrees. Calibration moves slow corners to higher codes, where slow_cold is within +0.32 degrees.
+With the 15:45:15 tail split the same capacitors leave the cell within -0.60 to +0.12 degrees from 30 to 110 MHz at every corner and code. Against the typical profile (code 32) the deviation is -0.11 degrees at typ, -0.14 at slow_hot, +0.13 at fast_cold and +0.54 at slow_cold. Scaling the capacitors by 1.25 shifts every corner by about +0.3 degrees and does not reduce the slow_cold deviation, which is a slope over frequency (less cascode lag when cold) and not an offset.

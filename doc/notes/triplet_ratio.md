@@ -21,6 +21,13 @@ An earlier sweep with L = 0.3 um and 1.5 um fingers (tails of 21 units, code 0, 
 
 Widening the centre pair raises Gm but ruins the cancellation. With n = 24 at code 0, three fingers a side gave -43.1 dB and four fingers -37.9 dB (Gm 0.287 and 0.294 mS), so the centre pair stays at two fingers.
 
-## Gm against current
+## Tail split
 
-Gm rises almost in proportion to the tail current (0.274 mS at code 0 and 0.430 mS at code 22 for a current ratio of 1.92), because the outer devices are in weak inversion. The 0.5 mS target at typ is therefore reached near code 30 rather than 22, and the 3.6:1 DAC range covers more Gm range than the 1.8:1 that calibration needs.
+With equal tails the outer pairs take two thirds of the current and give about one third of the Gm, because an n:1 pair in weak inversion transconducts only n/(n+1)^2 of its tail against 1/4 for a balanced pair. The tails are now 15, 45 and 15 units (same total of 75). At typ this raises Gm at code 22 from 0.430 to 0.498 mS and gives -50.9 dB HD3 at code 0 (-54.0 dB at slow_hot, -50.1 dB at fast_cold). A split of 12:51 gave -48.7 dB, and a third centre finger at any split gave -39 to -42 dB.
+
+| code (typ) | 0 | 22 | 32 | 63 |
+|---|---|---|---|---|
+| Gm | 0.320 mS | 0.498 mS | 0.565 mS | 0.737 mS |
+| HD3, 200 mVpp | -50.9 dB | -68.3 dB | -60.2 dB | -54.2 dB |
+
+Gm rises as the tail current to the power 0.65 over the whole range (0.68 from code 0 to 22).
