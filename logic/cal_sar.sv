@@ -100,7 +100,8 @@ module cal_sar (
       bit_index  <= 3'd5;
       code       <= 6'd0;
       done       <= 1'b0;
-      rep_rst    <= 1'b0;
+      // hold C_R at VCM in power-down so that no replica node floats
+      rep_rst    <= 1'b1;
       rep_ofs    <= 1'b0;
       rep_int    <= 1'b0;
       cmp_smp    <= 1'b0;
