@@ -1,0 +1,81 @@
+* powerdown bench
+.include $ROOT/cells/biquad.sp
+.include $ROOT/cells/filter.sp
+.include $ROOT/cells/replica.sp
+.include $ROOT/cells/core.sp
+.option method=gear reltol=1e-4
+.csparam vsup={vdd}
+.param tclk=31.25n toff=1.6u tstop=5.1u
+.csparam toff={toff}
+.csparam tstop={tstop}
+
+* IP supply, and a separate bench supply for the drivers and the load
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+
+* reference through 1 kOhm
+VREFS vrefs 0 1.0
+RREF vrefs vref 1k
+
+* input at rest, 200 Ohm a side
+VCMO cmo 0 0.70
+RINP cmo inp 200
+RINN cmo inn 200
+
+* clock, reset and enable through kit buffers, 100 ps edges
+* EN falls at toff, and the clock's last rising edge is the first one after it.
+VCLK clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk} {floor(toff/tclk)+2})
+VRST rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+VEN en_src 0 pwl(0 0 10n 0 10.1n {vdd} {toff} {vdd} {toff+100p} 0)
+XBCLK clk clk_src vddb 0 sg13g2_buf_2
+XBRST rst_n rst_src vddb 0 sg13g2_buf_1
+XBEN en en_src vddb 0 sg13g2_buf_1
+
+* cal_sar in d_cosim
+.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar_cosim.vvp"] delay=10p
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p input_load=1f
+AIN [clk rst_n en cmp] [d_clk d_rst_n d_en d_cmp] to_logic
+ASAR [d_clk d_rst_n d_en d_cmp] [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_aen d_rep_rst d_rep_ofs d_rep_int d_cmp_smp d_cmp_clk] cal_sar_logic
+AOUT [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_aen d_rep_rst d_rep_ofs d_rep_int d_cmp_smp d_cmp_clk] [code5 code4 code3 code2 code1 code0 done aen rep_rst rep_ofs rep_int cmp_smp cmp_clk] from_logic
+
+* device under test
+XCORE vref inp inn outp outn aen code5 code4 code3 code2 code1 code0
++ rep_rst rep_ofs rep_int cmp_smp cmp_clk cmp vcm vbn vbp vbc ena enb vdd 0 core
+
+* next stage on the bench supply
+XLOAD outp outn lp ln lp ln vcm vbn vbp vbc ena enb vddb 0 gm_cell
+XLC lp ln cap_cmim w=30u l=30u
+XLCP lp 0 cap_cmim w=15u l=15u
+XLCN ln 0 cap_cmim w=15u l=15u
+
+.control
+set num_threads=1
+save i(vdd) i(vrefs) v(done) v(aen) v(clk) v(en)
+tran 1n $&tstop 0 2n
+
+* the circuit must have woken and calibrated before EN fell
+let half = vsup/2
+meas tran tdone when v(done)=$&half rise=1
+meas tran taen_off when v(aen)=$&half fall=1
+meas tran tclk_last when v(clk)=$&half rise=last
+let clock_after_en = (tclk_last - toff)*1e9
+echo "done at $&tdone s, AEN low at $&taen_off s, last clock edge $&clock_after_en ns after EN fell"
+
+* IP current drawn from VDD and VREF, two windows at the end
+let idd = -i(vdd) - i(vrefs)
+let early_start = tstop - 1u
+let late_start = tstop - 0.5u
+meas tran idd_early avg idd from=$&early_start to=$&late_start
+meas tran idd_late avg idd from=$&late_start to=$&tstop
+let idd_ua = idd_late*1e6
+let drift_ua = (idd_late - idd_early)*1e6
+
+* print the figure only once the two windows agree
+if abs(drift_ua) <= 0.05*abs(idd_ua) + 1e-3 & tdone < toff
+  echo "idd_ua = $&idd_ua"
+else
+  echo "error: idle current not settled or no calibration before EN fell (late $&idd_ua uA, drift $&drift_ua uA)"
+end
+.endc
+.end

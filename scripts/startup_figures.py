@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Start-up figure of the startup bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+
+COPIES = ("hi", "lo")
+NODES = ("cm_b1n1", "cm_b1n2", "cm_b2n1", "cm_b2n2", "cm_rep", "cm_repcell",
+         "vbn", "vbp", "vbc", "vcm", "iref", "bias_vbn", "bias_vbp")
+TOLERANCE = 0.01
+SETTLED_TAIL = 0.25
+
+
+def read_vector(folder, copy, node):
+    time, values = read_wrdata(folder / f"startup_{copy}_{node}.txt")
+    if values.shape[1] != 1:
+        raise MeasureError(f"startup_{copy}_{node}.txt: {values.shape[1]} vectors, expected one")
+    return time, values[:, 0]
+
+
+def enable_time(time, enable):
+    """First rising crossing of half the enable's final level, interpolated."""
+    half = enable[-1] / 2
+    if not enable[-1] > 0 or enable[0] >= half:
+        raise MeasureError("the enable does not rise")
+    index = int(np.argmax(enable >= half))
+    low, high = enable[index - 1], enable[index]
+    return float(time[index - 1] + (half - low) / (high - low) * (time[index] - time[index - 1]))
+
+
+def node_settling(time, values, start):
+    """Settling time from start to within TOLERANCE of the last value, which must hold
+    over at least the last SETTLED_TAIL of the record."""
+    final = float(values[-1])
+    settle = settle_time(time, values, final, TOLERANCE, start)
+    if start + settle > time[-1] - SETTLED_TAIL * (time[-1] - start):
+        raise MeasureError(f"settles {settle * 1e6:.4g} us after EN, too close to the end of the record")
+    return settle, final
+
+
+def start_time(folder):
+    """Worst settling time over both copies and every node, with its copy and node."""
+    settles = {}
+    finals = {}
+    for copy in COPIES:
+        time, enable = read_vector(folder, copy, "aen")
+        start = enable_time(time, enable)
+        print(f"startup_figures: copy {copy} enabled at {start * 1e9:.3f} ns")
+        for node in NODES:
+            time, values = read_vector(folder, copy, node)
+            try:
+                settles[copy, node], finals[copy, node] = node_settling(time, values, start)
+            except MeasureError as error:
+                raise MeasureError(f"copy {copy}, {node}: {error}") from None
+            print(f"startup_figures: copy {copy}, {node} settles to {finals[copy, node]:.4f} V "
+                  f"in {settles[copy, node] * 1e6:.4f} us")
+
+    # Both copies must reach the same point, or one of them holds a second operating point.
+    for node in NODES:
+        high, low = finals["hi", node], finals["lo", node]
+        if abs(high - low) > TOLERANCE * max(abs(high), abs(low)):
+            raise MeasureError(f"{node} ends at {high:.4f} V from VDD and {low:.4f} V from VSS")
+
+    worst = max(settles, key=settles.get)
+    return settles[worst], worst
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
+    if not folder or not Path(folder).is_dir():
+        print(f"startup_figures: no run folder {folder!r}", file=sys.stderr)
+        return 1
+
+    # find the slowest node of either copy
+    try:
+        worst, (copy, node) = start_time(Path(folder))
+    except MeasureError as error:
+        print(f"startup_figures: {error}", file=sys.stderr)
+        return 1
+    print(f"startup_figures: slowest is {node} of copy {copy}")
+    print(f"t_start_us = {worst * 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""THD figure of the thd bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, read_wrdata, thd_db  # noqa: E402
+
+F0 = 4e6
+PERIODS = 4
+WINDOW_FILE = "thd_window.txt"
+
+
+def window_thd(path):
+    """THD in dB of a wrdata file that holds the last PERIODS periods of OUTP-OUTN."""
+    time, values = read_wrdata(path)
+    if values.shape[1] != 1:
+        raise MeasureError(f"{path}: {values.shape[1]} vectors, expected OUTP-OUTN alone")
+
+    # The file must start at or just before the window, so that the FFT sees the
+    # settled output only.
+    span = time[-1] - time[0]
+    needed = PERIODS / F0
+    if not needed <= span <= 1.02 * needed:
+        raise MeasureError(f"{path}: covers {span:.4g} s, expected {needed:.4g} s")
+    return thd_db(time, values[:, 0], F0, PERIODS)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
+    if not folder or not Path(folder).is_dir():
+        print(f"thd_figures: no run folder {folder!r}", file=sys.stderr)
+        return 1
+    folder = Path(folder)
+
+    # read the window and take the harmonics
+    path = folder / WINDOW_FILE
+    print(f"thd_figures: reading {path}")
+    try:
+        value = window_thd(path)
+    except MeasureError as error:
+        print(f"thd_figures: {error}", file=sys.stderr)
+        return 1
+    if not np.isfinite(value):
+        print("thd_figures: THD is not finite", file=sys.stderr)
+        return 1
+    print(f"thd_db = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
