@@ -9,24 +9,26 @@
 .csparam toff={toff}
 .csparam tstop={tstop}
 
+* supplies ramp up from zero and the run starts from that state (uic), because the
+* power-down operating point of the whole core does not converge at slow_cold
 * IP supply, and a separate bench supply for the drivers and the load
-VDD vdd 0 {vdd}
-VDDB vddb 0 {vdd}
+VDD vdd 0 pwl(0 0 20n {vdd})
+VDDB vddb 0 pwl(0 0 20n {vdd})
 
 * reference through 1 kOhm
-VREFS vrefs 0 1.0
+VREFS vrefs 0 pwl(0 0 20n 1.0)
 RREF vrefs vref 1k
 
 * input at rest, 200 Ohm a side
-VCMO cmo 0 0.70
+VCMO cmo 0 pwl(0 0 20n 0.70)
 RINP cmo inp 200
 RINN cmo inn 200
 
 * clock, reset and enable through kit buffers, 100 ps edges
 * EN falls at toff, and the clock's last rising edge is the first one after it.
 VCLK clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk} {floor(toff/tclk)+2})
-VRST rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-VEN en_src 0 pwl(0 0 10n 0 10.1n {vdd} {toff} {vdd} {toff+100p} 0)
+VRST rst_src 0 pwl(0 0 25n 0 25.1n {vdd})
+VEN en_src 0 pwl(0 0 50n 0 50.1n {vdd} {toff} {vdd} {toff+100p} 0)
 XBCLK clk clk_src vddb 0 sg13g2_buf_2
 XBRST rst_n rst_src vddb 0 sg13g2_buf_1
 XBEN en en_src vddb 0 sg13g2_buf_1
@@ -52,7 +54,7 @@ XLCN ln 0 cap_cmim w=15u l=15u
 .control
 set num_threads=1
 save i(vdd) i(vrefs) v(done) v(aen) v(clk) v(en)
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 2n uic
 
 * the circuit must have woken and calibrated before EN fell
 let half = vsup/2

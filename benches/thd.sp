@@ -5,16 +5,18 @@
 .include $ROOT/cells/core.sp
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
-.param tclk=31.25n ftone=4meg twindow={4/ftone} tstop=2.66u
+.param tclk=31.25n ftone=4meg twindow={4/ftone} tstop=2.70u
 .csparam twindow={twindow}
 .csparam tstop={tstop}
 
+* supplies ramp up from zero and the run starts from that state (uic), because the
+* power-down operating point of the whole core does not converge at slow_cold
 * IP supply, and a separate bench supply for the drivers and the load
-VDD vdd 0 {vdd}
-VDDB vddb 0 {vdd}
+VDD vdd 0 pwl(0 0 20n {vdd})
+VDDB vddb 0 pwl(0 0 20n {vdd})
 
 * reference through 1 kOhm
-VREFS vrefs 0 1.0
+VREFS vrefs 0 pwl(0 0 20n 1.0)
 RREF vrefs vref 1k
 
 * 200 mVpp differential tone at 0.70 V, 200 Ohm a side
@@ -25,8 +27,8 @@ RINN inns inn 200
 
 * clock, reset and enable through kit buffers, 100 ps edges
 VCLK clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
-VRST rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-VEN en_src 0 pwl(0 0 10n 0 10.1n {vdd})
+VRST rst_src 0 pwl(0 0 25n 0 25.1n {vdd})
+VEN en_src 0 pwl(0 0 50n 0 50.1n {vdd})
 XBCLK clk clk_src vddb 0 sg13g2_buf_2
 XBRST rst_n rst_src vddb 0 sg13g2_buf_1
 XBEN en en_src vddb 0 sg13g2_buf_1
@@ -52,7 +54,7 @@ XLCN ln 0 cap_cmim w=15u l=15u
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.5n $&tstop 0 0.5n
+tran 0.5n $&tstop 0 0.5n uic
 
 * calibrated code and its timing
 let half = vsup/2

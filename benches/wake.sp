@@ -7,16 +7,18 @@ wake bench: enable, calibrate, settle, then a 40 MHz tone
 .csparam vsup={vdd}
 .param tclk=31.25n ten=50n tflip=1.80u ttone=1.92u tstop=2.12u
 
+* supplies ramp up from zero and the run starts from that state (uic), because the
+* power-down operating point of the whole core does not converge at slow_cold
 * IP supply, and a separate bench supply for buffers and the next stage
-VDD vdd 0 {vdd}
-VDDB vddb 0 {vdd}
+VDD vdd 0 pwl(0 0 20n {vdd})
+VDDB vddb 0 pwl(0 0 20n {vdd})
 
 * reference through 1 kOhm
-VREFS vrefs 0 1.0
+VREFS vrefs 0 pwl(0 0 20n 1.0)
 RREF vrefs vref 1k
 
 * input: +50 mV DC, -50 mV DC, then a 40 MHz tone of 50 mV peak, 200 Ohm a side at 0.70 V
-VCMO cmo 0 0.70
+VCMO cmo 0 pwl(0 0 20n 0.70)
 VSTEP vd vtone pwl(0 0.05 {tflip} 0.05 {tflip+1n} -0.05 {ttone} -0.05 {ttone+1n} 0)
 VTONE vtone 0 sin(0 0.05 40meg {ttone+1n})
 EINP inps cmo vd 0 0.5
@@ -54,7 +56,7 @@ XLCN ln 0 cap_cmim w=15u l=15u
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xcore.repp) v(xcore.repn) v(cmp_clk) v(done) v(en)
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd#branch
-tran 0.1n 2.12u 0 0.25n
+tran 0.1n 2.12u 0 0.25n uic
 
 * supply current after DONE, DC input
 meas tran idd avg vdd#branch from=1.70u to=1.80u

@@ -8,12 +8,13 @@ import sys
 # cap_cmim area density, F/m2 (kit value 1.5 fF/um2)
 CMIM_DENSITY = 1.5e-3
 
-# differential node capacitance at Gm = 0.5 mS, parasitics included
-NODES = {
-    "biquad 1 node 1": 2.66e-12,
-    "biquad 1 node 2": 0.73e-12,
-    "biquad 2 node 1": 1.54e-12,
-    "biquad 2 node 2": 1.00e-12,
+# cell transconductance at the calibrated code
+GM = 0.5e-3
+
+# sections of the fourth-order Bessel lowpass, f0 in Hz and Q
+SECTIONS = {
+    "biquad 1": (57.20e6, 0.5219),
+    "biquad 2": (64.13e6, 0.8055),
 }
 
 # cell inputs on each node: node 1 feeds GM2, node 2 feeds GM1, GMR and the next stage
@@ -33,6 +34,24 @@ def cmim_side_um(capacitance):
     if capacitance <= 0:
         raise ValueError(f"capacitance {capacitance:.3g} F is not positive")
     return math.sqrt(capacitance / CMIM_DENSITY) * 1e6
+
+
+def section_caps(f0, q, gain):
+    """C1 and C2 in F of one biquad whose four cells have a DC gain `gain` at each node.
+
+    With an output conductance Gm/A at both nodes the denominator is
+    s^2 + s Gm ((1 + 1/A)/C2 + 1/(A C1)) + Gm^2 (1 + 1/A + 1/A^2)/(C1 C2),
+    which is solved for the C1 and C2 that give f0 and Q exactly.
+    """
+    w0 = 2 * math.pi * f0
+    loss = 1 / gain
+    product = (1 + loss + loss**2) * GM**2 / w0**2
+    damping = w0 / (q * GM)
+    discriminant = damping**2 - 4 * (1 + loss) * loss / product
+    if discriminant < 0:
+        raise ValueError(f"Q {q} cannot be reached with a gain of {gain}")
+    c2 = (damping - math.sqrt(discriminant)) * product / (2 * loss) if loss else (1 + loss) / damping
+    return product / c2, c2
 
 
 def node_caps(total, inputs, input_cap, output_cap, wire_cap, trim=1.0):
@@ -60,14 +79,18 @@ def main(argv=None):
     parser.add_argument("--output-cap", type=float, required=True, help="cell differential output capacitance, F")
     parser.add_argument("--wire-cap", type=float, default=10e-15, help="differential wire load of a node, F")
     parser.add_argument("--switch-cap", type=float, default=40e-15, help="differential switch load on C_R, F")
+    parser.add_argument("--gain", type=float, default=math.inf, help="cell DC gain at a node, V/V")
     parser.add_argument("--trim", type=float, default=1.0, help="scale of every node's total capacitance")
     args = parser.parse_args(argv)
 
-    for name, total in NODES.items():
-        inputs = INPUTS[name.split(" ", 2)[2]]
-        floating, ground = node_caps(total, inputs, args.input_cap, args.output_cap, args.wire_cap, args.trim)
-        print(f"{name}: floating {floating * 1e12:.3f} pF, to VSS {ground * 1e12:.3f} pF a side "
-              f"(squares of {cmim_side_um(floating):.2f} um and {cmim_side_um(ground):.2f} um)")
+    for section, (f0, q) in SECTIONS.items():
+        totals = section_caps(f0, q, args.gain)
+        for node, total in zip(("node 1", "node 2"), totals):
+            floating, ground = node_caps(total, INPUTS[node], args.input_cap, args.output_cap, args.wire_cap,
+                                         args.trim)
+            print(f"{section} {node}: {total * 1e12:.3f} pF in all, floating {floating * 1e12:.3f} pF, "
+                  f"to VSS {ground * 1e12:.3f} pF a side "
+                  f"(squares of {cmim_side_um(floating):.2f} um and {cmim_side_um(ground):.2f} um)")
     drawn = replica_cap(args.output_cap, args.switch_cap)
     print(f"replica C_R: {drawn * 1e12:.3f} pF (square of {cmim_side_um(drawn):.2f} um)")
     return 0
