@@ -141,6 +141,9 @@ end
 echo "gain_db = $gain_low"
 echo "excess_phase_deg = $worst_comp"
 echo "excess_phase_nocomp_deg = $worst_nocomp"
-echo "phase_dev_deg = $worst_dev"
+* the row bounds the size of the deviation, either sign
+let dev_size = abs($worst_dev)
+echo "phase_dev_signed_deg = $worst_dev"
+echo "phase_dev_deg = $&dev_size"
 .endc
 .end
