@@ -83,6 +83,9 @@ VINTB intb 0 {vdd}
 VT3P s3p n3p dc 0 ac 1
 VT3N s3n n3n dc 0 ac 1
 XREP vip vin vcm rop ron n3p n3n s3p s3n rst rstb ofs ofsb int intb vbn vbp vbc en enb vdd 0 replica
+* C_R floats in the hold state, so its plates get a DC level through 1 GOhm
+RROP rop vcm 1g
+RRON ron vcm 1g
 
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
@@ -90,6 +93,7 @@ XREP vip vin vcm rop ron n3p n3n s3p s3n rst rstb ofs ofsb int intb vbn vbp vbc 
 .control
 set num_threads=1
 set pm_low = 1000
+set pm_replica_low = 1000
 
 * sweep codes 0, 32 and 63
 foreach code 0 32 63
@@ -144,6 +148,12 @@ foreach code 0 32 63
         if pm < low
           set pm_low = "$&pm"
         end
+        let low = $pm_replica_low
+        if $node = 3
+          if pm < low
+            set pm_replica_low = "$&pm"
+          end
+        end
       else
         echo "code $code state $state node $node: loop gain below 0 dB at every frequency, no crossover"
       end
@@ -152,5 +162,6 @@ foreach code 0 32 63
 end
 
 echo "pm_deg = $pm_low"
+echo "pm_replica_deg = $pm_replica_low"
 .endc
 .end
