@@ -85,6 +85,8 @@ open stands in ``signoff/pending``.
        them at the cell, their charge reverses when the outputs uncross and leaves 18% of the offset, a
        3.8% cutoff error for 9 mV.
      - serious
-     - See the replica subcircuit: the CM capacitors and a dummy load keep the cell loaded in every switch
-       state without reversing charge.
-     - ``cm_phase_margin`` (replica in every switch state), ``cutoff_mismatch``
+     - The 0.5 pF CM capacitors sit on the C_R side, where they never change sides. Whenever neither the
+       offset nor the integrate switches are closed, the cell outputs move onto a dummy load of two equal
+       capacitors, so the cell sees the same load in every state.
+     - ``replica_cm_phase_margin`` (cmfb bench, replica in the reset, offset, integrate and hold states),
+       ``cutoff_mismatch``
