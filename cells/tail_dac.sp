@@ -12,10 +12,11 @@ XR3 VPR VPR VDD VDD sg13_lv_pmos w=13u l=2u ng=20
 XR4 VPC IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XR5 VPC VPC VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 
-* offset of 24 units
+* offset of 20 units
+* 20 + code spans 4.15:1, which holds fast_cold near code 8 and slow_cold near code 55
 * unit source gm/ID 10, L 2 um for matching; cascode L 0.5 um
-XO1 SO VPR VDD VDD sg13_lv_pmos w=15.6u l=2u ng=24
-XO2 VBN VPC SO VDD sg13_lv_pmos w=24u l=0.5u ng=24
+XO1 SO VPR VDD VDD sg13_lv_pmos w=13u l=2u ng=20
+XO2 VBN VPC SO VDD sg13_lv_pmos w=20u l=0.5u ng=20
 
 * bit 0, 1 unit steered to VBN or dumped
 XI0 CODEB0 CODE0 VDD VSS sg13g2_inv_1
@@ -59,10 +60,11 @@ XK5 K5 VPC S5 VDD sg13_lv_pmos w=32u l=0.5u ng=32
 XA5 VBN CODEB5 K5 VDD sg13_lv_pmos w=8u l=0.13u ng=1
 XB5 VSS CODE5 K5 VDD sg13_lv_pmos w=8u l=0.13u ng=1
 
-* tail diode of seven units
-* Every cell tail repeats this 0.96 um by 0.5 um unit (gm/ID 14). Nine cells load VBN with
-* about 2 pF, and the diode settles a code 0 to 63 step to 1% in 27 ns at typ.
-XN1 VBN VBN VSS VSS sg13_lv_nmos w=6.72u l=0.5u ng=7
+* tail diode of six units
+* Every cell tail repeats this 0.96 um by 0.5 um unit (gm/ID 14). Six units, not seven, give
+* each DAC unit 7/6 of the tail current that the calibrated codes at the corners asked for.
+* Nine cells load VBN with about 2 pF.
+XN1 VBN VBN VSS VSS sg13_lv_nmos w=5.76u l=0.5u ng=6
 
 * load replica for VBP
 * 28 tail units through a cascode into 40 load fingers, so the code-tracking loads carry
