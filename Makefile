@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/majolica.toml
 
-.PHONY: all cosim test wake signoff clean
+.PHONY: all cosim test wake signoff datasheet clean
 
 all: cosim
 
@@ -13,9 +13,9 @@ include logic/Makefile.inc
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Wake and calibrate at the typical corner
+# Wake and calibrate at the typical corner, then measure the cutoff
 wake: cosim
-	signoff sim $(CONFIG) wake --corner typ
+	signoff sim $(CONFIG) wake ac --corner typ --samples 0
 
 # Run every check of every configuration
 signoff: all
@@ -23,6 +23,10 @@ signoff: all
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Write the results table of the last signoff run into the README
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" README.md
 
 clean:
 	rm -rf build

@@ -48,12 +48,13 @@ period of the 32 MHz clock. The cutoff then follows from capacitor ratios, a res
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3 with numpy and
-scipy, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
-means that the IP is signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3 with numpy, scipy
+and pytest (`python3 -m pip install numpy scipy pytest gdstk`), and `signoff`, the project's sign-off
+tool. Only a last line of `SIGNOFF PASS` from `signoff run` means that the IP is signed off.
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-Wake and calibrate the whole circuit at the typical corner, and print the code and the cutoff figures:
+Build the calibration logic, wake and calibrate the whole circuit at the typical corner, and print the
+calibrated code, the gain at 40 MHz and the cutoff:
 
 ```
 make wake
@@ -65,8 +66,16 @@ Run the unit tests of the measurement code:
 make test
 ```
 
-`bash .ci/run` installs the Python packages, builds the logic, runs `signoff run` on every configuration
-in `signoff/`, prints `signoff/pending` and runs the tests.
+`bash .ci/run` installs the packages, builds the logic, runs `signoff run` on every configuration in
+`signoff/`, prints `signoff/pending` and runs the tests. `make datasheet RUN="..."` writes the table of
+the last signoff run into this file.
+
+## Status
+
+Every block is a first-cut schematic with estimated wire loads. No block is drawn yet, so no figure comes
+from an extracted layout, and the Verilog-A model, the logic bench, the reset test and the OpenROAD flow
+of the logic are not built yet. `signoff/pending` lists each of them, and every row that is still
+missed, with its reason.
 
 ## Layout of the repository
 
