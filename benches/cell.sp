@@ -90,11 +90,11 @@ foreach code 0 32 63
 
     * excess phase at typ, code 32, with the lead capacitors (benches/cell.sp run at typ)
     let typical = vector(5)
-    let typical[0] = 0.0391
-    let typical[1] = -0.1185
-    let typical[2] = -0.2381
-    let typical[3] = -0.3472
-    let typical[4] = -0.4527
+    let typical[0] = 0.0430
+    let typical[1] = -0.1150
+    let typical[2] = -0.2343
+    let typical[3] = -0.3422
+    let typical[4] = -0.4462
 
     let h = v(outp) - v(outn)
     let hdb = db(h)

@@ -56,7 +56,7 @@ XLCN ln 0 cap_cmim w=15u l=15u
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xcore.repp) v(xcore.repn) v(cmp_clk) v(done) v(en)
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd#branch
-tran 0.1n 2.12u 0 0.25n uic
+tran 0.1n 2.12u 0 0.5n uic
 
 * supply current after DONE, DC input
 meas tran idd avg vdd#branch from=1.70u to=1.80u

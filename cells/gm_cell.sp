@@ -34,6 +34,19 @@ XC2 OUTP VBC DP VSS sg13_lv_nmos w=39u l=0.3u ng=13
 XL1 OUTN VBP VDD VDD sg13_lv_pmos w=91u l=2u ng=35
 XL2 OUTP VBP VDD VDD sg13_lv_pmos w=91u l=2u ng=35
 
+* cross-coupled pair
+* Weak inversion, gm/ID 15 to 23. Its negative conductance cancels 33% (slow_hot, code 63) to 74%
+* (fast_cold, code 0) of the cell's own differential output conductance, and its gm/ID rises when
+* cold, so it is sized for fast_cold and not for slow_hot (doc/notes/cell_gain.md).
+XX1 OUTN OUTP XS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XX2 OUTP OUTN XS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+
+* four tail units in series, about a quarter unit, so the pair follows the code
+XX3 XS VBN XS1 VSS sg13_lv_nmos w=0.96u l=0.5u ng=1
+XX4 XS1 VBN XS2 VSS sg13_lv_nmos w=0.96u l=0.5u ng=1
+XX5 XS2 VBN XS3 VSS sg13_lv_nmos w=0.96u l=0.5u ng=1
+XX6 XS3 VBN VSS VSS sg13_lv_nmos w=0.96u l=0.5u ng=1
+
 * common-mode loads, three times the DDA diode
 * gm/ID 10; L 0.75 um keeps the CMG pole well above the CM loop crossover (doc/notes/cm_phase_margin.md)
 XF1 OUTN CMG VDD VDD sg13_lv_pmos w=18u l=0.75u ng=12
