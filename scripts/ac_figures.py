@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Cutoff and group-delay figures from the ac bench."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, f3db, group_delay_dev_pct, read_wrdata  # noqa: E402
+from measure import MeasureError, f3db, group_delay_dev_pct, read_wrdata, run_folder  # noqa: E402
 
 
 def response_figures(path):
@@ -19,7 +18,9 @@ def response_figures(path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(sys.argv[1:], "ac_figures")
+    if folder is None:
+        return 1
     try:
         cutoff, deviation = response_figures(folder / "ac_calibrated.txt")
         cutoff_mid, _ = response_figures(folder / "ac_mid_code.txt")

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -12,6 +13,15 @@ from scipy.interpolate import CubicSpline
 
 class MeasureError(ValueError):
     pass
+
+
+def run_folder(argv, name):
+    """The run folder named by the first argument or by SIGNOFF_DIR, or None after a message."""
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
+    if not folder or not Path(folder).is_dir():
+        print(f"{name}: no run folder {folder!r}", file=sys.stderr)
+        return None
+    return Path(folder)
 
 
 def _as_arrays(*arrays, names):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Start-up figure of the startup bench."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+from measure import MeasureError, read_wrdata, run_folder, settle_time  # noqa: E402
 
 COPIES = ("hi", "lo")
 NODES = ("cm_b1n1", "cm_b1n2", "cm_b2n1", "cm_b2n2", "cm_rep", "cm_repcell",
@@ -73,15 +72,13 @@ def start_time(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not folder or not Path(folder).is_dir():
-        print(f"startup_figures: no run folder {folder!r}", file=sys.stderr)
+    folder = run_folder(sys.argv[1:] if argv is None else argv, "startup_figures")
+    if folder is None:
         return 1
 
     # find the slowest node of either copy
     try:
-        worst, (copy, node) = start_time(Path(folder))
+        worst, (copy, node) = start_time(folder)
     except MeasureError as error:
         print(f"startup_figures: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """THD figure of the thd bench."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, read_wrdata, thd_db  # noqa: E402
+from measure import MeasureError, read_wrdata, run_folder, thd_db  # noqa: E402
 
 F0 = 4e6
 PERIODS = 4
@@ -32,12 +31,9 @@ def window_thd(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not folder or not Path(folder).is_dir():
-        print(f"thd_figures: no run folder {folder!r}", file=sys.stderr)
+    folder = run_folder(sys.argv[1:] if argv is None else argv, "thd_figures")
+    if folder is None:
         return 1
-    folder = Path(folder)
 
     # read the window and take the harmonics
     path = folder / WINDOW_FILE

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_wrdata, settle_time, tone_amplitude, window_mean  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata, run_folder, settle_time, tone_amplitude, window_mean  # noqa: E402
 
 # bench timing, as in benches/wake.sp
 FLIP = 1.80e-6
@@ -69,7 +69,9 @@ def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(sys.argv[1:], "wake_figures")
+    if folder is None:
+        return 1
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         t, values = read_wrdata(folder / "wake_waveforms.txt")
