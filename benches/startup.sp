@@ -33,6 +33,9 @@ XCORE_HI vref_hi inp_hi inn_hi outp_hi outn_hi aen_hi code5 low low low low low
 + rep_rst low low low low cmp_hi vcm_hi vbn_hi vbp_hi vbc_hi ena_hi enb_hi vdd 0 core
 XLOAD_HI outp_hi outn_hi lp_hi ln_hi lp_hi ln_hi vcm_hi vbn_hi vbp_hi vbc_hi
 + ena_hi enb_hi vddb 0 gm_cell
+* damping cell of the next stage, so that the load's outputs have a DC path
+XLOADR_HI lp_hi ln_hi ln_hi lp_hi ln_hi lp_hi vcm_hi vbn_hi vbp_hi vbc_hi
++ ena_hi enb_hi vddb 0 gm_cell
 XLC_HI lp_hi ln_hi cap_cmim w=30u l=30u
 XLCP_HI lp_hi 0 cap_cmim w=15u l=15u
 XLCN_HI ln_hi 0 cap_cmim w=15u l=15u
@@ -45,6 +48,9 @@ RINN_LO cmo inn_lo 200
 XCORE_LO vref_lo inp_lo inn_lo outp_lo outn_lo aen_lo code5 low low low low low
 + rep_rst low low low low cmp_lo vcm_lo vbn_lo vbp_lo vbc_lo ena_lo enb_lo vdd 0 core
 XLOAD_LO outp_lo outn_lo lp_lo ln_lo lp_lo ln_lo vcm_lo vbn_lo vbp_lo vbc_lo
++ ena_lo enb_lo vddb 0 gm_cell
+* damping cell of the next stage, so that the load's outputs have a DC path
+XLOADR_LO lp_lo ln_lo ln_lo lp_lo ln_lo lp_lo vcm_lo vbn_lo vbp_lo vbc_lo
 + ena_lo enb_lo vddb 0 gm_cell
 XLC_LO lp_lo ln_lo cap_cmim w=30u l=30u
 XLCP_LO lp_lo 0 cap_cmim w=15u l=15u
