@@ -20,7 +20,7 @@ wake: cosim
 # Run every check of every configuration
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		echo "signoff run $$config"; \
+		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
