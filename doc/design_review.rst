@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
-through it by hand and reported only faults that they could show. The table keeps each fault with its
+The plan was reviewed before design work. Concrete cases were worked through it by hand calculation,
+and only faults that a failing case showed were kept. Entries 1 to 11 come from the first review and
+entry 12 from a second one. The table keeps each fault with its
 failing case, its severity, the fix that the design carries, and the signoff row or bench that covers it.
 Rows are named as in ``signoff/majolica.toml`` and ``signoff/majolica.limits.toml``. A row that is still
 open stands in ``signoff/pending``.
