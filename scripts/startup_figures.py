@@ -4,11 +4,9 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, read_wrdata, run_folder, settle_time  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata, run_folder, settle_time  # noqa: E402
 
 COPIES = ("hi", "lo")
 NODES = ("cm_b1n1", "cm_b1n2", "cm_b2n1", "cm_b2n2", "cm_rep", "cm_repcell",
@@ -27,11 +25,10 @@ def read_vector(folder, copy, node):
 def enable_time(time, enable):
     """First rising crossing of half the enable's final level, interpolated."""
     half = enable[-1] / 2
-    if not enable[-1] > 0 or enable[0] >= half:
+    edges = crossings(time, enable, half)
+    if not enable[-1] > 0 or enable[0] >= half or edges.size == 0:
         raise MeasureError("the enable does not rise")
-    index = int(np.argmax(enable >= half))
-    low, high = enable[index - 1], enable[index]
-    return float(time[index - 1] + (half - low) / (high - low) * (time[index] - time[index - 1]))
+    return float(edges[0])
 
 
 def node_settling(time, values, start):
