@@ -1,11 +1,17 @@
 * filter
-.subckt filter INP INN OUTP OUTN VCM VBN VBP VBC EN ENB VDD VSS
 
-* sections by rising f0 and Q
+* node capacitors of both sections
 * Capacitors come from scripts/filter_caps.py --input-cap 43.6e-15 --output-cap 51.6e-15 --gain 61 --trim 1.094.
 * The gain predistorts both sections for the cell's DC gain at a node. The trim scales every node so
 * that the calibrated cutoffs of the ac bench at the four corners (37.8 to 40.7 MHz at trim 1.1095)
 * sit near 40 MHz, a little low because the wake search ends a few codes above the ac search at slow_hot.
-XB1 INP INN MIDP MIDN VCM VBN VBP VBC EN ENB VDD VSS biquad cf1=2.312p cg1=0.871p cf2=0.445p cg2=0.243p
-XB2 MIDP MIDN OUTP OUTN VCM VBN VBP VBC EN ENB VDD VSS biquad cf1=1.261p cg1=0.500p cf2=0.711p cg2=0.337p
+* The cmfb bench loads its nodes from these parameters too.
+.param b1_cf1=2.312p b1_cg1=0.871p b1_cf2=0.445p b1_cg2=0.243p
+.param b2_cf1=1.261p b2_cg1=0.500p b2_cf2=0.711p b2_cg2=0.337p
+
+.subckt filter INP INN OUTP OUTN VCM VBN VBP VBC EN ENB VDD VSS
+
+* sections by rising f0 and Q
+XB1 INP INN MIDP MIDN VCM VBN VBP VBC EN ENB VDD VSS biquad cf1={b1_cf1} cg1={b1_cg1} cf2={b1_cf2} cg2={b1_cg2}
+XB2 MIDP MIDN OUTP OUTN VCM VBN VBP VBC EN ENB VDD VSS biquad cf1={b2_cf1} cg1={b2_cg1} cf2={b2_cf2} cg2={b2_cg2}
 .ends filter
