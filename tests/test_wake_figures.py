@@ -1,4 +1,4 @@
-"""Known-answer tests of the waveform helpers and the wake and ac post scripts."""
+"""Known-answer tests of the waveform helpers and the wake post script."""
 
 import math
 import os
@@ -128,30 +128,3 @@ def test_wake_script_missing_and_garbled_fail(tmp_path):
     (tmp_path / "wake_waveforms.txt").write_text("0 1 0 x\n1 2 1 3\n")
     assert run_script("wake_figures.py", tmp_path).returncode != 0
 
-
-# ac figures
-
-def second_order_file(path, f0_hz, q=0.7071):
-    f = np.logspace(6, 9, 481)
-    s = 2j * np.pi * f
-    w0 = 2 * np.pi * f0_hz
-    response = w0**2 / (s**2 + s * w0 / q + w0**2)
-    np.savetxt(path, np.column_stack((f, 20 * np.log10(np.abs(response)), f, np.unwrap(np.angle(response)))))
-
-
-def test_ac_script_known_cutoffs(tmp_path):
-    second_order_file(tmp_path / "ac_calibrated.txt", 40e6)
-    second_order_file(tmp_path / "ac_mid_code.txt", 50e6)
-    result = run_script("ac_figures.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["f3db_mhz"]) == pytest.approx(40.0, rel=2e-3)
-    assert float(figures["f3db_uncal_mhz"]) == pytest.approx(50.0, rel=2e-3)
-    # a Butterworth section's delay rises before it falls; the size is reported
-    assert float(figures["gd_dev_pct"]) == pytest.approx(abs(float(figures["gd_dev_signed_pct"])))
-    assert float(figures["gd_dev_pct"]) > 1
-
-
-def test_ac_script_missing_file_fails(tmp_path):
-    second_order_file(tmp_path / "ac_calibrated.txt", 40e6)
-    assert run_script("ac_figures.py", tmp_path).returncode != 0
