@@ -58,11 +58,11 @@ XPRN OUTN RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
 XNRS OUTP RST OUTN VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XPRS OUTP RSTB OUTN VDD sg13_lv_pmos w=8u l=0.3u ng=2
 
-* reset of the cell outputs on the dummy load
-* The cell's own offset current flows in these switches during reset, so they never touch C_R.
-XNCR CELLP RST VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XPCR CELLP RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
-XNCS CELLN RST VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XPCS CELLN RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
+* reset of the cell outputs on the dummy load, a short across them
+* The cell's own offset current flows in this switch during reset, so it never touches C_R. The
+* outputs are not tied to VCM, because the common-mode current that the cell's CMFB leaves at zero
+* error would then flow into the ladder's VCM tap and move every tap (doc/notes/replica_reset_vcm.md).
+XNCS CELLP RST CELLN VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XPCS CELLP RSTB CELLN VDD sg13_lv_pmos w=8u l=0.3u ng=2
 
 .ends replica
