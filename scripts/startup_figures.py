@@ -8,7 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, crossings, read_wrdata, run_folder, settle_time  # noqa: E402
 
-COPIES = ("hi", "lo")
+# copies from VDD and from VSS, at code 32 and at code 0
+PAIRS = (("hi", "lo"), ("hi0", "lo0"))
+COPIES = tuple(copy for pair in PAIRS for copy in pair)
 NODES = ("cm_b1n1", "cm_b1n2", "cm_b2n1", "cm_b2n2", "cm_rep", "cm_repcell",
          "vbn", "vbp", "vbc", "vcm", "iref", "bias_vbn", "bias_vbp")
 TOLERANCE = 0.01
@@ -42,7 +44,7 @@ def node_settling(time, values, start):
 
 
 def start_time(folder):
-    """Worst settling time over both copies and every node, with its copy and node."""
+    """Worst settling time over every copy and node, with its copy and node."""
     settles = {}
     finals = {}
     for copy in COPIES:
@@ -58,11 +60,13 @@ def start_time(folder):
             print(f"startup_figures: copy {copy}, {node} settles to {finals[copy, node]:.4f} V "
                   f"in {settles[copy, node] * 1e6:.4f} us")
 
-    # Both copies must reach the same point, or one of them holds a second operating point.
-    for node in NODES:
-        high, low = finals["hi", node], finals["lo", node]
-        if abs(high - low) > TOLERANCE * max(abs(high), abs(low)):
-            raise MeasureError(f"{node} ends at {high:.4f} V from VDD and {low:.4f} V from VSS")
+    # Both copies of a code must reach the same point, or one of them holds a second operating point.
+    for from_vdd, from_vss in PAIRS:
+        for node in NODES:
+            high, low = finals[from_vdd, node], finals[from_vss, node]
+            if abs(high - low) > TOLERANCE * max(abs(high), abs(low)):
+                raise MeasureError(f"{node} ends at {high:.4f} V from VDD ({from_vdd}) "
+                                   f"and {low:.4f} V from VSS ({from_vss})")
 
     worst = max(settles, key=settles.get)
     return settles[worst], worst
