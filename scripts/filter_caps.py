@@ -24,6 +24,11 @@ OUTPUTS = 2
 # share of the node capacitance placed to VSS, per side
 GROUND_SHARE = 0.3
 
+# least capacitance to VSS a side
+# Node 1 of biquad 2 kept only 48.7 degrees of common-mode margin at fast_cold with 0.5 pF, where
+# node 1 of biquad 1 kept 55 degrees with 0.87 pF (doc/notes/cm_node_loads.md).
+MIN_GROUND = {"node 1": 0.9e-12, "node 2": 0.0}
+
 # integrating capacitance of the replica, parasitics included
 REPLICA_TOTAL = 2.6e-12
 REPLICA_GROUND = 0.5e-12
@@ -54,11 +59,11 @@ def section_caps(f0, q, gain):
     return product / c2, c2
 
 
-def node_caps(total, inputs, input_cap, output_cap, wire_cap, trim=1.0):
+def node_caps(total, inputs, input_cap, output_cap, wire_cap, trim=1.0, min_ground=0.0):
     """Floating and to-VSS (per side) cap_cmim values of one node, in F."""
     total = total * trim
     parasitic = inputs * input_cap + OUTPUTS * output_cap + wire_cap
-    ground = GROUND_SHARE * total
+    ground = max(GROUND_SHARE * total, min_ground)
     floating = total - ground / 2 - parasitic
     if floating <= 0:
         raise ValueError(f"parasitics of {parasitic:.3g} F leave no room in {total:.3g} F")
@@ -87,7 +92,7 @@ def main(argv=None):
         totals = section_caps(f0, q, args.gain)
         for node, total in zip(("node 1", "node 2"), totals):
             floating, ground = node_caps(total, INPUTS[node], args.input_cap, args.output_cap, args.wire_cap,
-                                         args.trim)
+                                         args.trim, MIN_GROUND[node])
             print(f"{section} {node}: {total * 1e12:.3f} pF in all, floating {floating * 1e12:.3f} pF, "
                   f"to VSS {ground * 1e12:.3f} pF a side "
                   f"(squares of {cmim_side_um(floating):.2f} um and {cmim_side_um(ground):.2f} um)")

@@ -51,3 +51,15 @@ def test_parasitics_larger_than_the_node_fail():
 
 def test_cmim_side():
     assert filter_caps.cmim_side_um(1.5e-12) == pytest.approx(31.62, rel=1e-3)
+
+
+def test_least_ground_raises_a_light_node():
+    floating, ground = filter_caps.node_caps(1.6e-12, 1, 45e-15, 49e-15, 10e-15, min_ground=0.9e-12)
+    assert ground == pytest.approx(0.9e-12)
+    # the differential total is kept: floating plus half of each side's ground plus parasitics
+    assert floating + ground / 2 + 45e-15 + 2 * 49e-15 + 10e-15 == pytest.approx(1.6e-12)
+
+
+def test_least_ground_leaves_a_heavy_node():
+    _, ground = filter_caps.node_caps(4.0e-12, 1, 45e-15, 49e-15, 10e-15, min_ground=0.9e-12)
+    assert ground == pytest.approx(filter_caps.GROUND_SHARE * 4.0e-12)
