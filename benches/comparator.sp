@@ -114,7 +114,9 @@ if $out_low < $&half & $out_high > $&half
     let step = step + 1
   end
   let offset = 1000 * (held_low + held_high) / 2
+  let offset_abs = abs(offset)
   echo "offset_mv = $&offset"
+  echo "offset_abs_mv = $&offset_abs"
 else
   echo "error: the comparator does not flip between -10 mV and +10 mV, so no offset is printed"
 end

@@ -22,8 +22,14 @@ XMR2 X2 CLKI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMR3 O1 CLKI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMR4 O2 CLKI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* SR latch on equal pins, O1 falls first when INP > INN
-XNS OUT O1 OUTB VDD VSS sg13g2_nand2_1
-XNR OUTB O2 OUT VDD VSS sg13g2_nand2_1
+* equal loads on O1 and O2
+* The NAND latch loaded O1 and O2 by gate capacitances that depend on its held state, so it
+* favoured its last decision by about 0.6 mV at the replica. The inverters load both alike.
+XIS S O1 VDD VSS sg13g2_inv_1
+XIR R O2 VDD VSS sg13g2_inv_1
+
+* SR latch, O1 falls first when INP > INN
+XNS OUTB S OUT VDD VSS sg13g2_nor2_1
+XNR OUT R OUTB VDD VSS sg13g2_nor2_1
 
 .ends strongarm

@@ -32,4 +32,4 @@ The replica side of the hold capacitors now stays closed until SMP falls, so tha
 | fast_cold, no mismatch | +1.76 mV |
 | slow_hot, no mismatch | +1.64 mV |
 
-The fixed part of about +1.7 mV has not been traced to one cause. At typ the tap difference is 0.6 mV above its resting value when the taps are released, the gates are 1.4 mV apart just after their switches open, and the replica's held difference falls by 1.5 mV between the bench's reading at 124 ns and the strobe. The bench counts all of it as offset.
+At typ the tap difference is 0.6 mV above its resting value when the taps are released, the gates are 1.4 mV apart just after their switches open, and the replica's held difference falls by 1.5 mV between the bench's reading at 124 ns and the strobe. The bench counts all of it as offset. The fixed part of about +1.7 mV was later traced to the transfer and tap switches, the preamplifier's turn-on while the gates were held and the SR latch, and is mended as described in the note "Comparator systematic offset". The preamplifier now turns on with the transfer, after the gates float.
