@@ -1,11 +1,8 @@
 * cell
 VDD vdd 0 {vdd}
 
-* bias current from a mirror-like source
-IREF vdd irefs 10u
-RIREF irefs 0 2meg
-CIREF irefs 0 50f
-RISER irefs iref 100
+* bias current from the constant-gm reference, as in the filter
+XBIAS iref en enb vdd 0 cgm_bias
 
 * code and enable drive
 VC5 c5s 0 {vdd}
@@ -58,12 +55,18 @@ XPEER vcm vcm outp outn outp outn vcm vbn vbp vbc en enb vdd 0 gm_cell
 set num_threads=1
 set gain_low = 1000
 set worst_dev = 0
-set worst_comp = 0
-set worst_nocomp = 0
+set worst_excess = 0
 
-* sweep codes 0, 32 and 63 with and without the lead capacitors
-* The lead capacitors are removed by scaling the two gate capacitors by 1e-6, which needs the
-* schematic device names (run with --schematic until the layout labels them).
+* excess phase at typ, code 32 (benches/cell.sp run at typ)
+let typical = vector(5)
+let typical[0] = 0.3331
+let typical[1] = 0.0460
+let typical[2] = -0.1534
+let typical[3] = -0.3257
+let typical[4] = -0.5208
+compose freqs values 30e6 50e6 70e6 90e6 110e6
+
+* sweep codes 0, 32 and 63
 foreach code 0 32 63
   let b5 = floor($code/32)
   let b4 = floor($code/16) - 2*floor($code/32)
@@ -77,70 +80,42 @@ foreach code 0 32 63
   alter vc2 dc = $&b2*vsup
   alter vc1 dc = $&b1*vsup
   alter vc0 dc = $&b0*vsup
-  foreach comp 1 0
-    if $comp = 1
-      alter @n.xdut.xka.nsg13_lv_nmos[mult] = 1
-      alter @n.xdut.xkb.nsg13_lv_nmos[mult] = 1
-    else
-      alter @n.xdut.xka.nsg13_lv_nmos[mult] = 1e-6
-      alter @n.xdut.xkb.nsg13_lv_nmos[mult] = 1e-6
-    end
-    ac dec 40 10k 1g
-    compose freqs values 30e6 50e6 70e6 90e6 110e6
+  ac dec 40 10k 1g
 
-    * excess phase at typ, code 32, with the lead capacitors (benches/cell.sp run at typ)
-    let typical = vector(5)
-    let typical[0] = 0.0430
-    let typical[1] = -0.1150
-    let typical[2] = -0.2343
-    let typical[3] = -0.3422
-    let typical[4] = -0.4462
+  let h = v(outp) - v(outn)
+  let hdb = db(h)
+  let hph = cph(h)
+  meas ac gdc find hdb at=10k
+  let g3 = gdc - 3
+  meas ac fpole when hdb = g3
+  let low = $gain_low
+  if gdc < low
+    set gain_low = "$&gdc"
+  end
+  echo "code $code: gain $&gdc dB, pole $&fpole Hz"
 
-    let h = v(outp) - v(outn)
-    let hdb = db(h)
-    let hph = cph(h)
-    meas ac gdc find hdb at=10k
-    let g3 = gdc - 3
-    meas ac fpole when hdb = g3
-    if $comp = 1
-      let low = $gain_low
-      if gdc < low
-        set gain_low = "$&gdc"
-      end
+  * remove the finite-gain lead of the dominant pole
+  let k = 0
+  while k < 5
+    let f = freqs[k]
+    meas ac phf find hph at=$&f
+    let excess = phf*180/pi + 90 - atan(fpole/f)*180/pi
+    echo "code $code: $&f Hz excess $&excess deg"
+    let worst = $worst_excess
+    if abs(excess) > abs(worst)
+      set worst_excess = "$&excess"
     end
-    echo "code $code lead $comp: gain $&gdc dB, pole $&fpole Hz"
-
-    * remove the finite-gain lead of the dominant pole
-    let k = 0
-    while k < 5
-      let f = freqs[k]
-      meas ac phf find hph at=$&f
-      let excess = phf*180/pi + 90 - atan(fpole/f)*180/pi
-      echo "code $code lead $comp: $&f Hz excess $&excess deg"
-      if $comp = 1
-        let worst = $worst_comp
-        if abs(excess) > abs(worst)
-          set worst_comp = "$&excess"
-        end
-        let dev = excess - typical[k]
-        let worst = $worst_dev
-        if abs(dev) > abs(worst)
-          set worst_dev = "$&dev"
-        end
-      else
-        let worst = $worst_nocomp
-        if abs(excess) > abs(worst)
-          set worst_nocomp = "$&excess"
-        end
-      end
-      let k = k + 1
+    let dev = excess - typical[k]
+    let worst = $worst_dev
+    if abs(dev) > abs(worst)
+      set worst_dev = "$&dev"
     end
+    let k = k + 1
   end
 end
 
 echo "gain_db = $gain_low"
-echo "excess_phase_deg = $worst_comp"
-echo "excess_phase_nocomp_deg = $worst_nocomp"
+echo "excess_phase_deg = $worst_excess"
 * the row bounds the size of the deviation, either sign
 let dev_size = abs($worst_dev)
 echo "phase_dev_signed_deg = $worst_dev"

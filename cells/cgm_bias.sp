@@ -3,14 +3,14 @@
 
 * core pair, 1:4 with rppd degeneration
 * gm1 = ln(4)/R to 1/R from weak to strong inversion, so the unit current tracks 1/R
-XM1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1    $ gm/ID 7.7, long L against CLM
-XM2 VBP VBN NR VSS sg13_lv_nmos w=8u l=2u ng=4     $ four fingers of XM1, K = 4
+XM1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1    $ gm/ID 7.7, 16 um2 so the pair's offset moves the current by under 1%
+XM2 VBP VBN NR VSS sg13_lv_nmos w=16u l=4u ng=4    $ four fingers of XM1, K = 4
 XR1 NR VSS VSS rppd w=1u l=23u b=1                 $ 12 kOhm typ, 10 uA at 0.12 V
 
 * pmos mirror and IREF output
-XM3 VBN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2    $ VSG 0.65 V typ, leaves 0.3 V for XM2 at 1.14 V
-XM4 VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2    $ same as XM3
-XM5 IREF VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2   $ same as XM3, drain near VBN into the tail_dac diode
+XM3 VBN VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=4   $ VSG 0.65 V typ, leaves 0.3 V for XM2 at 1.14 V
+XM4 VBP VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=4   $ same as XM3
+XM5 IREF VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=4  $ same as XM3, drain near VBN into the tail_dac diode
 
 * power-down clamps
 XMP1 VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ switch, holds mirror off

@@ -2,27 +2,32 @@
 .subckt gm_cell INP INN OUTP OUTN CMSP CMSN VCM VBN VBP VBC EN ENB VDD VSS
 
 * triplet 24:1, 1:1, 1:24
-* outer pairs weak inversion, gm/ID 23, fT 3.1 GHz; ratio from the HD3 sweep in doc/notes/triplet_ratio.md
-XM1 DN INP XA VSS sg13_lv_nmos w=72u l=0.2u ng=24
-XM2 DP INN XA VSS sg13_lv_nmos w=3u l=0.2u ng=1
-* centre pair gm/ID 14, fT 8 GHz; two fingers, since wider centre devices raised HD3 tenfold
-XM3 DN INP YC VSS sg13_lv_nmos w=6u l=0.2u ng=2
-XM4 DP INN YC VSS sg13_lv_nmos w=6u l=0.2u ng=2
-XM5 DN INP XB VSS sg13_lv_nmos w=3u l=0.2u ng=1
-XM6 DP INN XB VSS sg13_lv_nmos w=72u l=0.2u ng=24
+* Outer pairs on a 4 um by 0.8 um unit, the large device as 24 fingers of the small one. The
+* 3.2 um2 unit and its moderate inversion bring the cell's Gm sigma to 0.49% (note Cell matching).
+XM1 DN INP XA VSS sg13_lv_nmos w=96u l=0.8u ng=24
+XM2 DP INN XA VSS sg13_lv_nmos w=4u l=0.8u ng=1
+* centre pair; L 0.4 um makes it linear enough for the weaker outer pairs to cancel its HD3
+XM3 DN INP YC VSS sg13_lv_nmos w=7.5u l=0.4u ng=2
+XM4 DP INN YC VSS sg13_lv_nmos w=7.5u l=0.4u ng=2
+XM5 DN INP XB VSS sg13_lv_nmos w=4u l=0.8u ng=1
+XM6 DP INN XB VSS sg13_lv_nmos w=96u l=0.8u ng=24
 
 * lead capacitors on the unbalanced sources
-* Inversion-mode gate capacitors (about 80 fF each) set the pole-zero pair that cancels the
-* cascode pole. Gate oxide was chosen over cap_cmim because it tracks the cascode's own
-* capacitance over corners (cap_cmim left 0.5 deg between typ and fast_cold).
-XKA XA VBC XA VSS sg13_lv_nmos w=26u l=0.3u ng=10
-XKB XB VBC XB VSS sg13_lv_nmos w=26u l=0.3u ng=10
+* Inversion-mode gate capacitors set the pole-zero pair that cancels the cascode pole. Gate oxide
+* was chosen over cap_cmim because it tracks the cascode's own capacitance over corners
+* (note Lead capacitance of the unbalanced pairs). 39 um centres the typical excess phase.
+XKA XA VBC XA VSS sg13_lv_nmos w=39u l=0.3u ng=15
+XKB XB VBC XB VSS sg13_lv_nmos w=39u l=0.3u ng=15
 
-* tails, 15:45:15 units of the tail_dac diode
-* gm/ID 14, fT 2.3 GHz; the centre pair carries 60% of the current for Gm/ID (doc/notes/triplet_ratio.md)
-XT1 XA VBN VSS VSS sg13_lv_nmos w=14.4u l=0.5u ng=15
-XT2 YC VBN VSS VSS sg13_lv_nmos w=43.2u l=0.5u ng=45
-XT3 XB VBN VSS VSS sg13_lv_nmos w=14.4u l=0.5u ng=15
+* stacked tails, 10:55:10 units of the tail_dac diode
+* Every unit is two parallel strings of two 0.96 um by 0.5 um devices in series (A on top, B below),
+* which keeps the unit's W/L and quadruples its area. The centre pair carries 73% of the current.
+XT1A XA VBN T1 VSS sg13_lv_nmos w=19.2u l=0.5u ng=20
+XT1B T1 VBN VSS VSS sg13_lv_nmos w=19.2u l=0.5u ng=20
+XT2A YC VBN T2 VSS sg13_lv_nmos w=105.6u l=0.5u ng=110
+XT2B T2 VBN VSS VSS sg13_lv_nmos w=105.6u l=0.5u ng=110
+XT3A XB VBN T3 VSS sg13_lv_nmos w=19.2u l=0.5u ng=20
+XT3B T3 VBN VSS VSS sg13_lv_nmos w=19.2u l=0.5u ng=20
 
 * cascodes
 * gm/ID 17, fT 4 GHz; wide for a low VDSAT, so the pair drains sit higher

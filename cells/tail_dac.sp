@@ -2,84 +2,89 @@
 .subckt tail_dac IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBN VBP VBC EN ENB VDD VSS
 
 * reference diode and mirrors
-* gm/ID 10 at 10 uA; the PMOS reference holds 20 units of I_u = 0.5 uA
-XR1 IREF IREF VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
-XR2 VPR IREF VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
-XR3 VPR VPR VDD VDD sg13_lv_pmos w=13u l=2u ng=20
+* 7:8 fingers of 1.5 um by 3 um, so the PMOS reference holds ten units of I_u = 8/7 uA.
+* The 31 and 36 um2 devices keep the mirror's current sigma near 0.5%.
+XR1 IREF IREF VSS VSS sg13_lv_nmos w=10.5u l=3u ng=7
+XR2 VPR IREF VSS VSS sg13_lv_nmos w=12u l=3u ng=8
+XR3 VPR VPR VDD VDD sg13_lv_pmos w=13u l=2u ng=10
 
 * cascode gate of the unit sources
-* A narrow long diode at 2 uA puts VPC about 0.8 V below VDD, which leaves the unit sources 0.35 V.
-XR4 VPC IREF VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+* One finger of XR1 (1.4 uA) into a narrow long diode puts VPC about 0.8 V below VDD, which
+* leaves the unit sources 0.35 V.
+XR4 VPC IREF VSS VSS sg13_lv_nmos w=1.5u l=3u ng=1
 XR5 VPC VPC VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 
-* offset of 20 units
-* 20 + code spans 4.15:1, which holds fast_cold near code 8 and slow_cold near code 55
-* unit source gm/ID 10, L 2 um for matching; cascode L 0.5 um
-XO1 SO VPR VDD VDD sg13_lv_pmos w=13u l=2u ng=20
-XO2 VBN VPC SO VDD sg13_lv_pmos w=20u l=0.5u ng=20
+* offset of 17 units
+* 17 + code spans 4.7:1 (note DAC range at slow_cold)
+* unit source 1.3 um by 2 um at gm/ID 10, cascode L 0.5 um
+XO1 SO VPR VDD VDD sg13_lv_pmos w=22.1u l=2u ng=17
+XO2 VBN VPC SO VDD sg13_lv_pmos w=34u l=0.5u ng=17
 
 * bit 0, 1 unit steered to VBN or dumped
 XI0 CODEB0 CODE0 VDD VSS sg13g2_inv_1
-XS0 S0 VPR VDD VDD sg13_lv_pmos w=0.65u l=2u ng=1
-XK0 K0 VPC S0 VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XA0 VBN CODEB0 K0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XB0 VSS CODE0 K0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XS0 S0 VPR VDD VDD sg13_lv_pmos w=1.3u l=2u ng=1
+XK0 K0 VPC S0 VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XA0 VBN CODEB0 K0 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB0 VSS CODE0 K0 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * bit 1, 2 units steered to VBN or dumped
 XI1 CODEB1 CODE1 VDD VSS sg13g2_inv_1
-XS1 S1 VPR VDD VDD sg13_lv_pmos w=1.3u l=2u ng=2
-XK1 K1 VPC S1 VDD sg13_lv_pmos w=2u l=0.5u ng=2
-XA1 VBN CODEB1 K1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XB1 VSS CODE1 K1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XS1 S1 VPR VDD VDD sg13_lv_pmos w=2.6u l=2u ng=2
+XK1 K1 VPC S1 VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XA1 VBN CODEB1 K1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XB1 VSS CODE1 K1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * bit 2, 4 units steered to VBN or dumped
 XI2 CODEB2 CODE2 VDD VSS sg13g2_inv_1
-XS2 S2 VPR VDD VDD sg13_lv_pmos w=2.6u l=2u ng=4
-XK2 K2 VPC S2 VDD sg13_lv_pmos w=4u l=0.5u ng=4
-XA2 VBN CODEB2 K2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XB2 VSS CODE2 K2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XS2 S2 VPR VDD VDD sg13_lv_pmos w=5.2u l=2u ng=4
+XK2 K2 VPC S2 VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XA2 VBN CODEB2 K2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XB2 VSS CODE2 K2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * bit 3, 8 units steered to VBN or dumped
 XI3 CODEB3 CODE3 VDD VSS sg13g2_inv_1
-XS3 S3 VPR VDD VDD sg13_lv_pmos w=5.2u l=2u ng=8
-XK3 K3 VPC S3 VDD sg13_lv_pmos w=8u l=0.5u ng=8
-XA3 VBN CODEB3 K3 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XB3 VSS CODE3 K3 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XS3 S3 VPR VDD VDD sg13_lv_pmos w=10.4u l=2u ng=8
+XK3 K3 VPC S3 VDD sg13_lv_pmos w=16u l=0.5u ng=8
+XA3 VBN CODEB3 K3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XB3 VSS CODE3 K3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * bit 4, 16 units steered to VBN or dumped
 XI4 CODEB4 CODE4 VDD VSS sg13g2_inv_1
-XS4 S4 VPR VDD VDD sg13_lv_pmos w=10.4u l=2u ng=16
-XK4 K4 VPC S4 VDD sg13_lv_pmos w=16u l=0.5u ng=16
-XA4 VBN CODEB4 K4 VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XB4 VSS CODE4 K4 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XS4 S4 VPR VDD VDD sg13_lv_pmos w=20.8u l=2u ng=16
+XK4 K4 VPC S4 VDD sg13_lv_pmos w=32u l=0.5u ng=16
+XA4 VBN CODEB4 K4 VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XB4 VSS CODE4 K4 VDD sg13_lv_pmos w=8u l=0.13u ng=1
 
 * bit 5, 32 units steered to VBN or dumped
 XI5 CODEB5 CODE5 VDD VSS sg13g2_inv_1
-XS5 S5 VPR VDD VDD sg13_lv_pmos w=20.8u l=2u ng=32
-XK5 K5 VPC S5 VDD sg13_lv_pmos w=32u l=0.5u ng=32
-XA5 VBN CODEB5 K5 VDD sg13_lv_pmos w=8u l=0.13u ng=1
-XB5 VSS CODE5 K5 VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XS5 S5 VPR VDD VDD sg13_lv_pmos w=41.6u l=2u ng=32
+XK5 K5 VPC S5 VDD sg13_lv_pmos w=64u l=0.5u ng=32
+XA5 VBN CODEB5 K5 VDD sg13_lv_pmos w=16u l=0.13u ng=1
+XB5 VSS CODE5 K5 VDD sg13_lv_pmos w=16u l=0.13u ng=1
 
-* tail diode of six units
-* Every cell tail repeats this 0.96 um by 0.5 um unit (gm/ID 14). Six units, not seven, give
-* each DAC unit 7/6 of the tail current that the calibrated codes at the corners asked for.
-* Nine cells load VBN with about 2 pF.
-XN1 VBN VBN VSS VSS sg13_lv_nmos w=5.76u l=0.5u ng=6
+* tail diode of 12 stacked units
+* Stacked like the cell tails (two parallel strings of two 0.96 um by 0.5 um devices a unit, A on
+* top), so the mirror ratio holds. The stacked tails of nine cells load VBN with about 11 pF, so
+* the diode runs at twice the former DAC current, which settles a code step to 1% in about 70 ns.
+XN1A VBN VBN NDM VSS sg13_lv_nmos w=23.04u l=0.5u ng=24
+XN1B NDM VBN VSS VSS sg13_lv_nmos w=23.04u l=0.5u ng=24
 
 * load replica for VBP
-* 28 tail units through a cascode into 40 load fingers, so the code-tracking loads carry
+* 28 stacked tail units through a cascode into 40 load fingers, so the code-tracking loads carry
 * about 75% of the side current and the CMFB loads the rest. Nine cells put about 24 pF on
 * VBP, so a full-scale step settles to 1% in 93 ns and the CMFB carries the error meanwhile.
-XP1 RT VBN VSS VSS sg13_lv_nmos w=26.88u l=0.5u ng=28
+XP1A RT VBN RTM VSS sg13_lv_nmos w=53.76u l=0.5u ng=56
+XP1B RTM VBN VSS VSS sg13_lv_nmos w=53.76u l=0.5u ng=56
 XP2 VBP VBC RT VSS sg13_lv_nmos w=24u l=0.3u ng=8
 XP3 VBP VBP VDD VDD sg13_lv_pmos w=104u l=2u ng=40
 
 * cascode replica for VBC
 * Fed from VPR, not VBP, because a VBP feed let VBC and VBP latch at zero current.
-* The bottom diode (gm/ID 10) holds the pair drains near 0.46 V at typ.
-XQ1 VBC VPR VDD VDD sg13_lv_pmos w=26u l=2u ng=40
+* The narrow bottom diode runs in strong inversion, so its VGS rises when hot and offsets the
+* falling VT of the fast corners (VBC 0.97 V at ff, 1.14 V, 85 C against 0.84 V with 1.5 um).
+XQ1 VBC VPR VDD VDD sg13_lv_pmos w=23.4u l=2u ng=18
 XQ2 VBC VBC QD VSS sg13_lv_nmos w=6u l=0.3u ng=2
-XQ3 QD QD VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1
+XQ3 QD QD VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
 
 * power-down clamps
 XZ1 VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -47,3 +47,27 @@ A PMOS cross-coupled pair with a VBP tail (one narrow load finger) shares VDD - 
 Raising the tail's share of headroom so that cold corners starve the pair does not help, because fast_cold (ff, 1.32 V) has more tail headroom than slow_hot.
 
 A regulated cascode was not simulated. Within a few microamperes per booster its loop crosses near 50 MHz, so it would raise the DC gain but leave the conductance in the 30 to 110 MHz band almost unchanged and move the excess phase.
+
+## Third attempt: resized cell and cascode bias
+
+The cell was resized for matching (Cell matching, Resized cell) and VBC was raised (Cascode bias), which was expected to give the outer pairs more drain voltage and a higher output resistance at the cascode source. benches/cell.sp now takes its bias from cgm_bias, as the filter does (`signoff sim signoff/majolica.toml cell --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 2`, schematic).
+
+| Corner | gain_db, second attempt | gain_db, third attempt | code 0, 32, 63 |
+|---|---|---|---|
+| typ | 35.7 | 34.6 | 35.7, 35.3, 34.6 dB |
+| slow_hot | 30.1 | 26.3 | 32.1, 31.6, 26.3 dB |
+| slow_cold | 36.6 | 39.4 | 43.3, 40.9, 39.4 dB |
+| fast_cold | 43.5 | 44.2 | 48.4, 46.4, 44.2 dB |
+
+The row is still missed at slow_hot, now by 7.7 dB. At code 63 the centre tail runs 123 mV below its VDSAT, so the cell's NMOS current falls short of the VBP replica's, and the output common mode rises to 0.75 V. The code-tracking loads then sit 77 mV from their own VDSAT and present 29 uS a side against 12 uS at typ. The 0.8 um outer pairs keep only 20 to 44 mV at slow_hot, so their output conductance (92 uS a device) lowers the cascode's output resistance as well. Variants that were run at the five corners of the cell bench and dropped:
+
+| Variant | typ | slow_hot | fast, 1.14 V, 85 C |
+|---|---|---|---|
+| as committed | 34.6 dB | 26.3 dB | 22.0 dB |
+| code-tracking loads 32 fingers instead of 35 | 31.0 dB | 28.0 dB | 20.7 dB |
+| CMFB loads 12 um instead of 18 um | 24.6 dB | 23.2 dB | 11.6 dB |
+| VBP replica cascode 6 um instead of 24 um | 33.8 dB | 28.2 dB | 23.3 dB |
+| cascodes 78 um by 0.3 um | 32.8 dB | 26.6 dB | 23.0 dB |
+| VBC bottom diode 0.45 um instead of 0.6 um | 31.7 dB | 26.2 dB | 21.9 dB |
+
+No variant reaches 34 dB at slow_hot without losing it at typ. The common mode has little range at slow_hot and code 63 in either direction, because the 1.14 V supply is shared by the PMOS loads, the output swing and an NMOS stack that the 0.8 um outer devices made taller.

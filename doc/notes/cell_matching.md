@@ -1,10 +1,12 @@
 # Cell matching
 
-The calibration trims the replica's gm_cell, and the filter follows only as far as its eight cells match that one cell. The budget allows +-1.8% of cutoff (3 sigma) for all replica-to-filter mismatch, so one cell's Gm should spread by about 0.5% sigma or less. The committed cell (triplet 24:1, 1:1, 1:24 with 3 um by 0.2 um units) spreads by 1.4%, and the small devices of the unbalanced pairs cause most of it.
+The calibration trims the replica's gm_cell, and the filter follows only as far as its eight cells match that one cell. Each damping cell also sets its section's Q against its own integrators, which the calibration cannot see (Cutoff outliers with mismatch), so the revised budget asks for a cell Gm sigma of 0.5% or less. The former cell (triplet 24:1, 1:1, 1:24 with 3 um by 0.2 um units) spread by 1.4%, and the small devices of the unbalanced pairs caused most of it. The resized cell at the end of this note spreads by 0.49%.
 
-## Measurement
+## Former cell
 
-Every figure below is from typ (tt, 1.2 V, 27 C) at code 23, with 30 fixed-seed mismatch samples drawn by signoff (`signoff sim build/scratch/match.toml match --corner typ --samples 30 -j 2`). The bench holds each cell's outputs at 0.70 V with voltage sources and reads the differential output current at 10 MHz for a 1 V differential input. It also reads the chord Gm from 0 to 42 mV at DC, which is what the replica integrates once its offset period has subtracted the zero-input current. Many cells share one tail_dac in each sample, and that tail_dac is a copy without mismatch, because its errors are common to the replica and the filter and cancel in the trim. The cell is the committed version of gm_cell.sp (without the cross-coupled pair, which carries no signal current with the outputs held).
+### Measurement
+
+Every figure below is from typ (tt, 1.2 V, 27 C) at code 23, with 30 fixed-seed mismatch samples drawn by signoff (`signoff sim build/scratch/match.toml match --corner typ --samples 30 -j 2`). The bench holds each cell's outputs at 0.70 V with voltage sources and reads the differential output current at 10 MHz for a 1 V differential input. It also reads the chord Gm from 0 to 42 mV at DC, which is what the replica integrates once its offset period has subtracted the zero-input current. Many cells share one tail_dac in each sample, and that tail_dac is a copy without mismatch, because its errors are common to the replica and the filter and cancel in the trim. The cell is the former version of gm_cell.sp (without the cross-coupled pair, which carries no signal current with the outputs held).
 
 Groups were isolated by switching off the kit's mismatch (`mm_ok=0`) on every other device of a copy of the cell, so each line is that group's own contribution.
 
@@ -24,14 +26,14 @@ Nine cells in each sample were read as one replica and eight filter cells. The m
 
 This accounts for the budget failure but not for the worst samples of cutoff_mismatch (33.5 MHz, 13% below nominal), which are about eight of these sigmas out. A 0.33 dB change in the filter's DC gain, as in sample 12, is about 2 sigma of the ratio of two cells (2.0%), so it fits. The rest of the low cutoffs needs another cause in the ac bench's calibrated path, which this study did not look for.
 
-## Resizing
+### Resizing
 
 Copies of the cell were measured the same way. In every copy the ratio stays 24:1 and the centre pair stays at two 3 um by 0.2 um fingers. "Stacked tails" means every tail unit is replaced by two parallel strings of two 0.96 um by 0.5 um units in series, which keeps the unit's W/L and quadruples its area. Cost figures come from a nominal run of the cost bench (`signoff sim build/scratch/match_cost.toml cost --corner typ --samples 0`). It uses the same held-output setup, with the input capacitance taken from the input current at 10 MHz, HD3 from a 200 mVpp differential 4 MHz tone at code 0 over four periods, and the phase of the short-circuit Gm against its 1 MHz value. The short-circuit phase omits the loaded node, so read it as the change in excess phase, not the cell bench's figure.
 
 | Variant | sigma(Gm)/Gm | chord | Gm, code 23 | input capacitance | HD3, code 0 | Gm phase, 40 / 110 MHz |
 |---|---|---|---|---|---|---|
-| committed, unit 3 um by 0.2 um | 1.43% | 1.46% | 0.524 mS | 43.7 fF | -50.9 dB | -0.17 / -0.50 deg |
-| committed, stacked tails | 1.43% | 1.49% | 0.511 mS | 43.4 fF | -50.1 dB | -0.06 / -0.18 deg |
+| former, unit 3 um by 0.2 um | 1.43% | 1.46% | 0.524 mS | 43.7 fF | -50.9 dB | -0.17 / -0.50 deg |
+| former, stacked tails | 1.43% | 1.49% | 0.511 mS | 43.4 fF | -50.1 dB | -0.06 / -0.18 deg |
 | unit 12 um by 0.2 um | 1.39% | 1.43% | 0.543 mS | 150 fF | -40.1 dB | -2.07 / -5.79 deg |
 | unit 6 um by 0.4 um | 1.04% | 1.04% | 0.534 mS | 108 fF | -56.3 dB | -1.08 / -3.03 deg |
 | unit 6 um by 0.4 um, stacked tails | 0.81% | 0.87% | 0.519 mS | 107 fF | -57.9 dB | -0.98 / -2.76 deg |
@@ -42,24 +44,72 @@ Copies of the cell were measured the same way. In every copy the ratio stays 24:
 
 A wider unit alone helps little, because the wider unbalanced pairs go deeper into weak inversion and take a larger share of the Gm, so their tails count for more (1.2% in the 12 um copy). A longer unit helps most, since it raises the area and moves the unbalanced pairs toward moderate inversion. The tails must grow as well once the small devices no longer dominate. The tail unit count is unchanged in every copy, so Gm per current moves with Gm.
 
-HD3 from this bench moved by up to 2 dB between two runs of the same committed cell (-50.9 and -52.9 dB), so differences smaller than that are not significant.
+HD3 from this bench moved by up to 2 dB between two runs of the same former cell (-50.9 and -52.9 dB), so differences smaller than that are not significant.
 
-## Proposal
+### Outcome of the first study
 
-Only the 3 um by 0.8 um unit with stacked tails reaches 0.5% (0.47% small-signal, 0.58% chord). It is not ready to use, for three reasons:
+Only the 3 um by 0.8 um unit with stacked tails reached 0.5%, but its HD3 at code 0 was -39.0 dB, its input capacitance doubled and its Gm phase lagged by a further 0.4 to 1.1 degrees. Its Gm per current fell by 5%, about half of it from the stacked tails, which carry less current than single units under the same VBN. The second study below starts from there.
 
-- HD3 at code 0 is -39.0 dB against the -46 dB limit, because the 24:1 ratio and the 15:45:15 split were tuned for 0.2 um. The ratio and split must be swept again at L = 0.8 um, as in triplet_ratio.md.
-- The input capacitance doubles to about 96 fF differential. Every filter node must be recomputed with `scripts/filter_caps.py --input-cap`, and biquad 1 node 2 then holds about 0.29 pF of cell input out of 0.73 pF.
-- The Gm phase lags by a further 0.4 to 1.1 degrees from 40 to 110 MHz, so the lead capacitors XKA and XKB must be resized and the phase spread checked at every corner with the cell bench.
-
-Gm per current falls by 5% (0.498 against 0.524 mS at the same tail current). About half of that comes from the stacked tails, which carry less current than single units. The tail_dac diode should be stacked the same way to restore the ratio, and the tail headroom at slow_hot, code 63, must be checked again.
-
-The 6 um by 0.4 um unit with stacked tails keeps HD3 (-57.9 dB), but it reaches only 0.81%, which is a 3-sigma cutoff error of about 2.6%. It fits only if the budget table gives this line more of the margin.
-
-## Not run
+### Not run in the first study
 
 Only typ was simulated, and only code 23 (code 0 for HD3). No candidate was run through the cell, thd or ac benches. The effect on cutoff_mismatch is inferred from the Gm figures and was not simulated.
 
-## Files
+### Files of the first study
 
 Scratch files are under build/scratch/match/: `mkmatch.py` writes the cell copies, the mismatch bench and `build/scratch/match.toml` (study) or `match2.toml` (the candidates with stacked tails, given a third argument). `mkcost.py` writes the cost bench for `build/scratch/match_cost.toml`, and `stats.py` (tests in `test_stats.py`) pools the samples. Results are in `stats30.txt`, `stats30_final.txt`, `cost_round1.log` and `cost.log`.
+
+## Resized cell
+
+The cell now uses a 4 um by 0.8 um unit for the unbalanced pairs (24:1, large device as 24 fingers of the small one), a centre pair of two 3.75 um by 0.4 um fingers a side, and stacked tails of 10, 55 and 10 units. Its Gm sigma is 0.49% at the typical code.
+
+### Bench
+
+The scratch bench puts 30 copies of the cell on one tail_dac without mismatch, holds every output at 0.70 V and reads each cell's differential output current at 10 MHz for a 1 V differential input. Three seeds give 90 cells. IREF is an ideal 10 uA here, because the bias chain is common to all cells and is studied separately (see DAC range). The cost figures come from a single cell in the same setup: HD3 from a 4 MHz tone of 200 mVpp differential at code 0 over four periods, the input capacitance from the input current at 10 MHz, and the phase of the short-circuit Gm at 110 MHz against 1 MHz. A DC sweep of the same cell (the third-order coefficient of a fifth-order fit over +-100 mV) was used to screen candidates, and every candidate in the table was then run in transient.
+
+    python3 build/cellwork/gen/mm_run.py NAME '{"wu":4,"lu":0.8,...}'
+    python3 build/cellwork/gen/sweep.py BASE GRID
+    python3 build/cellwork/gen/dcgrid.py BASE GRID
+
+These scripts and their results are under build/cellwork/ (not tracked). Every figure is typ (tt, 1.2 V, 27 C), schematic, at code 22 of the DAC law of its time unless stated.
+
+### Candidates
+
+| Outer unit | Centre pair, a side | Tails | sigma(Gm)/Gm | Gm | HD3, code 0 | Input capacitance |
+|---|---|---|---|---|---|---|
+| 3 um by 0.2 um (former cell) | 2 x 3 um by 0.2 um | 15:45:15, single | 1.25% (60 cells) | 0.523 mS | -50.7 dB | 43.6 fF |
+| 3 um by 0.8 um | 2 x 3 um by 0.2 um | 15:45:15 | 0.54% (60 cells) | 0.520 mS | -39.1 dB | 96 fF |
+| 3 um by 0.8 um | 2 x 2 um by 0.2 um | 10:55:10 | 0.52% | 0.467 mS | -46.4 dB | 91 fF |
+| 3 um by 0.8 um | 2 x 2.5 um by 0.2 um | 10:55:10 | 0.48% | 0.512 mS | -42.0 dB | 93 fF |
+| 4 um by 0.6 um | 2 x 2.5 um by 0.2 um | 10:55:10 | 0.56% | 0.518 mS | -47.6 dB | 95 fF |
+| 4 um by 0.6 um | 2 x 3.75 um by 0.4 um | 10:55:10 | 0.54% | 0.523 mS | -48.3 dB | 104 fF |
+| 4 um by 0.8 um | 2 x 3.75 um by 0.4 um | 10:55:10 | 0.45% | 0.520 mS | -45.0 dB | 132 fF |
+
+The 0.8 um outer devices sit in moderate inversion, so their gm follows a VT offset less than in weak inversion, and that is what brings the sigma down. They also expand less, so a 24:1 triplet with a 0.2 um centre pair keeps a compressive third order (-39 dB). The outer pairs' share cannot grow to fix it, because more outer tail current moves them further into moderate inversion (15:45:15 gives -39 dB, 20:35:20 -38 dB, 25:25:25 -37 dB at n = 24). The centre pair has to become more linear instead. A 0.4 um centre pair of the same W/L has a higher gm/ID than the 0.2 um one (no velocity saturation) and less third order, and 10:55:10 then cancels to -45 to -48 dB.
+
+The last row is the cell. Its input capacitance of 132 fF falls to 112 to 117 fF once VBC is raised (see Cascode bias), because the outer pairs then leave the linear region. Its HD3 at code 0 with the final VBC is -45.3 dB at typ, 0.7 dB short of the -46 dB target.
+
+### The cell's own figures
+
+| Quantity (typ, schematic) | Value |
+|---|---|
+| sigma(Gm)/Gm, code 17, 90 cells | 0.49% |
+| Gm at code 23, held outputs, cgm_bias into tail_dac | 0.551 mS |
+| cell current at code 23, CMFB included | 306 uA |
+| HD3 at code 0, 200 mVpp | -45.3 dB |
+| sigma(Gm)/Gm, code 22, 90 cells | 0.48% |
+| share of the small outer devices (XM2, XM5), 60 cells | 0.32% |
+| share of the tails | 0.30% |
+| share of the centre pair | 0.14% |
+| share of the large outer devices | 0.07% |
+
+The small devices and the tails now count about equally. The next step down would take a longer tail unit, and every VBN device of the IP shares that unit.
+
+### Cost in the filter
+
+The input capacitance rises from 44 to 112 fF differential and the output capacitance from 52 to 58 fF (typ, code 17, schematic, cgm_bias into tail_dac). The filter capacitors must be recomputed with `scripts/filter_caps.py` for these figures. The replica's input switches and the ladder's input taps now charge 2.6 times the gate capacitance at the start of every integration, which costs about two codes at typ (DAC range at slow_cold, last section).
+
+The 0.8 um outer devices have a VT about 70 mV below that of the 0.2 um devices, and at their small current their VGS is about 0.31 V. That leaves the outer pairs and the cascodes too little drain voltage between them (Cascode bias and input-pair headroom), and at slow_hot the replica no longer reaches the comparator threshold at any code. This must be solved before the resized cell can be used.
+
+### Not run
+
+The ac bench was not run with mismatch samples, so cutoff_mismatch is inferred from the Gm sigma and the weights of Cutoff outliers with mismatch (a cutoff sigma of about 2.3 x 0.49% = 1.1%). The filter capacitors were not recomputed, so no cutoff figure of the resized cell exists yet.

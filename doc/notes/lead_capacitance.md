@@ -11,3 +11,9 @@ A floating cap_cmim between XA and XB (about 55 fF) cancelled the lag at typ to 
 Each source node now carries an inversion-mode NMOS gate capacitor (26 um by 0.3 um, gate on VBC, source and drain on the node, about 90 fF). Its oxide capacitance tracks the cascode's Cgs, as the reference does with scaled tail devices. At code 0 to 63 the excess phase from 30 to 110 MHz is now within -0.19 to +0.22 degrees at typ, -0.16 to +0.19 at fast_cold and -0.19 to +0.32 at slow_hot.
 
 With the 15:45:15 tail split the same capacitors leave the cell within -0.60 to +0.12 degrees from 30 to 110 MHz at every corner and code. Against the typical profile (code 32) the deviation is -0.11 degrees at typ, -0.14 at slow_hot, +0.13 at fast_cold and +0.54 at slow_cold. Scaling the capacitors by 1.25 shifts every corner by about +0.3 degrees and does not reduce the slow_cold deviation, which is a slope over frequency (less cascode lag when cold) and not an offset.
+
+## Resize for the 0.8 um pairs
+
+The 0.8 um outer devices put more capacitance on the pair drains and on XA and XB, and with the former 26 um capacitors the loaded cell lagged by 4.3 degrees at typ (benches/cell.sp, worst of codes 0, 32, 63 from 30 to 110 MHz, schematic). Part of that lag was the outer pairs running in the linear region. Once VBC was raised (Cascode bias) the same capacitors left -2.2 degrees, 52 um gave +1.0 degree and 39 um gives -0.71 degrees at typ, -0.76 at fast_cold, -0.84 at slow_cold and -1.07 at slow_hot. The capacitors are now 39 um by 0.3 um (15 fingers).
+
+The typical profile of the cell bench was taken again from the typ run of the resized cell at code 32 (+0.333, +0.046, -0.153, -0.326, -0.521 degrees at 30, 50, 70, 90 and 110 MHz). The deviation from it is 0.19 degrees at typ, 0.23 at fast_cold, 0.32 at slow_cold and 0.55 at slow_hot (`signoff sim signoff/majolica.toml cell --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 2`), so cell_phase_spread is still missed at slow_hot and slow_cold. In every corner the worst point is code 0 at 110 MHz, where the cascode pole moves with the lower tail current, so the spread is again a slope over frequency that no capacitor size removes.

@@ -1,6 +1,6 @@
 # Triplet ratio
 
-The gm_cell input stage is a current-addition triplet of sg13_lv_nmos pairs with ratios n:1, 1:1 and 1:n, all at L = 0.2 um with 3 um fingers, the centre pair two fingers a side and each pair on a tail of 25 units. The outer pairs sit in weak inversion (gm/ID near 23), so their built-in offset grows with ln(n) and a larger n than the square-law optimum is needed to flatten the composite gm over +-100 mV.
+The gm_cell input stage is a current-addition triplet of sg13_lv_nmos pairs with ratios n:1, 1:1 and 1:n. The sweeps below, up to the section on the 0.8 um unit, were made on the former cell, all at L = 0.2 um with 3 um fingers, the centre pair two fingers a side and each pair on a tail of 25 units. The outer pairs sit in weak inversion (gm/ID near 23), so their built-in offset grows with ln(n) and a larger n than the square-law optimum is needed to flatten the composite gm over +-100 mV.
 
 ## Sweep
 
@@ -31,3 +31,24 @@ With equal tails the outer pairs take two thirds of the current and give about o
 | HD3, 200 mVpp | -50.9 dB | -68.3 dB | -60.2 dB | -54.2 dB |
 
 Gm rises as the tail current to the power 0.65 over the whole range (0.68 from code 0 to 22).
+
+## Sweep at the 0.8 um unit
+
+The outer unit was lengthened for matching (Cell matching, Resized cell). At 0.8 um the outer devices sit in moderate inversion, so they expand less than the weak-inversion 0.2 um devices and the former centre pair (two 3 um by 0.2 um fingers) leaves a compressive third order. The sweep used a scratch copy of the cell with the outputs held at 0.70 V, tails fed from tail_dac with 10 uA into IREF, HD3 from a 200 mVpp differential 4 MHz tone at code 0 over four periods (`python3 build/cellwork/gen/sweep.py`), typ, schematic.
+
+| Outer unit | n | Tails | Centre pair, a side | HD3 code 0 | Gm code 22 |
+|---|---|---|---|---|---|
+| 3 um by 0.8 um | 8 | 15:45:15 | 2 x 3 um by 0.2 um | -35.7 dB | 0.592 mS |
+| 3 um by 0.8 um | 16 | 15:45:15 | 2 x 3 um by 0.2 um | -37.9 dB | 0.545 mS |
+| 3 um by 0.8 um | 24 | 15:45:15 | 2 x 3 um by 0.2 um | -39.1 dB | 0.520 mS |
+| 3 um by 0.8 um | 24 | 10:55:10 | 2 x 3 um by 0.2 um | -39.4 dB | 0.549 mS |
+| 3 um by 0.8 um | 24 | 20:35:20 | 2 x 3 um by 0.2 um | -38.3 dB | 0.482 mS |
+| 3 um by 0.8 um | 32 | 20:35:20 | 2 x 3 um by 0.2 um | -39.0 dB | 0.465 mS |
+| 3 um by 0.8 um | 24 | 10:55:10 | 2 x 2 um by 0.2 um | -46.4 dB | 0.467 mS |
+| 4 um by 0.8 um | 24 | 10:55:10 | 2 x 3.75 um by 0.4 um | -45.0 dB | 0.520 mS |
+| 4 um by 0.8 um | 24 | 12:51:12 | 2 x 3.75 um by 0.4 um | -45.2 dB | 0.513 mS |
+| 4 um by 0.8 um | 24 | 10:55:10 | 2 x 5 um by 0.5 um | -43.8 dB | 0.532 mS |
+
+Neither n nor the split moves HD3 past -40 dB while the centre pair stays at 0.2 um, so the centre pair was made more linear. A 0.4 um centre pair of the same W/L gives more Gm per current than the 0.2 um one and a smaller third order, and the triplet then cancels at n = 24 with 10:55:10. Outer units in moderate or strong inversion (1 to 2 um by 1.2 to 2.4 um) expand too little for any n from 4 to 12 (DC estimate -34 to -37 dB).
+
+The cell uses 4 um by 0.8 um, n = 24, 10:55:10 and a 2 x 3.75 um by 0.4 um centre pair. With VBC at its new level the outer pairs leave the linear region and HD3 at code 0 is -45.3 dB at typ, 0.7 dB short of the -46 dB target. In the filter (benches/thd.sp, calibrated, schematic, filter capacitors not recomputed) THD is -49.3 dB at typ (code 23) and -45.9 dB at fast_cold (code 6), against the -40 dB row (`signoff sim signoff/majolica.toml thd --corner typ,fast_cold --samples 0 -j 2`).
