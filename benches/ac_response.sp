@@ -1,4 +1,4 @@
-ac bench, response: AC and noise at the code that cal_sar found, then at the mid code
+ac bench, response: AC at the code of code.inc, and noise where it is the calibrated one
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/biquad.sp
@@ -8,6 +8,7 @@ ac bench, response: AC and noise at the code that cal_sar found, then at the mid
 .include $ROOT/benches/ac_dut.inc
 .include code.inc
 .csparam vsup={vdd}
+.csparam calibrated={calibrated}
 
 * supplies and reference
 VDD vdd 0 {vdd}
@@ -45,29 +46,23 @@ op
 let iref_ac_mv = v(xcore.iref) * 1e3
 echo "iref_ac_mv = $&iref_ac_mv"
 
-* response at the calibrated code
+* response at this code
+* The mid code runs in an ngspice process of its own, because an operating point reached by
+* altering the code from the calibrated one failed to converge.
 ac dec 40 1meg 1g
 let gain_db = vdb(outp, outn)
 let phase_rad = cph(v(outp) - v(outn))
-wrdata ac_calibrated.txt gain_db phase_rad
+if calibrated = 1
+  wrdata ac_calibrated.txt gain_db phase_rad
 
-* noise at the calibrated code
-* the first point of the sweep is 4 MHz
-noise v(outp, outn) vdiff dec 10 4meg 10meg
-setplot noise1
-let vn_in_nv = inoise_spectrum[0] * 1e9
-echo "vn_in_nv = $&vn_in_nv"
-
-* mid code, uncalibrated
-alter vc5 dc = $&vsup
-alter vc4 dc = 0
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
-ac dec 40 1meg 1g
-let gain_db = vdb(outp, outn)
-let phase_rad = cph(v(outp) - v(outn))
-wrdata ac_mid_code.txt gain_db phase_rad
+  * noise at the calibrated code
+  * the first point of the sweep is 4 MHz
+  noise v(outp, outn) vdiff dec 10 4meg 10meg
+  setplot noise1
+  let vn_in_nv = inoise_spectrum[0] * 1e9
+  echo "vn_in_nv = $&vn_in_nv"
+else
+  wrdata ac_mid_code.txt gain_db phase_rad
+end
 .endc
 .end

@@ -73,15 +73,19 @@ def calibrated_code(figures, vdd):
     return int(code)
 
 
-def code_params(code):
-    """Return the .param lines that set the six code bits."""
-    return "".join(f".param bit{bit}={(code >> bit) & 1}\n" for bit in range(5, -1, -1))
+MID_CODE = 32
+
+
+def code_params(code, calibrated):
+    """Return the .param lines that set the six code bits, and whether the code is the calibrated one."""
+    lines = "".join(f".param bit{bit}={(code >> bit) & 1}\n" for bit in range(5, -1, -1))
+    return lines + f".param calibrated={int(calibrated)}\n"
 
 
 def check_same_sample(calibration, response):
     """Fail unless both decks read the same reference diode voltage."""
-    if "iref_ac_mv" not in response or "vn_in_nv" not in response:
-        raise MeasureError("the response deck printed no reference or noise")
+    if "iref_ac_mv" not in response:
+        raise MeasureError("the response deck printed no reference")
     difference = response["iref_ac_mv"] - calibration["iref_cal_mv"]
     if abs(difference) > SAME_SAMPLE_MV:
         raise MeasureError(f"the decks drew different samples: reference {calibration['iref_cal_mv']:.4f} mV "
@@ -126,11 +130,15 @@ def main():
         code = calibrated_code(calibration, vdd)
         print(f"ac_bench: cal_sar found code {code}", flush=True)
 
-        # AC and noise at that code
-        (folder / "code.inc").write_text(code_params(code))
-        response = figures_of(run_deck(render(RESPONSE.read_text(), folder, header, netlist),
-                                       folder, "response.sp"))
+        # AC and noise at that code, then AC at the mid code
+        deck = render(RESPONSE.read_text(), folder, header, netlist)
+        (folder / "code.inc").write_text(code_params(code, calibrated=True))
+        response = figures_of(run_deck(deck, folder, "response.sp"))
         check_same_sample(calibration, response)
+        if "vn_in_nv" not in response:
+            raise MeasureError("the response deck printed no noise")
+        (folder / "code.inc").write_text(code_params(MID_CODE, calibrated=False))
+        check_same_sample(calibration, figures_of(run_deck(deck, folder, "response_mid.sp")))
         cutoff, deviation = response_figures(folder / "ac_calibrated.txt")
         cutoff_mid, _ = response_figures(folder / "ac_mid_code.txt")
     except (MeasureError, OSError) as error:

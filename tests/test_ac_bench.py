@@ -55,14 +55,19 @@ def test_unfinished_or_impossible_code_fails(figures):
 
 
 def test_code_params_bit_order():
-    lines = ac_bench.code_params(37).splitlines()
+    lines = ac_bench.code_params(37, calibrated=True).splitlines()
     assert lines == [".param bit5=1", ".param bit4=0", ".param bit3=0",
-                     ".param bit2=1", ".param bit1=0", ".param bit0=1"]
+                     ".param bit2=1", ".param bit1=0", ".param bit0=1", ".param calibrated=1"]
 
 
 def test_code_params_of_one_is_not_thirty_two():
-    assert ".param bit0=1" in ac_bench.code_params(1)
-    assert ".param bit5=0" in ac_bench.code_params(1)
+    assert ".param bit0=1" in ac_bench.code_params(1, calibrated=True)
+    assert ".param bit5=0" in ac_bench.code_params(1, calibrated=True)
+
+
+def test_code_params_of_the_mid_code():
+    lines = ac_bench.code_params(ac_bench.MID_CODE, calibrated=False).splitlines()
+    assert lines[0] == ".param bit5=1" and lines[-1] == ".param calibrated=0"
 
 
 def test_render_fills_paths_and_links_includes(tmp_path):
@@ -141,6 +146,6 @@ def test_same_sample_passes():
     ac_bench.check_same_sample({"iref_cal_mv": 431.90}, {"iref_ac_mv": 431.92, "vn_in_nv": 20.0})
 
 
-def test_response_without_noise_fails():
+def test_response_without_reference_fails():
     with pytest.raises(MeasureError):
-        ac_bench.check_same_sample({"iref_cal_mv": 431.9}, {"iref_ac_mv": 431.9})
+        ac_bench.check_same_sample({"iref_cal_mv": 431.9}, {"vn_in_nv": 20.0})
