@@ -30,26 +30,26 @@ Each change was simulated on copies of the two cells with `signoff sim CONFIG co
 
 ## Results
 
-The bench prints the signed offset as offset_mv and its magnitude as offset_abs_mv. The table below comes from a configuration with the locked corners and the crossings of the note "Corner crossings", run as `signoff sim CONFIG comparator --corner CORNERS --samples 0 -j 2` on the schematic netlists, without mismatch.
+The comparator bench first ran every trial from an operating point. It now runs each trial after one full comparison step 30 mV above or below the threshold, as described in the note "Comparator memory between search steps", and prints the mean of the two trip points as offset_mv and the larger of their magnitudes as offset_abs_mv. The middle column below comes from the earlier bench, run with the locked corners and the crossings of the note "Corner crossings" as `signoff sim CONFIG comparator --corner CORNERS --samples 0 -j 2`. The right column comes from the present bench (typ) or from the same two-step bench with a 0.1 ns print step (the other five), run the same way. All figures are from the schematic netlists without mismatch, and the four crossings of the passives alone were not rerun.
 
-| Corner | Process, VDD, temperature, passives | Offset |
-|---|---|---|
-| typ | tt, 1.2 V, 27 C | +0.081 mV |
-| slow_hot | ss, 1.14 V, 85 C, wcs | +0.424 mV |
-| slow_cold | ss, 1.14 V, -40 C, wcs | +0.260 mV |
-| fast_cold | ff, 1.32 V, -40 C, bcs | -0.230 mV |
-| fast_hot_low | ff, 1.14 V, 85 C, bcs | +0.097 mV |
-| fast_hot_high | ff, 1.32 V, 85 C, bcs | -0.117 mV |
-| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | +0.230 mV |
-| fast_cold_wcs | ff, 1.32 V, -40 C, wcs | -0.111 mV |
-| typ_wcs | tt, 1.2 V, 27 C, wcs | +0.133 mV |
-| typ_bcs | tt, 1.2 V, 27 C, bcs | +0.017 mV |
+| Corner | Process, VDD, temperature, passives | From an operating point | After a step, larger trip point |
+|---|---|---|---|
+| typ | tt, 1.2 V, 27 C | +0.081 mV | 0.254 mV |
+| slow_hot | ss, 1.14 V, 85 C, wcs | +0.424 mV | 0.066 mV |
+| slow_cold | ss, 1.14 V, -40 C, wcs | +0.260 mV | 0.152 mV |
+| fast_cold | ff, 1.32 V, -40 C, bcs | -0.230 mV | 0.426 mV |
+| fast_hot_low | ff, 1.14 V, 85 C, bcs | +0.097 mV | 0.237 mV |
+| fast_hot_high | ff, 1.32 V, 85 C, bcs | -0.117 mV | 0.431 mV |
+| slow_cold_bcs | ss, 1.14 V, -40 C, bcs | +0.230 mV | not run |
+| fast_cold_wcs | ff, 1.32 V, -40 C, wcs | -0.111 mV | not run |
+| typ_wcs | tt, 1.2 V, 27 C, wcs | +0.133 mV | not run |
+| typ_bcs | tt, 1.2 V, 27 C, bcs | +0.017 mV | not run |
 
-The rows were also run as they would stand in the project's configuration, with the four locked corners and fast_cold at 85 C and both supplies (`signoff sim CONFIG comparator -j 2`), and gave the same figures.
+After a step the mean of the two trip points lies 0.19 to 0.43 mV below the offset from an operating point at every corner, because the ladder taps are still recovering from the previous step's kick when the threshold is sampled.
 
 ## Mismatch, decision time and kickback
 
-`signoff sim signoff/majolica.toml comparator --corner typ --samples 30 -j 2` gives a sigma of 0.81 mV over the 30 fixed-seed samples, with a mean of +0.06 mV and every sample flipping within +-10 mV (schematic, typ).
+`signoff sim signoff/majolica.toml comparator --corner typ --samples 30 -j 2` gave a sigma of 0.81 mV over the 30 fixed-seed samples with the earlier bench, with a mean of +0.06 mV and every sample flipping within +-10 mV (schematic, typ). With the two-step bench the same command gives a sigma of 0.807 mV and a mean of -0.23 mV, every sample brackets both trip points within +-5 mV, and the memory of the samples lies between 0.059 and 0.079 mV. The whole command took 39 minutes on two cores.
 
 The decision time was read at slow_cold from single runs of the bench at the last two trial levels of the search, 0.02 mV apart at the replica on either side of the trip. O1 and O2 part by half the supply 1.52 ns and 1.49 ns after the strobe edge, against the 15.6 ns half period (schematic).
 
