@@ -26,4 +26,4 @@ The ac bench is now a command bench of two decks on the same sample (scripts/ac_
 
 Its calibration deck found code 48 at slow_hot, the wake bench's code. At typ, with the nominal run and two mismatch samples, the two decks read the same reference voltage to 0.01 mV in every run, and the nominal run gave code 22 and 38.62 MHz, as the old bench did.
 
-The comparator's memory itself is a fault of cmp_front. Its offset bench starts from an operating point as well, so the offset that it reports is the one that a real search does not see.
+The comparator's memory was a fault of cmp_front and the StrongARM, whose NAND latch favoured its last decision. The comparator bench now takes each trip point after a full step of either sign, as a running search sees it. On the cells of this run it reads a memory of 2.61 mV at slow_hot, and on the present cells 0.14 mV or less at every corner (Comparator memory, and Comparator systematic offset).
