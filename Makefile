@@ -1,13 +1,21 @@
 # majolica-biquad build
 
 PYTHON ?= python3
+# the Python with KLayout's module, for the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/majolica.toml
 
-.PHONY: all cosim test wake signoff datasheet clean
+.PHONY: all cosim layout test wake signoff datasheet clean
 
-all: cosim
+all: cosim layout
 
 include logic/Makefile.inc
+
+# Draw gm_cell from its schematic
+layout: build/gds/gm_cell.gds
+
+build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
+	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
 
 # Run the unit tests of the measurement code
 test:
@@ -30,3 +38,18 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# Studies too long for CI; results go into doc/notes/corner_crossings.md and doc/notes/matching_corners.md
+JOBS ?= 8
+CROSSINGS := fast_hot_low,fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
+
+.PHONY: crossings matching
+
+# Run the short benches and the ac bench at the crossings of the specification's ranges
+crossings: all
+	signoff sim studies/crossings.toml cell cmfb comparator reset_residue startup ac --corner $(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out build/studies/crossings
+
+# Calibrate 12 mismatch samples at the lowest- and highest-code corners
+matching: all
+	signoff sim $(CONFIG) ac --corner slow_cold,fast_cold --samples 12 -j $(JOBS) --out build/studies/matching

@@ -6,8 +6,8 @@
 * that the calibrated cutoffs of the ac bench at the four corners (37.8 to 40.7 MHz at trim 1.1095)
 * sit near 40 MHz, a little low because the wake search ends a few codes above the ac search at slow_hot.
 * The cmfb bench loads its nodes from these parameters too.
-.param b1_cf1=2.312p b1_cg1=0.871p b1_cf2=0.445p b1_cg2=0.243p
-.param b2_cf1=1.261p b2_cg1=0.500p b2_cf2=0.711p b2_cg2=0.337p
+.param b1_cf1=2.216p b1_cg1=0.900p b1_cf2=0.227p b1_cg2=0.243p
+.param b2_cf1=0.980p b2_cg1=0.900p b2_cf2=0.493p b2_cg2=0.337p
 
 .subckt filter INP INN OUTP OUTN VCM VBN VBP VBC EN ENB VDD VSS
 

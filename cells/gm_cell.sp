@@ -2,22 +2,23 @@
 .subckt gm_cell INP INN OUTP OUTN CMSP CMSN VCM VBN VBP VBC EN ENB VDD VSS
 
 * triplet 24:1, 1:1, 1:24
-* Outer pairs on a 4 um by 0.8 um unit, the large device as 24 fingers of the small one. The
-* 3.2 um2 unit and its moderate inversion bring the cell's Gm sigma to 0.49% (note Cell matching).
-XM1 DN INP XA VSS sg13_lv_nmos w=96u l=0.8u ng=24
-XM2 DP INN XA VSS sg13_lv_nmos w=4u l=0.8u ng=1
-* centre pair; L 0.4 um makes it linear enough for the weaker outer pairs to cancel its HD3
-XM3 DN INP YC VSS sg13_lv_nmos w=7.5u l=0.4u ng=2
-XM4 DP INN YC VSS sg13_lv_nmos w=7.5u l=0.4u ng=2
-XM5 DN INP XB VSS sg13_lv_nmos w=4u l=0.8u ng=1
-XM6 DP INN XB VSS sg13_lv_nmos w=96u l=0.8u ng=24
+* Outer pairs on a 6 um by 0.6 um unit, the large device as 24 fingers of the small one. The
+* 3.6 um2 unit brings the cell's Gm sigma to 0.53% (note Cell matching).
+XM1 DN INP XA VSS sg13_lv_nmos w=144u l=0.6u ng=24
+XM2 DP INN XA VSS sg13_lv_nmos w=6u l=0.6u ng=1
+* centre pair; L 0.4 um makes it linear enough for the weaker outer pairs to cancel its HD3.
+* 5 um fingers keep its VGS low enough that the centre tail stays out of triode at slow_hot.
+XM3 DN INP YC VSS sg13_lv_nmos w=10u l=0.4u ng=2
+XM4 DP INN YC VSS sg13_lv_nmos w=10u l=0.4u ng=2
+XM5 DN INP XB VSS sg13_lv_nmos w=6u l=0.6u ng=1
+XM6 DP INN XB VSS sg13_lv_nmos w=144u l=0.6u ng=24
 
 * lead capacitors on the unbalanced sources
 * Inversion-mode gate capacitors set the pole-zero pair that cancels the cascode pole. Gate oxide
 * was chosen over cap_cmim because it tracks the cascode's own capacitance over corners
-* (note Lead capacitance of the unbalanced pairs). 39 um centres the typical excess phase.
-XKA XA VBC XA VSS sg13_lv_nmos w=39u l=0.3u ng=15
-XKB XB VBC XB VSS sg13_lv_nmos w=39u l=0.3u ng=15
+* (note Lead capacitance of the unbalanced pairs). 67.6 um centres the typical excess phase.
+XKA XA VBC XA VSS sg13_lv_nmos w=67.6u l=0.3u ng=26
+XKB XB VBC XB VSS sg13_lv_nmos w=67.6u l=0.3u ng=26
 
 * stacked tails, 10:55:10 units of the tail_dac diode
 * Every unit is two parallel strings of two 0.96 um by 0.5 um devices in series (A on top, B below),

@@ -2,10 +2,10 @@
 .subckt tail_dac IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBN VBP VBC EN ENB VDD VSS
 
 * reference diode and mirrors
-* 7:8 fingers of 1.5 um by 3 um, so the PMOS reference holds ten units of I_u = 8/7 uA.
-* The 31 and 36 um2 devices keep the mirror's current sigma near 0.5%.
+* 7:7 fingers of 1.5 um by 3 um, so the PMOS reference holds ten units of I_u = 1 uA.
+* The 31 um2 devices keep the mirror's current sigma near 0.5%.
 XR1 IREF IREF VSS VSS sg13_lv_nmos w=10.5u l=3u ng=7
-XR2 VPR IREF VSS VSS sg13_lv_nmos w=12u l=3u ng=8
+XR2 VPR IREF VSS VSS sg13_lv_nmos w=10.5u l=3u ng=7
 XR3 VPR VPR VDD VDD sg13_lv_pmos w=13u l=2u ng=10
 
 * cascode gate of the unit sources
@@ -14,11 +14,11 @@ XR3 VPR VPR VDD VDD sg13_lv_pmos w=13u l=2u ng=10
 XR4 VPC IREF VSS VSS sg13_lv_nmos w=1.5u l=3u ng=1
 XR5 VPC VPC VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 
-* offset of 17 units
-* 17 + code spans 4.7:1 (note DAC range at slow_cold)
+* offset of 15 units
+* 15 + code spans 5.2:1 (note DAC range at slow_cold)
 * unit source 1.3 um by 2 um at gm/ID 10, cascode L 0.5 um
-XO1 SO VPR VDD VDD sg13_lv_pmos w=22.1u l=2u ng=17
-XO2 VBN VPC SO VDD sg13_lv_pmos w=34u l=0.5u ng=17
+XO1 SO VPR VDD VDD sg13_lv_pmos w=19.5u l=2u ng=15
+XO2 VBN VPC SO VDD sg13_lv_pmos w=30u l=0.5u ng=15
 
 * bit 0, 1 unit steered to VBN or dumped
 XI0 CODEB0 CODE0 VDD VSS sg13g2_inv_1
@@ -70,13 +70,15 @@ XN1A VBN VBN NDM VSS sg13_lv_nmos w=23.04u l=0.5u ng=24
 XN1B NDM VBN VSS VSS sg13_lv_nmos w=23.04u l=0.5u ng=24
 
 * load replica for VBP
-* 28 stacked tail units through a cascode into 40 load fingers, so the code-tracking loads carry
-* about 75% of the side current and the CMFB loads the rest. Nine cells put about 24 pF on
+* 28 stacked tail units through a cascode into 37 load fingers, so the code-tracking loads carry
+* about 75% of the side current and the CMFB loads the rest. The DDA's diode loads give the CM
+* loop little gain, so this share sets the output common mode (0.70 V at typ with 37 fingers,
+* 0.75 V with 34 and 0.66 V with 40). Nine cells put about 24 pF on
 * VBP, so a full-scale step settles to 1% in 93 ns and the CMFB carries the error meanwhile.
 XP1A RT VBN RTM VSS sg13_lv_nmos w=53.76u l=0.5u ng=56
 XP1B RTM VBN VSS VSS sg13_lv_nmos w=53.76u l=0.5u ng=56
 XP2 VBP VBC RT VSS sg13_lv_nmos w=24u l=0.3u ng=8
-XP3 VBP VBP VDD VDD sg13_lv_pmos w=104u l=2u ng=40
+XP3 VBP VBP VDD VDD sg13_lv_pmos w=96.2u l=2u ng=37
 
 * cascode replica for VBC
 * Fed from VPR, not VBP, because a VBP feed let VBC and VBP latch at zero current.

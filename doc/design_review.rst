@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work. Concrete cases were worked through it by hand calculation,
 and only faults that a failing case showed were kept. Entries 1 to 11 come from the first review and
-entry 12 from a second one. The table keeps each fault with its
+entry 12 from a second one. Entries 13 to 17 come from a review of the work that followed the first
+transistor run, and entries 18 to 27 from the findings of that run itself. The table keeps each fault with its
 failing case, its severity, the fix that the design carries, and the signoff row or bench that covers it.
 Rows are named as in ``signoff/majolica.toml`` and ``signoff/majolica.limits.toml``. A row that is still
 open stands in ``signoff/pending``.
@@ -91,3 +92,104 @@ open stands in ``signoff/pending``.
        capacitors, so the cell sees the same load in every state.
      - ``replica_cm_phase_margin`` (cmfb bench, replica in the reset, offset, integrate and hold states),
        ``cutoff_mismatch``
+   * - 13
+     - Every configuration includes the locked limits file of its own name, and the only one was of kind
+       models, so a configuration of kind analog for the drawn cell would fail its lock item.
+     - serious
+     - A locked ``gm_cell.limits.toml`` of kind analog holds the four corners and the common-mode margin of
+       the extracted cell.
+     - lock item of ``signoff/majolica.toml`` and ``signoff/gm_cell.toml``
+   * - 14
+     - Once gm_cell is drawn, every bench simulates its extracted netlist, so a fault planted in its
+       schematic moves no row and only LVS sees it.
+     - moderate
+     - Circuit faults are planted in blocks that stay schematic.
+     - faults check of ``signoff/majolica.toml``
+   * - 15
+     - A longer cell with stacked tails loses Gm per current, slow_cold already needed 75 of 83 DAC units,
+       and the mismatch samples spread the code by -7% to +17% of tail current.
+     - serious
+     - The DAC is re-ranged for the corners, 3 sigma of the code spread and the resized cell together, and
+       the bias chain's mismatch is reduced.
+     - ``calibrated_code``, ``make matching``
+   * - 16
+     - With the cutoff sigma at 2.3 times the cell's Gm sigma, corners at +-3% and 3 sigma of mismatch
+       reach 7%, and cutoff_mismatch runs at typ only.
+     - serious
+     - The budget is a corner residue of +-2% and 3 sigma of +-3.9%, which needs a cell Gm sigma of 0.5% or
+       less.
+     - ``cutoff_mismatch``, ``make matching`` at slow_cold and fast_cold
+   * - 17
+     - About 32 whole-circuit transients of 4 to 5 minutes fill most of the 240 core-minutes of CI before
+       the extracted cell slows them.
+     - moderate
+     - Calibration decks end just after DONE, and one extracted whole-circuit run is timed before the
+       benches are shaped.
+     - ``.ci/run`` prints its duration
+   * - 18
+     - The 3 um by 0.2 um unbalanced devices gave a cell Gm sigma of 1.43%, and each damping cell sets its
+       section's Q against its own integrators, which the calibration cannot see. One of 12 samples
+       calibrated to 36.5 MHz.
+     - serious
+     - Longer unbalanced devices and stacked tails bring the cell to 0.5% or less, with the ratio and the
+       tail split swept again for HD3.
+     - ``cutoff_mismatch`` (12 samples, extracted cell)
+   * - 19
+     - The ac bench's own search, restarting from an operating point every step, found 51 at slow_hot where
+       cal_sar found 48, because the comparator trips at least 2.3 mV higher from an operating point than
+       in a running search.
+     - serious
+     - The ac bench runs cal_sar in d_cosim up to DONE and then AC and noise at its code on the same
+       sample.
+     - ``cutoff``, ``cutoff_mismatch``, ``group_delay``, ``noise`` (ac bench)
+   * - 20
+     - The calibrated code spread by 3.2 codes sigma across mismatch at typ, mostly from the bias chain,
+       and slow_cold sat near the top of the DAC.
+     - serious
+     - The bias chain's devices are enlarged, the tail diode is stacked like the cell's tails and the DAC is
+       re-ranged.
+     - ``calibrated_code``, ``make matching``
+   * - 21
+     - The typical cutoff sat at 38.6 MHz, 3.5% low, which left 2.6% to the lower limit for mismatch.
+     - moderate
+     - The filter capacitors are retrimmed for the extracted cell so that typ calibrates to 40.0 MHz.
+     - ``cutoff``
+   * - 22
+     - At ff, 1.14 V and 85 C, VBC fell to 0.77 V and the centre pair left saturation, so the cell gain fell
+       to 23.4 dB and its phase deviation rose to 3.4 degrees.
+     - serious
+     - VBC tracks the input pairs' saturation voltage.
+     - ``cell_gain_fast_hot`` (cell bench at fast_cold with 85 C and 1.14 V)
+   * - 23
+     - A symmetric comparator read 1.7 mV of systematic offset at typ and 4.6 mV at ff, 1.14 V and 85 C,
+       which the replica's offset period does not cancel.
+     - serious
+     - The asymmetry in cmp_front and the StrongARM is removed.
+     - ``comparator_systematic_offset``, ``comparator_offset_fast_hot``
+   * - 24
+     - The cell and cmfb benches fed tail_dac from an ideal 10 uA, so their corner figures were taken at a
+       current that cgm_bias does not give, and the start-up row held code 32 while cal_sar holds code 0
+       through the settling wait.
+     - moderate
+     - Both benches take their bias from cgm_bias, and the startup bench starts two more copies at code 0.
+     - ``cell_gain``, ``cell_phase_spread``, ``cm_phase_margin``, ``startup``
+   * - 25
+     - The cmfb bench carried its own node capacitors, 0.4 pF to VSS where the filter has 0.871 pF, and did
+       not test biquad 2. With the filter's own capacitors, node 1 of biquad 2 read 48.7 degrees at
+       fast_cold, code 63.
+     - serious
+     - The bench loads every filter node from the filter's own capacitor parameters, and the capacitance to
+       VSS of the first node of each biquad is raised.
+     - ``cm_phase_margin`` (all four filter nodes and the replica)
+   * - 26
+     - The active current was 2.76 mA at typ against 3 mA, with a larger cell to come.
+     - moderate
+     - The resized cell keeps the current at 2.85 mA or less at typ, and the current is reported at every
+       corner.
+     - ``active_current``, ``active_current_corners``
+   * - 27
+     - The crossing run and the matching study used configurations under build/, which a clone does not
+       have.
+     - moderate
+     - Both are make targets with configurations outside signoff/, and their results go into their notes.
+     - ``make crossings``, ``make matching``

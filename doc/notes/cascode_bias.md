@@ -29,3 +29,15 @@ Narrowing XQ3 to 0.45 um moved the fast, hot corner to -1.7 degrees of excess ph
 ## Open
 
 Every input pair at 50 mV at every corner needs about 50 to 100 mV more than this topology has with 0.8 um outer devices at VCM = 0.70 V. A higher VCM does not help, because the sum above does not depend on it. The options are a cascode with a lower VDSAT than the kit's sg13_lv_nmos gives, or outer devices with a higher VT at the same area.
+
+## Second cut
+
+The output that falls during the replica's integration (127 mV below the common mode at the threshold) also takes drain voltage from the cascode, but the slow_hot failure of the first cut came from the centre tail and the output common mode, not from this sum (Cell matching, Second cut). With the 6 um by 0.6 um outer unit, the wider centre pair and the 15 + code law, VBC is 1.021 V at typ and 1.041 V at slow_hot. The sum of the outer pair's and the cascode's margins, from the closed-loop cell bench (`python3 build/cell2work/gen/var2.py final '{}' cellop slow_hot,fast_hot_low,typ 1`, schematic, codes 0, 32, 55 and 63):
+
+| Corner | VBC | output common mode | outer pairs | cascodes | sum |
+|---|---|---|---|---|---|
+| typ | 1.021 V | 0.705 to 0.719 V | 15 to 46 mV | -13 to +19 mV | 33 to 38 mV |
+| slow_hot | 1.041 V | 0.703 to 0.718 V | -2 to +27 mV | -33 to +15 mV | -6 to +13 mV |
+| ff, 1.14 V, 85 C, bcs | 0.948 V | 0.690 to 0.710 V | -86 to -50 mV | -42 to -6 mV | -97 to -92 mV |
+
+The replica still reaches the threshold at slow_hot with 23 mV to spare at code 63, because both devices are in weak inversion, where the model's VDSAT overstates what the current needs. At ff, 1.14 V, 85 C the outer pairs run in the linear region. That corner is not one of the locked corners of the wake bench and was not run through it.

@@ -71,3 +71,7 @@ The row is still missed at slow_hot, now by 7.7 dB. At code 63 the centre tail r
 | VBC bottom diode 0.45 um instead of 0.6 um | 31.7 dB | 26.2 dB | 21.9 dB |
 
 No variant reaches 34 dB at slow_hot without losing it at typ. The common mode has little range at slow_hot and code 63 in either direction, because the 1.14 V supply is shared by the PMOS loads, the output swing and an NMOS stack that the 0.8 um outer devices made taller.
+
+## Fourth attempt: centre tail out of triode
+
+The second cut of the cell (Cell matching, Second cut) keeps the centre tail out of triode and sets the output common mode with the VBP replica's load fingers. The cell bench (`signoff sim signoff/majolica.toml cell --corner typ,slow_hot,fast_cold,slow_cold --samples 0 -j 1`, schematic, 39 um lead capacitors, which do not change the DC gain) gives 35.9 dB at typ, 29.7 dB at slow_hot, 39.9 dB at slow_cold and 45.0 dB at fast_cold, the worst of codes 0, 32 and 63. slow_hot gains 3.4 dB over the first cut and still misses 34 dB by 4.3 dB, with 34.2 dB at its best code.

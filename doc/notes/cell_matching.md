@@ -1,6 +1,6 @@
 # Cell matching
 
-The calibration trims the replica's gm_cell, and the filter follows only as far as its eight cells match that one cell. Each damping cell also sets its section's Q against its own integrators, which the calibration cannot see (Cutoff outliers with mismatch), so the revised budget asks for a cell Gm sigma of 0.5% or less. The former cell (triplet 24:1, 1:1, 1:24 with 3 um by 0.2 um units) spread by 1.4%, and the small devices of the unbalanced pairs caused most of it. The resized cell at the end of this note spreads by 0.49%.
+The calibration trims the replica's gm_cell, and the filter follows only as far as its eight cells match that one cell. Each damping cell also sets its section's Q against its own integrators, which the calibration cannot see (Cutoff outliers with mismatch), so the revised budget asks for a cell Gm sigma of 0.5% or less. The former cell (triplet 24:1, 1:1, 1:24 with 3 um by 0.2 um units) spread by 1.4%, and the small devices of the unbalanced pairs caused most of it. The first resized cell spread by 0.49% but did not calibrate at slow_hot. The cell of the second cut (last section) spreads by 0.53% and calibrates at every corner.
 
 ## Former cell
 
@@ -113,3 +113,62 @@ The 0.8 um outer devices have a VT about 70 mV below that of the 0.2 um devices,
 ### Not run
 
 The ac bench was not run with mismatch samples, so cutoff_mismatch is inferred from the Gm sigma and the weights of Cutoff outliers with mismatch (a cutoff sigma of about 2.3 x 0.49% = 1.1%). The filter capacitors were not recomputed, so no cutoff figure of the resized cell exists yet.
+
+## Second cut
+
+### Cause of the slow_hot failure
+
+The outer pairs were not what stopped the replica at slow_hot. With the first cut's cell and only the outer unit changed, the replica bench at fixed codes (`build/cell2work/repint.sp`, cgm_bias into tail_dac, two periods of reset, one of offset, one of reference, slow_hot, schematic) peaked at 241.8 mV with the 4 um by 0.8 um unit, 249.4 mV with the former 3 um by 0.2 um unit and 250.1 mV with 4 um by 0.3 um, all against a threshold of 254.0 mV. The shorter units gave the outer pairs 100 mV of margin and still left the replica short.
+
+The centre pair carries 73% of the current in strong inversion, and with two 3.75 um fingers its VGS was about 0.59 V at slow_hot. That left its stacked tail (XT2A, XT2B) 114 mV at code 55, about 110 mV below the top device's VDSAT, so the centre tail current stopped following the code. The cell's Gm then saturated at high codes, and the cell sank less than the VBP replica expected, which pushed the output common mode to 0.74 V and the high output into the PMOS loads' triode region.
+
+### Fix
+
+The centre pair is now two 5 um by 0.4 um fingers a side, which lowers its VGS by about 40 mV at slow_hot and gives its tail 148 mV at code 55. The wider centre pair carries more of the Gm, so the outer pairs must expand more to cancel its third order. A 6 um unit in weaker inversion does that where 4 um did not.
+
+With the centre tail out of triode the cell sinks the full tail current, and the former VBP replica (40 load fingers) then left the output common mode at 0.66 V, because the DDA's diode loads give the CM loop little gain and the CMFB loads' share sets the common mode. The VBP replica now has 37 load fingers, which puts the common mode at 0.68 to 0.72 V over corners and codes (34 fingers gave 0.74 to 0.76 V).
+
+### Candidates
+
+Every figure is typ (tt, 1.2 V, 27 C), schematic, at code 22 of the former law (17 + code, I_u = 8/7 uA) with an ideal 10 uA into IREF. HD3 is from a 200 mVpp differential 4 MHz tone at code 0 with held outputs. The margins are VDS - VDSAT of the outer pair and of the cascode at slow_hot, code 55, from the same held-output bench. The replica column gives the replica bench's voltage at codes 40 and 63 at slow_hot, with the VBP replica at 37 load fingers. Tails are 10:55:10 unless stated.
+
+    python3 build/cell2work/gen/screen.py '{"NAME": {"wu": 6, "lu": 0.6, "mw": 5}}'
+    python3 build/cell2work/gen/mm_run.py NAME '{"wu": 6, "lu": 0.6, "mw": 5}'
+    python3 build/cell2work/gen/var2.py NAME "$(bash build/cell2work/gen/mk.sh x PARAMS 37)" repint slow_hot 1
+
+| Outer unit | Centre finger | Tails | sigma(Gm)/Gm, 90 cells | Gm | Input capacitance | HD3, code 0 | Outer, cascode margin | Replica, code 40 / 63 |
+|---|---|---|---|---|---|---|---|---|
+| 4 um by 0.8 um (first cut) | 3.75 um | 10:55:10 | 0.49% | 0.545 mS | 114 fF | -45.3 dB | 21, -7 mV | 228 / 240 mV (40 fingers) |
+| 4 um by 0.8 um | 5 um | 10:55:10 | not run | 0.606 mS | 119 fF | -39.7 dB | 17, -5 mV | not run |
+| 4 um by 0.3 um | 5 um | 13:49:13 | 0.92% | 0.599 mS | 74 fF | -46.9 dB | 55, -4 mV | 259 / 288 mV |
+| 5 um by 0.4 um | 5 um | 13:49:13 | 0.76% | 0.601 mS | 97 fF | -48.5 dB | 29, -4 mV | not run |
+| 6 um by 0.4 um | 5 um | 10:55:10 | 0.64% | 0.616 mS | 111 fF | -47.8 dB | 12, -5 mV | 262 / 281 mV |
+| 8 um by 0.4 um | 5 um | 12:51:12 | 0.69% | 0.613 mS | 140 fF | -67.3 dB | 1, -4 mV | not run |
+| 6 um by 0.45 um | 5 um | 10:55:10 | 0.60% | 0.616 mS | 117 fF | -46.9 dB | 8, -5 mV | not run |
+| 6 um by 0.5 um | 5 um | 10:55:10 | 0.57% | 0.616 mS | 123 fF | -46.1 dB | 5, -5 mV | 260 / 279 mV |
+| 6 um by 0.6 um | 5 um | 10:55:10 | 0.52% | 0.614 mS | 135 fF | -44.7 dB | 0, -5 mV | 258 / 277 mV |
+| 6 um by 0.6 um | 5 um | 12:51:12 | 0.57% | 0.606 mS | 137 fF | -46.2 dB | 5, -4 mV | not run |
+| 6 um by 0.7 um | 5 um | 10:55:10 | not run | 0.613 mS | 148 fF | -43.5 dB | -2, -5 mV | not run |
+| 6 um by 0.6 um | 4.5 um | 10:55:10 | not run | 0.592 mS | 133 fF | -48.3 dB | 2, -6 mV | not run |
+
+The 6 um by 0.6 um unit with 10:55:10 tails is used. It gives the lowest sigma of the candidates whose HD3 stays within 1 dB of the first cut. A larger outer tail share moves the outer pairs toward moderate inversion and costs matching (0.57% at 12:51:12), and longer or wider units raise the input capacitance by about 13 fF for each 0.1 um. The 8 um by 0.4 um unit with 12:51:12 cancels HD3 almost exactly, but its input capacitance is 140 fF and its Gm phase lags 2.2 degrees at 110 MHz.
+
+### Figures of the second cut
+
+| Quantity (schematic) | Value |
+|---|---|
+| sigma(Gm)/Gm, typ, code 21, 90 cells, held outputs | 0.53% |
+| Gm at code 21, typ, held outputs, cgm_bias into tail_dac | 0.537 mS |
+| cell current at code 21, typ, CMFB included | 259 uA |
+| differential input capacitance, typ, code 21, 40 MHz | 134 fF |
+| differential output capacitance, typ, code 21, 40 MHz | 57.1 fF |
+| differential output conductance, typ, code 21, 40 MHz | 3.67 uS |
+| calibrated code, fast_cold, typ, slow_cold, slow_hot | 7, 21, 41, 47 |
+| IP current at typ, wake bench | 2.53 mA |
+| HD3 at code 0, typ, 200 mVpp | -44.7 dB |
+
+The sigma comes from `mm({'cell_file': '/work/main/cells/gm_cell.sp'}, 'final_c21', seeds=(1, 2, 3), code=21)` of build/cell2work/gen/mm_run.py, and the capacitances and conductance from `python3 build/cell2work/gen/props.py typ 21`. Both were run with the 39 um lead capacitors. The wake, thd and cell runs are listed in DAC range at slow_cold, Triplet ratio and Cell gain. The ac bench finished at typ with its second deck at code 32 (`signoff sim signoff/majolica.toml ac --corner typ --samples 0`). With the 39 um lead capacitors it calibrated to code 21 with a cutoff of 41.2 MHz and 3.1% of group-delay deviation, and with the committed 67.6 um capacitors to code 20 with 39.0 MHz and 1.4%. The wake bench was run with the 39 um capacitors only.
+
+### Not run in the second cut
+
+No mismatch samples of the ac bench were run, so cutoff_mismatch is again inferred from the Gm sigma. The filter capacitors were not recomputed for 134 fF of input capacitance. The replica's input switches and the ladder's VIP and VIN tap capacitors were left as they were. The wake bench was not run at ff, 1.14 V, 85 C.

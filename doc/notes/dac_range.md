@@ -31,3 +31,18 @@ At fast_cold one step is 2.8% of Gm (4.3% of current at code 6), the limit of th
 slow_hot does not calibrate. A replica bench at fixed codes (build/cellwork/repint.sp, cgm_bias into tail_dac, two periods of reset, one of offset, one of reference) shows the replica's voltage rising to 241 mV at code 56 and falling beyond, against a threshold of 254 mV, where the former cell reached 250 mV at code 48 and 263 mV at code 63. With the 0.2 um outer devices of the former cell and everything else of the resized cell, the replica reaches 260 mV at code 48. The 0.8 um outer pairs leave no headroom at slow_hot (Cascode bias), and the replica's output conductance at the comparison swing grows faster than its Gm at high codes. The law cannot fix this, because no code reaches the threshold.
 
 At typ the IP draws 3.09 mA at code 23, above the 3 mA row. A held-output Gm of 0.50 mS needs code 17, and the replica calibrates six codes higher. Two codes of that come from the replica's input switches and the ladder's input taps, which charge the larger input capacitance at the start of each integration: a scratch copy of the replica with three times wider input switches calibrated to code 22, and four times larger VIP and VIN tap capacitors to code 23, from 24 in the same run.
+
+## The 15 + code law of the second cut
+
+The second cut of the cell (Cell matching, Second cut) gives 13% more held-output Gm per current at typ (0.614 against 0.545 mS at code 22 of the former law). The reference mirror is now 7:7, so I_u = 1 uA, and the offset is 15 units, so each cell's tail carries 6.25 uA (15 + code) and the range is 78/15 = 5.2:1. The codes that the former law would have given, scaled by the Gm gain, put fast_cold near code 2, and the lower I_u and the smaller offset move it back above 4 while slow_hot stays below 55. The wake bench calibrates (`python3 build/cell2work/gen/var2.py cand1 "$(cat build/cell2work/cand1.json)" wake slow_hot,fast_cold,typ,slow_cold 2`, a copy of signoff/majolica.toml with the committed gm_cell and tail_dac of this cut, schematic, filter capacitors not recomputed):
+
+| Corner | Code | Replica at the strobe | IP current |
+|---|---|---|---|
+| fast_cold | 7 | 251.4 mV | 1.61 mA |
+| typ | 21 | 253.2 mV | 2.53 mA |
+| slow_cold | 41 | 252.2 mV | 2.19 mA |
+| slow_hot | 47 | 254.3 mV | 4.13 mA |
+
+At fast_cold one step is 1/22 of the tail current, about 2.9% of Gm. At slow_hot the replica bench at fixed codes reaches the threshold near code 39 of the former law and 277 mV at code 63, 23 mV above it, so the search ends within the range with 8 codes to spare.
+
+The replica's input switches and the ladder's input taps were not changed in this cut. The cell's input capacitance rose from 114 to 135 fF, so they cost somewhat more than the two codes measured on the first cut.

@@ -52,3 +52,7 @@ The outer unit was lengthened for matching (Cell matching, Resized cell). At 0.8
 Neither n nor the split moves HD3 past -40 dB while the centre pair stays at 0.2 um, so the centre pair was made more linear. A 0.4 um centre pair of the same W/L gives more Gm per current than the 0.2 um one and a smaller third order, and the triplet then cancels at n = 24 with 10:55:10. Outer units in moderate or strong inversion (1 to 2 um by 1.2 to 2.4 um) expand too little for any n from 4 to 12 (DC estimate -34 to -37 dB).
 
 The cell uses 4 um by 0.8 um, n = 24, 10:55:10 and a 2 x 3.75 um by 0.4 um centre pair. With VBC at its new level the outer pairs leave the linear region and HD3 at code 0 is -45.3 dB at typ, 0.7 dB short of the -46 dB target. In the filter (benches/thd.sp, calibrated, schematic, filter capacitors not recomputed) THD is -49.3 dB at typ (code 23) and -45.9 dB at fast_cold (code 6), against the -40 dB row (`signoff sim signoff/majolica.toml thd --corner typ,fast_cold --samples 0 -j 2`).
+
+## Second cut
+
+The centre pair was widened to two 5 um by 0.4 um fingers a side for the centre tail's headroom (Cell matching, Second cut). A wider centre pair cancels against the 4 um by 0.8 um outer unit only to -39.7 dB at code 0, and a 6 um outer unit, which sits deeper in weak inversion and expands more, restores -44.7 dB at 0.6 um and -47.8 dB at 0.4 um (held outputs, 200 mVpp, typ, schematic, `python3 build/cell2work/gen/screen.py`). n stays 24 and the split stays 10:55:10. In the filter THD is -43.1 dB at fast_cold (code 7), the corner with the lowest code, with the committed 67.6 um lead capacitors and -43.0 dB with 39 um (`signoff sim signoff/majolica.toml thd --corner fast_cold --samples 0`, schematic, filter capacitors not recomputed). typ was not run.

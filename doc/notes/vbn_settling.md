@@ -18,3 +18,7 @@ A search step resets the replica for two periods and integrates the offset for a
 ## Fix
 
 The diode is now 12 stacked units and the DAC unit current doubles with it, so the mirror ratio per tail unit holds and VBN settles to 1% in 74 to 84 ns, before the reference period. The 24-unit diode settles in 40 ns but costs about 50 uA more at typ. With 12 units the wake bench calibrates to code 23 at typ, 6 at fast_cold and 45 at slow_cold.
+
+## 15 + code law
+
+The 7:7 reference mirror of the second cut lowers the diode current by 12.5% at the same code. The same scratch bench with the committed cgm_bias, tail_dac and gm_cell gives 90.0 ns for 1% at slow_cold (`python3 build/cell2work/gen/vbnstep.py final_sc cells/cgm_bias.sp cells/tail_dac.sp cells/gm_cell.sp slow_cold`, schematic), still before the reference period. typ was not run.
