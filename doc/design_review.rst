@@ -158,8 +158,10 @@ open stands in ``signoff/pending``.
      - At ff, 1.14 V and 85 C, VBC fell to 0.77 V and the centre pair left saturation, so the cell gain fell
        to 23.4 dB and its phase deviation rose to 3.4 degrees.
      - serious
-     - VBC tracks the input pairs' saturation voltage.
-     - ``cell_gain_fast_hot`` (cell bench at fast_cold with 85 C and 1.14 V)
+     - VBC comes from a copy of the cascode on a narrow bottom diode, whose VGS rises when hot, so the centre
+       pair keeps at least 75 mV. The outer pairs share VGS(outer) - VDSAT(outer) - VDSAT(cascode) with
+       the cascodes, which no VBC changes (doc/notes/cascode_bias.md).
+     - ``make crossings`` (cell bench at fast_hot_low), open item ``crossing_fast_hot_cell``
    * - 23
      - A symmetric comparator read 1.7 mV of systematic offset at typ and 4.6 mV at ff, 1.14 V and 85 C,
        which the replica's offset period does not cancel.
