@@ -2,7 +2,11 @@
 
 The locked corners cover the slow transistors at low supply, hot and cold, and the fast transistors at high supply and cold. The supply (1.14 to 1.32 V) and temperature (-40 to 85 C) ranges also allow fast transistors when hot, and passives that move against the transistors. The short benches were run once at those crossings, outside CI, on the schematic netlists with estimated wire loads.
 
-## How to run it
+## Present state
+
+The figures below are from the cells before the resize of the integrator cell and the comparator's offset fix. `make crossings` (studies/crossings.toml) now runs the same benches at the same crossings, and it has not been run yet with the present cells. The comparator alone was run at every crossing after its fix, with a fixed offset of 0.43 mV or less and a memory of 0.14 mV or less (Comparator systematic offset, Comparator memory).
+
+## How it was run
 
 build/scratch/cross/cross.toml holds the [spice] options, cells and benches of signoff/majolica.toml, the crossings below and copies of the project's limits. It does not include signoff/majolica.limits.toml. The build folder is not tracked, so the configuration must be made again from signoff/majolica.toml for another run. From the project root, run one bench at a time:
 
