@@ -133,7 +133,7 @@ open stands in ``signoff/pending``.
      - serious
      - Longer unbalanced devices and stacked tails bring the cell to 0.5% or less, with the ratio and the
        tail split swept again for HD3.
-     - ``cutoff_mismatch`` (12 samples, extracted cell)
+     - ``cutoff_mismatch`` (12 samples, schematic)
    * - 19
      - The ac bench's own search, restarting from an operating point every step, found 51 at slow_hot where
        cal_sar found 48, because the comparator trips at least 2.3 mV higher from an operating point than
@@ -152,7 +152,8 @@ open stands in ``signoff/pending``.
    * - 21
      - The typical cutoff sat at 38.6 MHz, 3.5% low, which left 2.6% to the lower limit for mismatch.
      - moderate
-     - The filter capacitors are retrimmed for the extracted cell so that typ calibrates to 40.0 MHz.
+     - The filter capacitors are recomputed for the resized cell. The trim that centres typ at 40.0 MHz is
+       still open (``signoff/pending``).
      - ``cutoff``
    * - 22
      - At ff, 1.14 V and 85 C, VBC fell to 0.77 V and the centre pair left saturation, so the cell gain fell
