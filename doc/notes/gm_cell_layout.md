@@ -47,7 +47,7 @@ outer net.
 
 Magic extracts every finger as its own transistor, so the extracted gm_cell that these runs used
 held 547 MOS instances against 37 in the schematic (569 after the resize that followed). With the
-extracted cell in every slot, `signoff sim ... cmfb --corner typ --samples 0` ran past signoff's default time-out of 30 minutes
-and took 37.5 minutes with `minutes = 150`, and the wake bench took 95.6 minutes against about
-3.5 minutes on the schematic. A netlist that merges parallel fingers into one instance with its
+extracted cell in every slot, `signoff sim ... cmfb --corner typ --samples 0` ran past signoff's
+default time-out of 30 minutes and took 37.5 minutes with `minutes = 150`, and the wake bench took
+95.6 minutes against about 3.5 minutes on the schematic (9.2 minutes on a loaded machine). A netlist that merges parallel fingers into one instance with its
 ng, given to signoff as the cell's `extracted` netlist, was not built.
