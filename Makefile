@@ -11,11 +11,17 @@ all: cosim layout
 
 include logic/Makefile.inc
 
-# Draw gm_cell from its schematic
-layout: build/gds/gm_cell.gds
+# Draw gm_cell from its schematic, extract it and merge its fingers
+layout: build/gds/gm_cell.gds build/merged/gm_cell.spice
 
 build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
 	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
+
+# Magic writes every finger as a device, which makes the whole-circuit benches ten times slower
+build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signoff/gm_cell.toml
+	signoff extract signoff/gm_cell.toml gm_cell
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/gm_cell.spice gm_cell --out $@
 
 # Run the unit tests of the measurement code
 test:

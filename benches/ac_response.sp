@@ -10,6 +10,12 @@ ac bench, response: AC at the code of code.inc, and noise where it is the calibr
 .csparam vsup={vdd}
 .csparam calibrated={calibrated}
 
+* start the operating point near the bias and common-mode levels
+* At slow_cold and code 41 every stepping method failed from the default start, with the extracted cell.
+.nodeset v(vbn)=0.45 v(vbp)=0.6 v(vbc)=0.95 v(vcm)=0.7 v(outp)=0.7 v(outn)=0.7 v(lp)=0.7 v(ln)=0.7
+.nodeset v(xcore.xflt.xb1.n1p)=0.7 v(xcore.xflt.xb1.n1n)=0.7 v(xcore.xflt.midp)=0.7 v(xcore.xflt.midn)=0.7
+.nodeset v(xcore.xflt.xb2.n1p)=0.7 v(xcore.xflt.xb2.n1n)=0.7
+
 * supplies and reference
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
