@@ -57,13 +57,13 @@ set gain_low = 1000
 set worst_dev = 0
 set worst_excess = 0
 
-* excess phase at typ, code 32 (benches/cell.sp run at typ)
+* excess phase at typ, code 32 (this bench at typ on the extracted gm_cell)
 let typical = vector(5)
-let typical[0] = 0.3331
-let typical[1] = 0.0460
-let typical[2] = -0.1534
-let typical[3] = -0.3257
-let typical[4] = -0.5208
+let typical[0] = 0.9682
+let typical[1] = 1.1441
+let typical[2] = 1.3490
+let typical[3] = 1.5031
+let typical[4] = 1.5761
 compose freqs values 30e6 50e6 70e6 90e6 110e6
 
 * sweep codes 0, 32 and 63
