@@ -24,7 +24,8 @@ module cal_sar (
 
   // EN low clears every register without a clock edge
   // Release of the clear is asynchronous to clk. Only the synchroniser's first flop has
-  // D different from Q at that moment, and every other flop holds until sync_second rises.
+  // D different from Q at that moment. The code and rep_rst flops read it one period later,
+  // as sync_second does, and every other flop holds until sync_second rises.
   logic clear_n;
   assign clear_n = rst_n & en;
 
@@ -59,12 +60,16 @@ module cal_sar (
 
     case (state)
       WAIT: begin
+        // apply the first trial code with AEN
+        // The bias lines then settle at the search's starting code through the wait, rather than
+        // stepping from code 0 at the start of the first step.
+        if (sync_first) code_next = 6'b100000;
+
         if (sync_second) begin
           if (wait_count == 4'd15) begin
             state_next     = STEP;
             phase_next     = 3'd0;
             bit_index_next = 3'd5;
-            code_next      = 6'b100000;
           end else begin
             wait_count_next = wait_count + 4'd1;
           end
