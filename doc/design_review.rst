@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work. Concrete cases were worked through it by hand calculation,
 and only faults that a failing case showed were kept. Entries 1 to 11 come from the first review and
 entry 12 from a second one. Entries 13 to 17 come from a review of the work that followed the first
-transistor run, and entries 18 to 27 from the findings of that run itself. The table keeps each fault with its
+transistor run, entries 18 to 27 from the findings of that run itself, and entry 28 from a later mismatch run. The table keeps each fault with its
 failing case, its severity, the fix that the design carries, and the signoff row or bench that covers it.
 Rows are named as in ``signoff/majolica.toml`` and ``signoff/majolica.limits.toml``. A row that is still
 open stands in ``signoff/pending``.
@@ -152,9 +152,10 @@ open stands in ``signoff/pending``.
    * - 21
      - The typical cutoff sat at 38.6 MHz, 3.5% low, which left 2.6% to the lower limit for mismatch.
      - moderate
-     - The filter capacitors are recomputed for the resized cell. The trim that centres typ at 40.0 MHz is
-       still open (``signoff/pending``).
-     - ``cutoff``
+     - The filter capacitors are recomputed for the drawn cell's extracted input and output capacitance and
+       trimmed so that typ calibrates within 0.5% of 40.0 MHz. The corners stay within 6%, and slow_hot
+       sits 5.8% high, outside the 2% aim (``signoff/pending``).
+     - ``cutoff``, ``cutoff_centre``, ``cutoff_corner_spread``
    * - 22
      - At ff, 1.14 V and 85 C, VBC fell to 0.77 V and the centre pair left saturation, so the cell gain fell
        to 23.4 dB and its phase deviation rose to 3.4 degrees.
@@ -196,3 +197,11 @@ open stands in ``signoff/pending``.
      - moderate
      - Both are make targets with configurations outside signoff/, and their results go into their notes.
      - ``make crossings``, ``make matching``
+   * - 28
+     - Two of 12 mismatch samples at typ calibrated to code 32 (46.8 and 46.4 MHz). cal_sar held code 0
+       through the settling wait and loaded code 32 as the search began, so the bias was still stepping
+       and the replica's first reference integral came out low (235.5 mV against a 250 mV threshold).
+     - serious
+     - cal_sar applies code 32 at the clock edge where the analog enable rises, so the whole wait settles
+       the bias at the first trial code (doc/notes/stuck_at_mid_code.md).
+     - ``cutoff_mismatch`` (12 samples)

@@ -132,10 +132,13 @@ the last signoff run into this file.
 gm_cell is drawn by `scripts/draw_gm_cell.py` (`make layout`, into build/gds/) and signed off as a drawn
 block in `signoff/gm_cell.toml`: KLayout DRC, Magic extraction, netgen LVS and the common-mode margin of
 the extracted cell at the four corners. doc/gm_cell_layout.png shows it, drawn by `scripts/layout_png.py`.
-The filter slots and the replica still simulate the cell's schematic, because the extracted cell in every
-slot made one calibration transient about three times slower than CI allows, so every whole-circuit
-figure comes from the schematic with estimated wire loads. The 20 fF node estimates in cells/biquad.sp
-stand for the wires between cells, which are not drawn. The Verilog-A model, the logic bench, the reset
+Every filter slot and the replica simulate the drawn cell: `make layout` extracts it with
+`signoff extract` and merges its parallel fingers (`scripts/merge_fingers.py`), and
+`signoff/majolica.toml` gives that netlist to signoff as the cell's extracted netlist. Every
+whole-circuit figure therefore comes from the extracted gm_cell with the schematics of the other blocks.
+signoff labels these figures "on the schematic" because the other blocks are not drawn. The 20 fF node
+estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
+The Verilog-A model, the logic bench, the reset
 test and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists each of them, and
 every row that is still missed, with its reason.
 

@@ -3,3 +3,35 @@
 The first whole-circuit runs at typ calibrated to code 51 and gave a cutoff of 49.6 MHz (ac bench) against 40 MHz. A replica transient at code 22 (0.502 mS) integrated the 42 mV reference to 209 mV in one period, which is an integrating capacitance of 3.15 pF where the plan has 2.6 pF. The extra came from the 0.5 pF common-mode capacitors a side (0.25 pF differential), the cell's own 49 fF output capacitance, about 70 fF of switch junctions and the replica's droop at a DC gain of about 37 dB. The filter capacitors had been drawn at the plan's node values with only a guess for the parasitics.
 
 C_R is now drawn at 2.23 pF so that the replica integrates on 2.6 pF with its parasitics, and scripts/filter_caps.py sizes every filter node from the cell's measured input (45 fF) and output (49 fF) capacitance, predistorts Q for a node gain of 32, and applies one trim factor. The trim was set from the ac bench's calibrated cutoffs at the four corners (40.5 to 43.3 MHz at the earlier trim), which after the change read 38.6 to 41.4 MHz.
+
+## Retrim for the drawn cell
+
+With the extracted gm_cell in every slot, the filter capacitors come from
+`scripts/filter_caps.py --input-cap 112e-15 --output-cap 58e-15 --gain 61 --trim 1.064`. The trim
+moves the filter alone, because the calibrated code is set by the replica and C_R. A trim of 1.059
+gave 40.04 MHz at typ and 42.50 MHz at slow_hot, over the 42.4 MHz limit, so typ was set just inside
+the low edge of its 0.5% window. The ac bench (`signoff sim signoff/majolica.toml ac`, extracted
+gm_cell, run folders build/runs/ac_trim, ac_trim2 and ac_mis) then gave:
+
+| Corner | Code | Cutoff | Group-delay deviation |
+|---|---|---|---|
+| typ | 21 | 39.87 MHz | 1.86% |
+| slow_hot | 47 | 42.31 MHz | 1.22% |
+| slow_cold | 41 | 39.26 MHz | 3.13% |
+| fast_cold | 7 | 39.15 MHz | 4.58% |
+| typ, 12 samples | 19 to 24 | 38.57 to 41.99 MHz | 1.58 to 2.62% |
+
+Every corner and sample meets the cutoff rows. The corners do not hold the 2% aim of the
+cutoff_corner_spread row: slow_hot sits 6.1% above typ, the same ratio as on the schematic, so the
+drawn cell did not cause it. One code step moves the cutoff by about 1% at slow_hot, which explains
+only part of it. The cause has not been found yet. The replica judges Gm at a large input step while
+the filter runs at small signal, and the cell's gain is lowest at slow_hot (29.7 dB), so both are
+candidates to measure next.
+
+## Response deck at slow_cold
+
+At slow_cold the response deck's operating point at code 41 failed to converge from the default start
+with the extracted cell, after gmin stepping, source stepping and the transient operating point had
+all failed. Nodesets on the bias lines, VCM and the filter nodes fixed it. The same deck run with the
+nodesets reproduced the calibration deck's tail-diode voltage exactly (379.03 mV), so the response
+runs on the same sample.
