@@ -19,8 +19,9 @@ VCMO cmo 0 0.70
 * enable through kit buffers, 100 ps edges
 VEN en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* digital inputs as left after DONE; code 32 in two copies, and code 0, which cal_sar
-* holds through the settling wait, in the other two
+* digital inputs at code 32 in both copies
+* cal_sar loads code 100000 at the clock edge where AEN rises, so the core never runs enabled at
+* another code before the search. Copies at code 0 no longer stand for a state of the IP.
 VRST rep_rst 0 {vdd}
 VLOW low 0 0
 VC5 code5 0 {vdd}
@@ -57,38 +58,6 @@ XLC_LO lp_lo ln_lo cap_cmim w=30u l=30u
 XLCP_LO lp_lo 0 cap_cmim w=15u l=15u
 XLCN_LO ln_lo 0 cap_cmim w=15u l=15u
 
-* copy started from VDD at code 0
-XBEN_HI0 aen_hi0 en_src vddb 0 sg13g2_buf_1
-RREF_HI0 vrefs vref_hi0 1k
-RINP_HI0 cmo inp_hi0 200
-RINN_HI0 cmo inn_hi0 200
-XCORE_HI0 vref_hi0 inp_hi0 inn_hi0 outp_hi0 outn_hi0 aen_hi0 low low low low low low
-+ rep_rst low low low low cmp_hi0 vcm_hi0 vbn_hi0 vbp_hi0 vbc_hi0 ena_hi0 enb_hi0 vdd 0 core
-XLOAD_HI0 outp_hi0 outn_hi0 lp_hi0 ln_hi0 lp_hi0 ln_hi0 vcm_hi0 vbn_hi0 vbp_hi0 vbc_hi0
-+ ena_hi0 enb_hi0 vddb 0 gm_cell
-* damping cell of the next stage, so that the load's outputs have a DC path
-XLOADR_HI0 lp_hi0 ln_hi0 ln_hi0 lp_hi0 ln_hi0 lp_hi0 vcm_hi0 vbn_hi0 vbp_hi0 vbc_hi0
-+ ena_hi0 enb_hi0 vddb 0 gm_cell
-XLC_HI0 lp_hi0 ln_hi0 cap_cmim w=30u l=30u
-XLCP_HI0 lp_hi0 0 cap_cmim w=15u l=15u
-XLCN_HI0 ln_hi0 0 cap_cmim w=15u l=15u
-
-* copy started from VSS at code 0
-XBEN_LO0 aen_lo0 en_src vddb 0 sg13g2_buf_1
-RREF_LO0 vrefs vref_lo0 1k
-RINP_LO0 cmo inp_lo0 200
-RINN_LO0 cmo inn_lo0 200
-XCORE_LO0 vref_lo0 inp_lo0 inn_lo0 outp_lo0 outn_lo0 aen_lo0 low low low low low low
-+ rep_rst low low low low cmp_lo0 vcm_lo0 vbn_lo0 vbp_lo0 vbc_lo0 ena_lo0 enb_lo0 vdd 0 core
-XLOAD_LO0 outp_lo0 outn_lo0 lp_lo0 ln_lo0 lp_lo0 ln_lo0 vcm_lo0 vbn_lo0 vbp_lo0 vbc_lo0
-+ ena_lo0 enb_lo0 vddb 0 gm_cell
-* damping cell of the next stage, so that the load's outputs have a DC path
-XLOADR_LO0 lp_lo0 ln_lo0 ln_lo0 lp_lo0 ln_lo0 lp_lo0 vcm_lo0 vbn_lo0 vbp_lo0 vbc_lo0
-+ ena_lo0 enb_lo0 vddb 0 gm_cell
-XLC_LO0 lp_lo0 ln_lo0 cap_cmim w=30u l=30u
-XLCP_LO0 lp_lo0 0 cap_cmim w=15u l=15u
-XLCN_LO0 ln_lo0 0 cap_cmim w=15u l=15u
-
 * filter, replica and bias nodes at the rails before EN rises
 .ic v(outp_hi)={vdd} v(outn_hi)={vdd} v(xcore_hi.xflt.xb1.n1p)={vdd} v(xcore_hi.xflt.xb1.n1n)={vdd} v(xcore_hi.xflt.midp)={vdd} v(xcore_hi.xflt.midn)={vdd}
 + v(xcore_hi.xflt.xb2.n1p)={vdd} v(xcore_hi.xflt.xb2.n1n)={vdd} v(xcore_hi.repp)={vdd} v(xcore_hi.repn)={vdd} v(vbn_hi)={vdd} v(vbp_hi)={vdd}
@@ -98,14 +67,6 @@ XLCN_LO0 ln_lo0 0 cap_cmim w=15u l=15u
 + v(xcore_lo.xflt.xb2.n1p)=0 v(xcore_lo.xflt.xb2.n1n)=0 v(xcore_lo.repp)=0 v(xcore_lo.repn)=0 v(vbn_lo)=0 v(vbp_lo)=0
 + v(vbc_lo)=0 v(xcore_lo.iref)=0 v(xcore_lo.xbias.vbn)=0 v(xcore_lo.xbias.vbp)=0 v(xcore_lo.xbias.kick)=0 v(xcore_lo.xbias.nr)=0
 + v(xcore_lo.xbias.ns)=0 v(xcore_lo.repcp)=0 v(xcore_lo.repcn)=0
-.ic v(outp_hi0)={vdd} v(outn_hi0)={vdd} v(xcore_hi0.xflt.xb1.n1p)={vdd} v(xcore_hi0.xflt.xb1.n1n)={vdd} v(xcore_hi0.xflt.midp)={vdd} v(xcore_hi0.xflt.midn)={vdd}
-+ v(xcore_hi0.xflt.xb2.n1p)={vdd} v(xcore_hi0.xflt.xb2.n1n)={vdd} v(xcore_hi0.repp)={vdd} v(xcore_hi0.repn)={vdd} v(vbn_hi0)={vdd} v(vbp_hi0)={vdd}
-+ v(vbc_hi0)={vdd} v(xcore_hi0.iref)={vdd} v(xcore_hi0.xbias.vbn)={vdd} v(xcore_hi0.xbias.vbp)={vdd} v(xcore_hi0.xbias.kick)={vdd} v(xcore_hi0.xbias.nr)={vdd}
-+ v(xcore_hi0.xbias.ns)={vdd} v(xcore_hi0.repcp)={vdd} v(xcore_hi0.repcn)={vdd}
-.ic v(outp_lo0)=0 v(outn_lo0)=0 v(xcore_lo0.xflt.xb1.n1p)=0 v(xcore_lo0.xflt.xb1.n1n)=0 v(xcore_lo0.xflt.midp)=0 v(xcore_lo0.xflt.midn)=0
-+ v(xcore_lo0.xflt.xb2.n1p)=0 v(xcore_lo0.xflt.xb2.n1n)=0 v(xcore_lo0.repp)=0 v(xcore_lo0.repn)=0 v(vbn_lo0)=0 v(vbp_lo0)=0
-+ v(vbc_lo0)=0 v(xcore_lo0.iref)=0 v(xcore_lo0.xbias.vbn)=0 v(xcore_lo0.xbias.vbp)=0 v(xcore_lo0.xbias.kick)=0 v(xcore_lo0.xbias.nr)=0
-+ v(xcore_lo0.xbias.ns)=0 v(xcore_lo0.repcp)=0 v(xcore_lo0.repcn)=0
 
 .control
 set num_threads=1
@@ -117,14 +78,6 @@ save v(xcore_lo.xflt.xb1.n1p) v(xcore_lo.xflt.xb1.n1n) v(xcore_lo.xflt.midp) v(x
 save v(outp_lo) v(outn_lo) v(xcore_lo.repp) v(xcore_lo.repn) v(xcore_lo.repcp) v(xcore_lo.repcn)
 save v(vbn_lo) v(vbp_lo) v(vbc_lo) v(vcm_lo) v(xcore_lo.iref) v(xcore_lo.xbias.vbn)
 save v(xcore_lo.xbias.vbp) v(aen_lo)
-save v(xcore_hi0.xflt.xb1.n1p) v(xcore_hi0.xflt.xb1.n1n) v(xcore_hi0.xflt.midp) v(xcore_hi0.xflt.midn) v(xcore_hi0.xflt.xb2.n1p) v(xcore_hi0.xflt.xb2.n1n)
-save v(outp_hi0) v(outn_hi0) v(xcore_hi0.repp) v(xcore_hi0.repn) v(xcore_hi0.repcp) v(xcore_hi0.repcn)
-save v(vbn_hi0) v(vbp_hi0) v(vbc_hi0) v(vcm_hi0) v(xcore_hi0.iref) v(xcore_hi0.xbias.vbn)
-save v(xcore_hi0.xbias.vbp) v(aen_hi0)
-save v(xcore_lo0.xflt.xb1.n1p) v(xcore_lo0.xflt.xb1.n1n) v(xcore_lo0.xflt.midp) v(xcore_lo0.xflt.midn) v(xcore_lo0.xflt.xb2.n1p) v(xcore_lo0.xflt.xb2.n1n)
-save v(outp_lo0) v(outn_lo0) v(xcore_lo0.repp) v(xcore_lo0.repn) v(xcore_lo0.repcp) v(xcore_lo0.repcn)
-save v(vbn_lo0) v(vbp_lo0) v(vbc_lo0) v(vcm_lo0) v(xcore_lo0.iref) v(xcore_lo0.xbias.vbn)
-save v(xcore_lo0.xbias.vbp) v(aen_lo0)
 tran 0.5n $&tstop 0 1n
 
 * common modes and bias lines of every copy
@@ -156,34 +109,6 @@ let line_iref_lo = v(xcore_lo.iref)
 let line_bias_vbn_lo = v(xcore_lo.xbias.vbn)
 let line_bias_vbp_lo = v(xcore_lo.xbias.vbp)
 let line_aen_lo = v(aen_lo)
-let cm_b1n1_hi0 = (v(xcore_hi0.xflt.xb1.n1p) + v(xcore_hi0.xflt.xb1.n1n))/2
-let cm_b1n2_hi0 = (v(xcore_hi0.xflt.midp) + v(xcore_hi0.xflt.midn))/2
-let cm_b2n1_hi0 = (v(xcore_hi0.xflt.xb2.n1p) + v(xcore_hi0.xflt.xb2.n1n))/2
-let cm_b2n2_hi0 = (v(outp_hi0) + v(outn_hi0))/2
-let cm_rep_hi0 = (v(xcore_hi0.repp) + v(xcore_hi0.repn))/2
-let cm_repcell_hi0 = (v(xcore_hi0.repcp) + v(xcore_hi0.repcn))/2
-let line_vbn_hi0 = v(vbn_hi0)
-let line_vbp_hi0 = v(vbp_hi0)
-let line_vbc_hi0 = v(vbc_hi0)
-let line_vcm_hi0 = v(vcm_hi0)
-let line_iref_hi0 = v(xcore_hi0.iref)
-let line_bias_vbn_hi0 = v(xcore_hi0.xbias.vbn)
-let line_bias_vbp_hi0 = v(xcore_hi0.xbias.vbp)
-let line_aen_hi0 = v(aen_hi0)
-let cm_b1n1_lo0 = (v(xcore_lo0.xflt.xb1.n1p) + v(xcore_lo0.xflt.xb1.n1n))/2
-let cm_b1n2_lo0 = (v(xcore_lo0.xflt.midp) + v(xcore_lo0.xflt.midn))/2
-let cm_b2n1_lo0 = (v(xcore_lo0.xflt.xb2.n1p) + v(xcore_lo0.xflt.xb2.n1n))/2
-let cm_b2n2_lo0 = (v(outp_lo0) + v(outn_lo0))/2
-let cm_rep_lo0 = (v(xcore_lo0.repp) + v(xcore_lo0.repn))/2
-let cm_repcell_lo0 = (v(xcore_lo0.repcp) + v(xcore_lo0.repcn))/2
-let line_vbn_lo0 = v(vbn_lo0)
-let line_vbp_lo0 = v(vbp_lo0)
-let line_vbc_lo0 = v(vbc_lo0)
-let line_vcm_lo0 = v(vcm_lo0)
-let line_iref_lo0 = v(xcore_lo0.iref)
-let line_bias_vbn_lo0 = v(xcore_lo0.xbias.vbn)
-let line_bias_vbp_lo0 = v(xcore_lo0.xbias.vbp)
-let line_aen_lo0 = v(aen_lo0)
 
 * one file a node
 wrdata startup_hi_cm_b1n1.txt cm_b1n1_hi
@@ -214,33 +139,5 @@ wrdata startup_lo_iref.txt line_iref_lo
 wrdata startup_lo_bias_vbn.txt line_bias_vbn_lo
 wrdata startup_lo_bias_vbp.txt line_bias_vbp_lo
 wrdata startup_lo_aen.txt line_aen_lo
-wrdata startup_hi0_cm_b1n1.txt cm_b1n1_hi0
-wrdata startup_hi0_cm_b1n2.txt cm_b1n2_hi0
-wrdata startup_hi0_cm_b2n1.txt cm_b2n1_hi0
-wrdata startup_hi0_cm_b2n2.txt cm_b2n2_hi0
-wrdata startup_hi0_cm_rep.txt cm_rep_hi0
-wrdata startup_hi0_cm_repcell.txt cm_repcell_hi0
-wrdata startup_hi0_vbn.txt line_vbn_hi0
-wrdata startup_hi0_vbp.txt line_vbp_hi0
-wrdata startup_hi0_vbc.txt line_vbc_hi0
-wrdata startup_hi0_vcm.txt line_vcm_hi0
-wrdata startup_hi0_iref.txt line_iref_hi0
-wrdata startup_hi0_bias_vbn.txt line_bias_vbn_hi0
-wrdata startup_hi0_bias_vbp.txt line_bias_vbp_hi0
-wrdata startup_hi0_aen.txt line_aen_hi0
-wrdata startup_lo0_cm_b1n1.txt cm_b1n1_lo0
-wrdata startup_lo0_cm_b1n2.txt cm_b1n2_lo0
-wrdata startup_lo0_cm_b2n1.txt cm_b2n1_lo0
-wrdata startup_lo0_cm_b2n2.txt cm_b2n2_lo0
-wrdata startup_lo0_cm_rep.txt cm_rep_lo0
-wrdata startup_lo0_cm_repcell.txt cm_repcell_lo0
-wrdata startup_lo0_vbn.txt line_vbn_lo0
-wrdata startup_lo0_vbp.txt line_vbp_lo0
-wrdata startup_lo0_vbc.txt line_vbc_lo0
-wrdata startup_lo0_vcm.txt line_vcm_lo0
-wrdata startup_lo0_iref.txt line_iref_lo0
-wrdata startup_lo0_bias_vbn.txt line_bias_vbn_lo0
-wrdata startup_lo0_bias_vbp.txt line_bias_vbp_lo0
-wrdata startup_lo0_aen.txt line_aen_lo0
 .endc
 .end

@@ -84,9 +84,11 @@ XP3 VBP VBP VDD VDD sg13_lv_pmos w=96.2u l=2u ng=37
 * Fed from VPR, not VBP, because a VBP feed let VBC and VBP latch at zero current.
 * The narrow bottom diode runs in strong inversion, so its VGS rises when hot and offsets the
 * falling VT of the fast corners (VBC 0.97 V at ff, 1.14 V, 85 C against 0.84 V with 1.5 um).
-XQ1 VBC VPR VDD VDD sg13_lv_pmos w=23.4u l=2u ng=18
-XQ2 VBC VBC QD VSS sg13_lv_nmos w=6u l=0.3u ng=2
-XQ3 QD QD VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1
+* The stack runs at 36 uA because only XQ1 lifts VBC back after the cells' common mode has
+* pulled it down through the lead capacitors at start-up.
+XQ1 VBC VPR VDD VDD sg13_lv_pmos w=46.8u l=2u ng=36
+XQ2 VBC VBC QD VSS sg13_lv_nmos w=12u l=0.3u ng=4
+XQ3 QD QD VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=2
 
 * power-down clamps
 XZ1 VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, crossings, read_wrdata, run_folder, settle_time  # noqa: E402
 
-# copies from VDD and from VSS, at code 32 and at code 0
-PAIRS = (("hi", "lo"), ("hi0", "lo0"))
+# copies from VDD and from VSS, at code 32
+PAIRS = (("hi", "lo"),)
 COPIES = tuple(copy for pair in PAIRS for copy in pair)
 NODES = ("cm_b1n1", "cm_b1n2", "cm_b2n1", "cm_b2n2", "cm_rep", "cm_repcell",
          "vbn", "vbp", "vbc", "vcm", "iref", "bias_vbn", "bias_vbp")

@@ -132,7 +132,7 @@ def expected_settle(start_value, final, tau, delay=0.0):
 def write_startup(folder, taus=None, finals=None, en_rise=EN_RISE, skip=None):
     taus = taus or {}
     finals = finals or {}
-    rails = {"hi": 1.2, "lo": 0.0, "hi0": 1.2, "lo0": 0.0}
+    rails = {"hi": 1.2, "lo": 0.0}
     for copy, rail in rails.items():
         t = np.linspace(0.0, STOP, 4001)
         enable = 0.6 * (1 + np.tanh((t - en_rise) / 40e-12))
@@ -153,7 +153,7 @@ def test_startup_reads_the_slowest_node(tmp_path):
     assert figure(result, "t_start_us") == pytest.approx(expected_settle(0.0, 0.7, 60e-9) * 1e6, rel=0.01)
 
 
-@pytest.mark.parametrize("slow, fast", [("hi", "lo"), ("lo", "hi"), ("lo0", "hi"), ("hi", "lo0")])
+@pytest.mark.parametrize("slow, fast", [("hi", "lo"), ("lo", "hi")])
 def test_startup_picks_the_slower_copy(tmp_path, slow, fast):
     print(f"checking that copy {slow} is picked over copy {fast}")
     write_startup(tmp_path, taus={(slow, "cm_b2n2"): 50e-9, (fast, "cm_b2n2"): 30e-9})
@@ -199,21 +199,6 @@ def test_startup_copies_at_different_points_fail(tmp_path):
     write_startup(tmp_path, finals={("hi", "bias_vbn"): 0.55, ("lo", "bias_vbn"): 0.50})
     with pytest.raises(MeasureError):
         startup_figures.start_time(tmp_path)
-
-
-def test_startup_code_zero_copies_at_different_points_fail(tmp_path):
-    print("checking that the code 0 copies ending 50 mV apart fail")
-    write_startup(tmp_path, finals={("hi0", "vbn"): 0.45, ("lo0", "vbn"): 0.40})
-    with pytest.raises(MeasureError):
-        startup_figures.start_time(tmp_path)
-
-
-def test_startup_codes_may_end_apart(tmp_path):
-    print("checking that code 0 and code 32 may settle to different bias levels")
-    finals = {("hi", "vbn"): 0.45, ("lo", "vbn"): 0.45, ("hi0", "vbn"): 0.38, ("lo0", "vbn"): 0.38}
-    write_startup(tmp_path, finals=finals)
-    worst, _ = startup_figures.start_time(tmp_path)
-    assert worst > 0
 
 
 def test_startup_unsettled_record_fails(tmp_path):
