@@ -20,11 +20,10 @@ XMN1 VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, holds core off
 * KICK is charged while EN is low and pulls VBP down once EN rises. The core current then
 * discharges it through XMN4, after which no branch of the kick conducts.
 * The enable switch sits above XMN2, so KICK keeps its charge when EN rises and the kick acts.
-* NS then jumps from VSS towards VBP and lifts KICK through XMN2's channel, to 1.50 V at fast_cold
-* without XMN5, which keeps XMN2's gate at the rail.
+* NS then jumps from VSS towards VBP and lifts KICK through XMN2's channel, to 1.50 V for about
+* 11 ns at fast_cold, until XMN4 discharges it.
 XMP2 KICK EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ precharge switch
 XMN3 VBP EN NS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1    $ opens the kick path in power-down, long L for leakage
 XMN2 NS KICK VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1    $ weak, 1/L limits the kick current
 XMN4 KICK VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1   $ discharges KICK within ns once VBN is up
-XMN5 VSS KICK VSS VSS sg13_lv_nmos w=16u l=1u ng=2    $ gate capacitor, holds the NS bootstrap of KICK within 10 mV of VDD
 .ends cgm_bias

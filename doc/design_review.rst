@@ -175,6 +175,7 @@ open stands in ``signoff/pending``.
        through the settling wait.
      - moderate
      - Both benches take their bias from cgm_bias, and the startup bench starts two more copies at code 0.
+       These copies were removed again, because cal_sar loads code 32 at the clock edge where AEN rises.
      - ``cell_gain``, ``cell_phase_spread``, ``cm_phase_margin``, ``startup``
    * - 25
      - The cmfb bench carried its own node capacitors, 0.4 pF to VSS where the filter has 0.871 pF, and did

@@ -19,4 +19,4 @@ During reset the cell outputs are now shorted to each other on the dummy load, a
 
 ## Start-up with the resized cell
 
-With the 6 um by 0.6 um outer units, the stacked tails and the narrowed VBC bottom diode of tail_dac, the startup bench of a `.ci/run` run read 0.440 us (typ), 0.644 us (slow_hot), 0.481 us (slow_cold) and 0.425 us (fast_cold) against 0.4 us. The slowest node is VBC of the code 0 copy started from VDD at three corners, and the replica cell's output common mode of that copy at slow_hot. The row is open in signoff/pending. A stronger VBC pull-down at enable, or a VBC precharge in power-down, is the next thing to try.
+With the 6 um by 0.6 um outer units, the stacked tails and the narrowed VBC bottom diode of tail_dac, the startup bench of a `.ci/run` run read 0.440 us (typ), 0.644 us (slow_hot), 0.481 us (slow_cold) and 0.425 us (fast_cold) against 0.4 us. The slowest node is VBC of the code 0 copy started from VDD at three corners, and the replica cell's output common mode of that copy at slow_hot. The row is open in signoff/pending. A stronger VBC pull-down at enable, or a VBC precharge in power-down, is the next thing to try. The row is now met, as described in the note Start-up at code 32.
