@@ -3,8 +3,8 @@
 * node capacitors of both sections
 * Capacitors come from scripts/filter_caps.py --input-cap 112e-15 --output-cap 58e-15 --gain 61 --trim 1.064.
 * The gain predistorts both sections for the cell's DC gain at a node. The trim scales every node so
-* that the calibrated cutoffs of the ac bench at the four corners (37.8 to 40.7 MHz at trim 1.1095)
-* sit near 40 MHz, a little low because the wake search ends a few codes above the ac search at slow_hot.
+* that the calibrated cutoffs of the ac bench with the extracted cell (39.1 to 42.0 MHz over the four
+* corners) stay inside the cutoff row, with slow_hot, which calibrates about 7% above typ, nearest the limit.
 * The cmfb bench loads its nodes from these parameters too.
 .param b1_cf1=2.136p b1_cg1=0.900p b1_cf2=0.208p b1_cg2=0.237p
 .param b2_cf1=0.934p b2_cg1=0.900p b2_cf2=0.467p b2_cg2=0.328p

@@ -21,12 +21,19 @@ gm_cell, run folders build/runs/ac_trim, ac_trim2 and ac_mis) then gave:
 | fast_cold | 7 | 39.15 MHz | 4.58% |
 | typ, 12 samples | 19 to 24 | 38.57 to 41.99 MHz | 1.58 to 2.62% |
 
-Every corner and sample meets the cutoff rows. The corners do not hold the 2% aim of the
-cutoff_corner_spread row: slow_hot sits 6.1% above typ, the same ratio as on the schematic, so the
-drawn cell did not cause it. One code step moves the cutoff by about 1% at slow_hot, which explains
-only part of it. The cause has not been found yet. The replica judges Gm at a large input step while
-the filter runs at small signal, and the cell's gain is lowest at slow_hot (29.7 dB), so both are
-candidates to measure next.
+cal_sar then began to apply the first trial code as the analog enable rises (Mismatch samples that calibrate to the mid code), and cgm_bias, tail_dac and ref_ladder were changed for the start-up row (Start-up at code 32). With the same trim the ac bench (build/runs/merged_corners and ac_mis2) gave:
+
+| Corner | Code | Cutoff | Group-delay deviation |
+|---|---|---|---|
+| typ | 20 | 39.13 MHz | 1.81% |
+| slow_hot | 46 | 41.96 MHz | 1.33% |
+| slow_cold | 41 | 39.28 MHz | 3.13% |
+| fast_cold | 7 | 39.11 MHz | 4.56% |
+| typ, 12 samples | 19 to 22 | 38.65 to 40.23 MHz (sigma 1.3%) | 1.30 to 2.47% |
+
+Every corner and sample meets the cutoff rows. typ now sits 2.2% low, outside the 0.5% window of the cutoff_centre row, because its search ends one code lower. One code moves the cutoff by about 1.8% at typ, so the window is narrower than a code. The trim was left at 1.064, because slow_hot calibrates 7% above typ and a trim that lifts typ into the window puts slow_hot over 42.4 MHz.
+
+The corners do not hold the 2% aim of the cutoff_corner_spread row. slow_hot sits 6 to 7% above typ, the same ratio as on the schematic, so the drawn cell did not cause it. One code step moves the cutoff by about 1% at slow_hot, which explains only part of it. The cause has not been found yet. The replica judges Gm at a large input step while the filter runs at small signal, and the cell's gain is lowest at slow_hot (29.7 dB), so both are candidates to measure next.
 
 ## Response deck at slow_cold
 

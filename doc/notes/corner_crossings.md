@@ -4,7 +4,26 @@ The locked corners cover the slow transistors at low supply, hot and cold, and t
 
 ## Present state
 
-The figures below are from the cells before the resize of the integrator cell and the comparator's offset fix. `make crossings` (studies/crossings.toml) now runs the same benches at the same crossings, and it has not been run yet with the present cells. The comparator alone was run at every crossing after its fix, with a fixed offset of 0.43 mV or less and a memory of 0.14 mV or less (Comparator systematic offset, Comparator memory).
+`make crossings JOBS=5` was run with the drawn gm_cell (extracted, fingers merged) in every slot, cal_sar loading the first trial code as the analog enable rises, and the start-up changes of cgm_bias, tail_dac and ref_ladder. Run folder build/studies/crossings. Every bench ran to completion at every crossing.
+
+| Figure | Limit | fast_hot_low | fast_hot_high | slow_cold_bcs | fast_cold_wcs | typ_wcs | typ_bcs |
+|---|---|---|---|---|---|---|---|
+| cell.gain_db | at least 34 dB | 23.18 missed | 30.27 missed | 38.76 | 44.86 | 36.75 | 34.62 |
+| cell.phase_dev_deg | at most 0.2 deg | 6.06 missed | 2.66 missed | 1.17 missed | 1.96 missed | 1.80 missed | 0.85 missed |
+| cmfb.pm_deg | at least 50 deg | 63.9 | 60.3 | 59.9 | 59.0 | 62.4 | 59.8 |
+| cmfb.pm_replica_deg | at least 50 deg | 65.8 | 62.5 | 65.7 | 61.9 | 66.7 | 63.8 |
+| comparator.offset_abs_mv, no mismatch | at most 1 mV | 0.029 | 0.189 | 0.129 | 0.210 | 0.050 | 0.050 |
+| reset_residue.residue_mv | at most 1 mV | 0.0010 | 0.0054 | 0.0021 | 0.0029 | 0.0000 | 0.0004 |
+| startup.t_start_us | at most 0.4 us | 0.302 | 0.302 | 0.284 | 0.314 | 0.336 | 0.296 |
+| ac.code | 4 to 59 | 14 | 9 | 16 | 24 | 32 | 12 |
+| ac.f3db_mhz | 37.6 to 42.4 MHz | 44.43 missed | 40.85 | 39.43 | 39.11 | 39.47 | 40.30 |
+| ac.gd_dev_pct | at most 5 % | 9.44 missed | 6.28 missed | 2.93 | 2.14 | 1.77 | 3.52 |
+
+The cell's phase spread is judged against the typical profile, and it misses at every locked corner too (pending cell_phase_spread). The comparator, reset, start-up and common-mode rows are met at every crossing.
+
+The cell at fast and hot transistors now moves whole-filter rows. At fast_hot_low the calibrated cutoff is 44.4 MHz and the group-delay deviation 9.4%, and at fast_hot_high the group-delay deviation is 6.3%. The cell's DC gain is 23.2 dB and 30.3 dB there, so the sections' Q and the replica's integration both drift from their design values, as described below under "gm_cell, fast and hot". The drawn cell has the same bias as the schematic, so the cause is unchanged. It is listed as crossing_fast_hot_cell in signoff/pending.
+
+The table under "Results" below is from the earlier cells (schematic, before the resize and the comparator fix), kept for comparison.
 
 ## How it was run
 

@@ -63,3 +63,7 @@ The wake time is unchanged because the output settles long before DONE (0.761 us
 ## Not run
 
 The wake bench was not run at slow_hot, slow_cold or fast_cold, and the ac bench not at slow_hot. No mismatch samples were run at any corner other than typ (`make matching` was not run). The startup, thd, powerdown and comparator benches were not run with this change, and nothing was run on the extracted cell. The margin that the wait leaves after the bias start-up was measured at typ only, and not at slow_hot, where the startup row is slowest.
+
+## With the drawn cell
+
+With the extracted gm_cell in every slot and the start-up changes of cgm_bias, tail_dac and ref_ladder, the same 12 samples at typ calibrated to codes 19 to 22 and gave 38.65 to 40.23 MHz (`signoff sim signoff/majolica.toml ac --corner typ --samples 12`, run folder build/runs/ac_mis2), so cutoff_mismatch is met.
