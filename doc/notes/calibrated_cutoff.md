@@ -33,7 +33,7 @@ cal_sar then began to apply the first trial code as the analog enable rises (Mis
 
 Every corner and sample meets the cutoff rows. typ now sits 2.2% low, outside the 0.5% window of the cutoff_centre row, because its search ends one code lower. One code moves the cutoff by about 1.8% at typ, so the window is narrower than a code. The trim was left at 1.064, because slow_hot calibrates 7% above typ and a trim that lifts typ into the window puts slow_hot over 42.4 MHz.
 
-The corners do not hold the 2% aim of the cutoff_corner_spread row. slow_hot sits 6 to 7% above typ, the same ratio as on the schematic, so the drawn cell did not cause it. One code step moves the cutoff by about 1% at slow_hot, which explains only part of it. The cause has not been found yet. The replica judges Gm at a large input step while the filter runs at small signal, and the cell's gain is lowest at slow_hot (29.7 dB), so both are candidates to measure next.
+The corners do not hold the 2% aim of the cutoff_corner_spread row. slow_hot sits 6 to 7% above typ, the same ratio as on the schematic, so the drawn cell did not cause it. One code step moves the cutoff by about 1% at slow_hot, which explains only part of it. The cause has not been shown by simulation yet. A hand estimate points at the replica's droop. The replica integrates V_in onto C_R until the swing is V_thr = 6 V_in, so Gm T / C_R = 6, and through the cell's output resistance the integral loses about Gm T / (2 A C_R) = 3 / A of its swing, where A is the cell's DC gain. With the cell bench's gains (29.7 dB at slow_hot, 35.9 dB at typ, 39.9 dB at slow_cold, 45.0 dB at fast_cold) that is 9.8%, 4.8%, 3.0% and 1.7%. cal_sar makes up the loss with a higher code, so the estimate puts slow_hot 5% above typ, and slow_cold and fast_cold 2% and 3% below it. The ac bench found +7.2%, +0.4% and -0.1%. The slow_hot excess fits, the cold corners only in sign. The cell bench loads the cell with a second cell, so the replica's own gain is higher than these figures and the estimate is an upper bound. Two remedies follow from it: a higher cell gain (the cell_gain row, pending), or a smaller Gm T / C_R, which needs a larger C_R and V_in against V_thr and so a change of the replica's plan.
 
 ## Response deck at slow_cold
 
