@@ -2,42 +2,26 @@
 """Merge the parallel fingers of an extracted cell into one device each."""
 
 import argparse
-import re
 import sys
 from collections import OrderedDict
+from pathlib import Path
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from cell_netlist import NetlistError, logical_lines, parse_value  # noqa: E402
+
 SUMMED = ("w", "ad", "as", "pd", "ps")
-
-
-class NetlistError(ValueError):
-    """An extracted netlist that cannot be read."""
-
-
-def parse_value(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise NetlistError(f"not a number: {text!r}")
-    value = float(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    return value * SCALE.get(suffix, 1.0)
 
 
 def format_value(value):
     return f"{value:.6g}"
 
 
-def read_subcircuit(lines, name):
-    """Return the header line and the body lines of subcircuit `name`."""
+def read_subcircuit(text, name):
+    """Return the header line and the element lines of subcircuit `name`, split into words."""
     header = None
     body = []
-    for number, raw in enumerate(lines, 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            raise NetlistError(f"line {number}: continuation lines are not read")
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt":
             if len(words) > 1 and words[1] == name:
@@ -48,34 +32,34 @@ def read_subcircuit(lines, name):
                 return header, body
             continue
         if header is not None:
-            body.append((number, words))
+            body.append(words)
     if header is None:
         raise NetlistError(f"no subcircuit {name}")
     raise NetlistError(f"subcircuit {name} has no .ends")
 
 
-def parse_device(number, words):
+def parse_device(words):
     """Split a transistor line into nodes, model and parameters."""
     if len(words) < 6:
-        raise NetlistError(f"line {number}: a transistor needs four nodes and a model")
+        raise NetlistError(f"{words[0]}: a transistor needs four nodes and a model")
     drain, gate, source, bulk, model = words[1:6]
     params = OrderedDict()
     for word in words[6:]:
         if "=" not in word:
-            raise NetlistError(f"line {number}: unexpected word {word!r}")
+            raise NetlistError(f"{words[0]}: unexpected word {word!r}")
         key, value = word.split("=", 1)
         params[key.lower()] = value
     for key in ("w", "l"):
         if key not in params:
-            raise NetlistError(f"line {number}: no {key}")
+            raise NetlistError(f"{words[0]}: no {key}")
     return drain, gate, source, bulk, model, params
 
 
 def merge_devices(devices):
     """Group fingers by model, gate, bulk, length and drain-source pair."""
     groups = OrderedDict()
-    for number, words in devices:
-        drain, gate, source, bulk, model, params = parse_device(number, words)
+    for words in devices:
+        drain, gate, source, bulk, model, params = parse_device(words)
         values = {key: parse_value(params.get(key, "0")) for key in SUMMED}
 
         # orient every finger so that the drain is the first node by name
@@ -100,9 +84,9 @@ def merge_devices(devices):
 def merge_capacitors(capacitors):
     """Sum capacitors between the same two nodes and drop those with both plates on one node."""
     merged = OrderedDict()
-    for number, words in capacitors:
+    for words in capacitors:
         if len(words) != 4:
-            raise NetlistError(f"line {number}: a capacitor needs two nodes and a value")
+            raise NetlistError(f"{words[0]}: a capacitor needs two nodes and a value")
         first, second = sorted(words[1:3])
         if first == second:
             continue
@@ -111,17 +95,17 @@ def merge_capacitors(capacitors):
 
 
 def merge_netlist(text, name):
-    header, body = read_subcircuit(text.splitlines(), name)
+    header, body = read_subcircuit(text, name)
     devices = []
     capacitors = []
-    for number, words in body:
+    for words in body:
         kind = words[0][0].lower()
         if kind in ("x", "m"):
-            devices.append((number, words))
+            devices.append(words)
         elif kind == "c":
-            capacitors.append((number, words))
+            capacitors.append(words)
         else:
-            raise NetlistError(f"line {number}: element {words[0]} is not read")
+            raise NetlistError(f"element {words[0]} is not read")
     if not devices:
         raise NetlistError(f"subcircuit {name} has no transistors")
 
