@@ -7,9 +7,10 @@ CONFIG := signoff/majolica.toml
 
 .PHONY: all cosim layout test wake signoff datasheet clean
 
-all: cosim layout
+all: cosim model layout
 
 include logic/Makefile.inc
+include model/Makefile.inc
 
 # Draw gm_cell from its schematic, extract it and merge its fingers
 layout: build/gds/gm_cell.gds build/merged/gm_cell.spice
