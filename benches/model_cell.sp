@@ -1,0 +1,117 @@
+model bench, cell: transfer at codes 4 to 59 on both sides of every bit-3 step, conductances, capacitances, ladder taps
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.csparam vsup={vdd}
+
+* start the operating point near the bias and common-mode levels
+.nodeset v(vbn)=0.45 v(vbp)=0.6 v(vbc)=0.95 v(vcm)=0.7 v(outp)=0.7 v(outn)=0.7
+
+VDD vdd 0 {vdd}
+
+* ladder from the reference through 1 kOhm, as in the IP
+VREFS vrefs 0 1.0
+RREF vrefs vref 1k
+XLAD vref vcm vtp vtn vip vin en enb vdd 0 ref_ladder
+
+* bias current from the constant-gm reference and the DAC
+XBIAS iref en enb vdd 0 cgm_bias
+XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc en enb vdd 0 tail_dac
+
+* code and enable drive
+VC5 c5s 0 {vdd}
+VC4 c4s 0 0
+VC3 c3s 0 0
+VC2 c2s 0 0
+VC1 c1s 0 0
+VC0 c0s 0 0
+RC5 c5s c5 100
+RC4 c4s c4 100
+RC3 c3s c3 100
+RC2 c2s c2 100
+RC1 c1s c1 100
+RC0 c0s c0 100
+VEN ens 0 {vdd}
+VENB enbs 0 0
+REN ens en 100
+RENB enbs enb 100
+
+* inputs and outputs held around the ladder's VCM, with current probes
+* VMIP and VMOP read the current into the cell's input and out of its output.
+VD vd 0 dc 0 ac 1
+VOD vod 0 dc 0 ac 0
+VOC voc 0 dc 0
+BIP inpb 0 V = V(vcm) + V(vd)/2
+BIN innb 0 V = V(vcm) - V(vd)/2
+VMIP inpb inp 0
+VMIN innb inn 0
+BOP outpb 0 V = V(vcm) + V(voc) + V(vod)/2
+BON outnb 0 V = V(vcm) + V(voc) - V(vod)/2
+VMOP outp outpb 0
+VMON outn outnb 0
+XDUT inp inn outp outn outp outn vcm vbn vbp vbc en enb vdd 0 gm_cell
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ladder taps
+op
+let ladder_vcm = v(vcm)
+let ladder_vin = v(vip) - v(vin)
+let ladder_vthr = v(vtp) - v(vtn)
+echo "ladder_vcm = $&ladder_vcm"
+echo "ladder_vin = $&ladder_vin"
+echo "ladder_vthr = $&ladder_vthr"
+
+* transfer, output conductance and common-mode conductance at each code
+foreach code 4 7 8 15 16 23 24 31 32 39 40 47 48 55 56 59
+  let b5 = floor($code/32)
+  let b4 = floor($code/16) - 2*floor($code/32)
+  let b3 = floor($code/8) - 2*floor($code/16)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b0 = $code - 2*floor($code/2)
+  alter vc5 dc = $&b5*vsup
+  alter vc4 dc = $&b4*vsup
+  alter vc3 dc = $&b3*vsup
+  alter vc2 dc = $&b2*vsup
+  alter vc1 dc = $&b1*vsup
+  alter vc0 dc = $&b0*vsup
+
+  dc vd -0.3 0.3 0.01
+  let id = (i(vmop) - i(vmon)) / 2
+  wrdata transfer_$code id
+  destroy all
+
+  dc vod -0.02 0.02 0.02
+  let id = (i(vmop) - i(vmon)) / 2
+  let gout = -(id[2] - id[0]) / 0.04
+  echo "gout_$code = $&gout"
+  destroy all
+
+  dc voc -0.01 0.01 0.02
+  let icm = (i(vmop) + i(vmon)) / 2
+  let gcm = -(icm[1] - icm[0]) / 0.02
+  echo "gcm_$code = $&gcm"
+  destroy all
+end
+
+* input and output capacitance a side at code 32, 40 MHz
+alter vc5 dc = vsup
+alter vc4 dc = 0
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+ac lin 1 40meg 40meg
+let cin = imag(i(vmip)) / (2*pi*40e6*0.5)
+echo "cin = $&cin"
+destroy all
+alter vd ac = 0
+alter vod ac = 1
+ac lin 1 40meg 40meg
+let cout = -imag(i(vmop)) / (2*pi*40e6*0.5)
+echo "cout = $&cout"
+.endc
+.end
