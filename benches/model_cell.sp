@@ -50,10 +50,20 @@ VMOP outp outpb 0
 VMON outn outnb 0
 XDUT inp inn outp outn outp outn vcm vbn vbp vbc en enb vdd 0 gm_cell
 
+* one signal switch of the replica at VCM, closed, with 1 uA through it
+VTGC tgc 0 0.7
+XTGN tgc vdd tgs 0 sg13_lv_nmos w=8u l=0.5u ng=2
+XTGP tgc 0 tgs vdd sg13_lv_pmos w=8u l=0.3u ng=2
+ITG tgs 0 1u
+
+* the same switch open, driven at one side for its capacitance
+VTFC tfc 0 0.7
+VTFS tfs 0 dc 0.7 ac 0
+XTFN tfc 0 tfs 0 sg13_lv_nmos w=8u l=0.5u ng=2
+XTFP tfc vdd tfs vdd sg13_lv_pmos w=8u l=0.3u ng=2
+
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
 * ladder taps
 op
@@ -63,8 +73,10 @@ let ladder_vthr = v(vtp) - v(vtn)
 echo "ladder_vcm = $&ladder_vcm"
 echo "ladder_vin = $&ladder_vin"
 echo "ladder_vthr = $&ladder_vthr"
+let switch_ron = (v(tgc) - v(tgs)) / 1u
+echo "switch_ron = $&switch_ron"
 
-* transfer, output conductance and common-mode conductance at each code
+* transfer, output characteristic and common-mode conductance at each code
 foreach code 4 7 8 15 16 23 24 31 32 39 40 47 48 55 56 59
   let b5 = floor($code/32)
   let b4 = floor($code/16) - 2*floor($code/32)
@@ -84,10 +96,9 @@ foreach code 4 7 8 15 16 23 24 31 32 39 40 47 48 55 56 59
   wrdata transfer_$code id
   destroy all
 
-  dc vod -0.02 0.02 0.02
+  dc vod -0.3 0.3 0.025
   let id = (i(vmop) - i(vmon)) / 2
-  let gout = -(id[2] - id[0]) / 0.04
-  echo "gout_$code = $&gout"
+  wrdata output_$code id
   destroy all
 
   dc voc -0.01 0.01 0.02
@@ -97,7 +108,7 @@ foreach code 4 7 8 15 16 23 24 31 32 39 40 47 48 55 56 59
   destroy all
 end
 
-* input and output capacitance a side at code 32, 40 MHz
+* input and output capacitance a side and excess phase at code 32, 40 MHz
 alter vc5 dc = vsup
 alter vc4 dc = 0
 alter vc3 dc = 0
@@ -107,11 +118,24 @@ alter vc0 dc = 0
 ac lin 1 40meg 40meg
 let cin = imag(i(vmip)) / (2*pi*40e6*0.5)
 echo "cin = $&cin"
+
+* excess phase of the transconductance as a lead time constant
+let y21 = (i(vmop) - i(vmon)) / 2
+let tlead = tan(cph(y21)) / (2*pi*40e6)
+echo "tlead = $&tlead"
 destroy all
 alter vd ac = 0
 alter vod ac = 1
 ac lin 1 40meg 40meg
 let cout = -imag(i(vmop)) / (2*pi*40e6*0.5)
 echo "cout = $&cout"
+destroy all
+
+* capacitance of one open signal switch at one side
+alter vod ac = 0
+alter vtfs ac = 1
+ac lin 1 40meg 40meg
+let cswitch = -imag(i(vtfs)) / (2*pi*40e6)
+echo "cswitch = $&cswitch"
 .endc
 .end

@@ -1,8 +1,8 @@
 * replica model
 * The model cell gm_fit (a .model of gm_cell_model that the deck defines) with the replica's C_R,
-* its common-mode and dummy caps and its switches. The switches are ideal, because the cell drives
-* C_R as a current source, so their resistance does not enter the integrated charge.
-.subckt replica_model VIP VIN VCM OUTP OUTN RST OFS INT C5 C4 C3 C2 C1 C0 VDD VSS
+* its common-mode and dummy caps and its switches, each a resistor ron when closed with cswitch at
+* each side.
+.subckt replica_model VIP VIN VCM OUTP OUTN RST OFS INT C5 C4 C3 C2 C1 C0 VDD VSS ron=1k cswitch=0
 
 * cell
 NCELL GIP GIN CELLP CELLN VCM C5 C4 C3 C2 C1 C0 gm_fit
@@ -17,7 +17,7 @@ XCDN DUMN VSS cap_cmim w=18u l=18u
 * complements of the phases
 BINTB INTB VSS V = V(VDD, VSS) - V(INT, VSS)
 BHOLD HOLD VSS V = V(VDD, VSS) - max(V(OFS, VSS), V(INT, VSS))
-.model replica_switch sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
+.model replica_switch sw vt={vdd/2} vh=0.05 ron={ron} roff=1e12
 
 * inputs to VIP and VIN during INT, to VCM otherwise
 SIP GIP VIP INT VSS replica_switch
@@ -32,6 +32,17 @@ SXP CELLP OUTN OFS VSS replica_switch
 SXN CELLN OUTP OFS VSS replica_switch
 SDP CELLP DUMP HOLD VSS replica_switch
 SDN CELLN DUMN HOLD VSS replica_switch
+
+* switch capacitance, by the number of switch sides on each node
+* The ladder side is left out, because the 2 pF tap capacitors swamp it.
+CJIP GIP VSS {2*cswitch}
+CJIN GIN VSS {2*cswitch}
+CJCP CELLP VSS {4*cswitch}
+CJCN CELLN VSS {4*cswitch}
+CJOP OUTP VSS {4*cswitch}
+CJON OUTN VSS {4*cswitch}
+CJDP DUMP VSS {cswitch}
+CJDN DUMN VSS {cswitch}
 
 * reset of C_R to VCM with a short across, and of the cell outputs
 SRP OUTP VCM RST VSS replica_switch

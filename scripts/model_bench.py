@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Model bench: characterise, fit, calibrate the model and compare it with the transistors."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ac_bench import (COSIM, ROOT, calibrated_code, check_same_sample, code_params,  # noqa: E402
+                      figures_of, render, response_figures, run_deck)
+from measure import MeasureError, read_wrdata  # noqa: E402
+
+CELL_DECK = ROOT / "benches" / "model_cell.sp"
+COMPARATOR_DECK = ROOT / "benches" / "comparator.sp"
+MODEL_CALIBRATE = ROOT / "benches" / "model_calibrate.sp"
+MODEL_RESPONSE = ROOT / "benches" / "model_response.sp"
+AC_CALIBRATE = ROOT / "benches" / "ac_calibrate.sp"
+AC_RESPONSE = ROOT / "benches" / "ac_response.sp"
+OSDI = [ROOT / "build" / "model" / "gm_cell.osdi", ROOT / "build" / "model" / "comparator.osdi"]
+
+# codes of the cell deck, from the lowest to the highest that the calibrated_code row allows, on
+# both sides of every step of bit 3
+CODES = [4, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56, 59]
+# tail_dac's fixed units, added to the code
+UNITS0 = 15
+REFERENCE_CODE = 32
+TRANSFER_ORDERS = (1, 3, 5, 7)
+OUTPUT_ORDERS = (1, 3, 5)
+# each coefficient is a quadratic in the tail current
+LAW_DEGREE = 2
+SWEEP_SPAN = 0.3
+
+
+def tail_scale(code, units0=UNITS0):
+    """Tail current at a code against that at code 32."""
+    return (units0 + np.asarray(code, dtype=float)) / (units0 + REFERENCE_CODE)
+
+
+def read_sweep(path):
+    """Return (voltage, differential output current) of one sweep, covering +-300 mV."""
+    v, values = read_wrdata(path)
+    if values.shape[1] != 1:
+        raise MeasureError(f"{path}: {values.shape[1]} vectors, the output current alone is expected")
+    current = values[:, 0]
+    if v[0] > -SWEEP_SPAN + 1e-6 or v[-1] < SWEEP_SPAN - 1e-6:
+        raise MeasureError(f"{path}: the sweep covers {v[0]:.3g} to {v[-1]:.3g} V, not +-{SWEEP_SPAN} V")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError(f"{path}: the current is not finite")
+    return v, current
+
+
+def _law_columns(code, v, orders):
+    scale = tail_scale(code)
+    return np.stack([scale**power * v**order for order in orders for power in range(LAW_DEGREE + 1)], axis=1)
+
+
+def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
+    """Fit odd coefficients, each a quadratic in the tail current, to sweeps {code: (v, i)}.
+
+    Return (coefficients[order] = (c0, c1, c2), errors[code] in percent of that run's full scale).
+    Each run's residuals are weighted by its own full scale, the largest current of its sweep.
+    """
+    if len(sweeps) < LAW_DEGREE + 2:
+        raise MeasureError(f"{len(sweeps)} runs, at least {LAW_DEGREE + 2} are needed")
+    rows, targets = [], []
+    for code, (v, current) in sorted(sweeps.items()):
+        full_scale = np.max(np.abs(current))
+        if not full_scale > 0:
+            raise MeasureError(f"code {code}: no output current")
+        rows.append(_law_columns(code, v, orders) / full_scale)
+        targets.append(current / full_scale)
+    solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)
+    width = LAW_DEGREE + 1
+    coefficients = {order: tuple(solution[width * k:width * (k + 1)]) for k, order in enumerate(orders)}
+    errors = {code: float(100 * np.max(np.abs(polynomial_model(coefficients, code, v) - current))
+                          / np.max(np.abs(current)))
+              for code, (v, current) in sweeps.items()}
+    return coefficients, errors
+
+
+def polynomial_model(coefficients, code, v):
+    """The odd polynomial of v with its coefficients at this code's tail current."""
+    scale = tail_scale(code)
+    v = np.asarray(v, dtype=float)
+    return sum(sum(c * scale**power for power, c in enumerate(coefficients[order])) * v**order
+               for order in coefficients)
+
+
+def fit_linear(values):
+    """Fit value = a + b s to {code: value}; return (a, b)."""
+    if len(values) < 2:
+        raise MeasureError("a linear law needs two codes")
+    codes = sorted(values)
+    b, a = np.polyfit(tail_scale(codes), [values[code] for code in codes], 1)
+    return float(a), float(b)
+
+
+def model_lines(transfer, output, gcm, cell_figures, offset_v, vdd):
+    """Return model_params.inc: the .model cards, the switches and VCM."""
+    cell = [f"units0={UNITS0}"]
+    for order in TRANSFER_ORDERS:
+        cell += [f"g{order}_{power}={value:.8g}" for power, value in enumerate(transfer[order])]
+    # the output's coefficients are conductances, the negative of the fitted current's
+    for order in OUTPUT_ORDERS:
+        cell += [f"go{order}_{power}={-value:.8g}" for power, value in enumerate(output[order])]
+    cell += [f"gcm_0={gcm[0]:.8g}", f"gcm_1={gcm[1]:.8g}"]
+    cell += [f"{name}={cell_figures[name]:.6g}" for name in ("cin", "cout", "tlead")]
+    cell.append(f"vbit={vdd / 2:.6g}")
+    lines = ["* model parameters fitted by scripts/model_bench.py from this corner's block runs",
+             ".model gm_fit gm_cell_model"]
+    lines += [f"+ {word}" for word in cell]
+    lines.append(f".model cmp_fit comparator_model vos={offset_v:.6g}")
+    lines.append(f".param switch_ron={cell_figures['switch_ron']:.6g} switch_cap={cell_figures['cswitch']:.6g} "
+                 f"ladder_vcm={cell_figures['ladder_vcm']:.8g}")
+    return "\n".join(lines) + "\n"
+
+
+def cutoff_error_pct(model_hz, transistor_hz):
+    """Size of the model's cutoff error against the transistors', in percent."""
+    if not transistor_hz > 0 or not model_hz > 0:
+        raise MeasureError(f"cutoffs must be positive, got {model_hz} and {transistor_hz}")
+    return 100 * abs(model_hz - transistor_hz) / transistor_hz
+
+
+def figure(figures, name):
+    if name not in figures:
+        raise MeasureError(f"the deck printed no {name}")
+    return figures[name]
+
+
+def comparator_deck(header, netlist):
+    """The comparator bench's deck with this run's header and netlist."""
+    title, _, body = COMPARATOR_DECK.read_text().partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def characterise(folder, header, netlist, vdd):
+    """Run the cell and comparator decks.
+
+    Return the text of model_params.inc, the transfer's fit errors by code, the output
+    characteristic's worst fit error and the comparator's offset.
+    """
+    print("model_bench: characterising the cell", flush=True)
+    cell = figures_of(run_deck(render(CELL_DECK.read_text(), folder, header, netlist), folder, "cell.sp"))
+    transfer, errors = fit_polynomial({code: read_sweep(folder / f"transfer_{code}") for code in CODES})
+    output, output_errors = fit_polynomial({code: read_sweep(folder / f"output_{code}") for code in CODES},
+                                           OUTPUT_ORDERS)
+    gcm = fit_linear({code: figure(cell, f"gcm_{code}") for code in CODES})
+    cell_figures = {name: figure(cell, name)
+                    for name in ("cin", "cout", "tlead", "switch_ron", "cswitch", "ladder_vcm")}
+
+    print("model_bench: measuring the comparator's offset", flush=True)
+    comparator = figures_of(run_deck(comparator_deck(header, netlist), folder, "comparator.sp"))
+    offset_v = figure(comparator, "offset_mv") / 1e3
+
+    text = model_lines(transfer, output, gcm, cell_figures, offset_v, vdd)
+    return text, errors, max(output_errors.values()), offset_v
+
+
+def model_code_of(figures, vdd):
+    """Return the code that cal_sar found for the model, or fail if the search did not finish."""
+    if "code" not in figures or "done_level" not in figures:
+        raise MeasureError("the model's calibration deck printed no code or DONE level")
+    return calibrated_code(dict(figures, iref_cal_mv=0.0), vdd)
+
+
+def link(folder, source):
+    if not source.exists():
+        raise MeasureError(f"{source} is not built")
+    target = folder / source.name
+    if not target.exists():
+        target.symlink_to(source)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
+        print(f"model_bench: no usable {missing}", file=sys.stderr)
+        return 1
+    try:
+        for source in [COSIM] + OSDI:
+            link(folder, source)
+
+        # block runs and fit
+        params, errors, output_error, offset_v = characterise(folder, header, netlist, vdd)
+        (folder / "model_params.inc").write_text(params)
+        worst = max(errors, key=errors.get)
+        print(f"model_bench: fit error {errors[worst]:.3f}% at code {worst}", flush=True)
+
+        # model: calibrate through cal_sar, then AC at its code
+        print("model_bench: calibrating the model", flush=True)
+        model_cal = figures_of(run_deck(render(MODEL_CALIBRATE.read_text(), folder, header, netlist),
+                                        folder, "model_calibrate.sp"))
+        model_code = model_code_of(model_cal, vdd)
+        (folder / "code.inc").write_text(code_params(model_code, calibrated=True))
+        run_deck(render(MODEL_RESPONSE.read_text(), folder, header, netlist), folder, "model_response.sp")
+        model_cutoff, model_deviation = response_figures(folder / "model_response.txt")
+        print(f"model_bench: model code {model_code}, cutoff {model_cutoff / 1e6:.4g} MHz", flush=True)
+
+        # transistors: calibrate through cal_sar up to DONE, then AC at their code
+        print("model_bench: calibrating the transistors", flush=True)
+        calibration = figures_of(run_deck(render(AC_CALIBRATE.read_text(), folder, header, netlist),
+                                          folder, "calibrate.sp"))
+        code = calibrated_code(calibration, vdd)
+        (folder / "code.inc").write_text(code_params(code, calibrated=True))
+        response = figures_of(run_deck(render(AC_RESPONSE.read_text(), folder, header, netlist),
+                                       folder, "response.sp"))
+        check_same_sample(calibration, response)
+        cutoff, deviation = response_figures(folder / "ac_calibrated.txt")
+    except (MeasureError, OSError, np.linalg.LinAlgError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"fit_error_pct = {errors[worst]:.6g}")
+    print(f"fit_worst_code = {worst}")
+    print(f"output_fit_error_pct = {output_error:.6g}")
+    print(f"comparator_offset_mv = {offset_v * 1e3:.6g}")
+    print(f"model_code = {model_code}")
+    print(f"code = {code}")
+    print(f"model_f3db_mhz = {model_cutoff / 1e6:.6g}")
+    print(f"f3db_mhz = {cutoff / 1e6:.6g}")
+    print(f"model_gd_dev_pct = {abs(model_deviation):.6g}")
+    print(f"gd_dev_pct = {abs(deviation):.6g}")
+    print(f"fc_error_pct = {cutoff_error_pct(model_cutoff, cutoff):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
