@@ -5,7 +5,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/majolica.toml
 
-.PHONY: all cosim layout test wake signoff datasheet clean
+.PHONY: all cosim layout test wake flow signoff datasheet clean
 
 all: cosim layout
 
@@ -30,6 +30,10 @@ test:
 # Wake and calibrate at the typical corner, then measure the cutoff
 wake: cosim
 	signoff sim $(CONFIG) wake ac --corner typ --samples 0
+
+# Run cal_sar through the OpenROAD flow and time the routed layout
+flow:
+	$(PYTHON) scripts/flow_bench.py build/flow
 
 # Run every check of every configuration
 signoff: all

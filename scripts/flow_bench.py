@@ -88,8 +88,6 @@ def count_antenna_violations(text):
 
 def worst_slacks(text):
     """Worst setup and hold slack over every corner of the STA session's log, in ns."""
-    if "timing report complete" not in text:
-        raise FlowError("the timing report is incomplete")
     slacks = {}
     for line in text.splitlines():
         if not line.startswith("worst slack"):
@@ -128,9 +126,24 @@ def unannotated_drivers(text):
     raise FlowError("no parasitic annotation summary")
 
 
-def flow_figures(drc_text, sta_text):
-    """The bench's three figures from the DRC report and the STA session's log."""
-    # routing DRC entries of the final detailed route, plus nets with antenna violations
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"missing report {path}")
+    return path.read_text(errors="replace")
+
+
+def flow_figures(drc_report, sta_log):
+    """The bench's three figures from the router's DRC report and the STA session's log."""
+    drc_text = read_report(drc_report)
+    sta_text = read_report(sta_log)
+    if "timing report complete" not in sta_text:
+        raise FlowError(f"the STA session stopped early, see {sta_log}")
+    missing = unannotated_drivers(sta_text)
+    if missing:
+        raise FlowError(f"drivers without parasitics: {' '.join(missing)}")
+
+    # routing DRC entries of the final detailed route, plus nets that break the antenna rule
     violations = count_drc_violations(drc_text) + count_antenna_violations(sta_text)
     setup, hold = worst_slacks(sta_text)
     return {"violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold}
@@ -152,12 +165,6 @@ def run_logged(command, log, env, timeout, cwd=None):
     print(f"flow_bench: took {time.monotonic() - start:.0f} s, log {log}", file=sys.stderr, flush=True)
     if result.returncode != 0:
         raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}")
-
-
-def read_report(path):
-    if not path.is_file():
-        raise FlowError(f"missing report {path}")
-    return path.read_text(errors="replace")
 
 
 def run_flow(folder):
@@ -188,11 +195,7 @@ def run_flow(folder):
     run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(script)], sta_log, env,
                STA_TIMEOUT_S, cwd=folder)
 
-    sta_text = read_report(sta_log)
-    missing = unannotated_drivers(sta_text)
-    if missing:
-        raise FlowError(f"drivers without parasitics: {' '.join(missing)}")
-    return flow_figures(read_report(reports / "5_route_drc.rpt"), sta_text)
+    return flow_figures(reports / "5_route_drc.rpt", sta_log)
 
 
 def main():

@@ -143,9 +143,17 @@ Every filter slot and the replica simulate the drawn cell: `make layout` extract
 whole-circuit figure therefore comes from the extracted gm_cell with the schematics of the other blocks.
 signoff labels these figures "on the schematic" because the other blocks are not drawn. The 20 fF node
 estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
-The Verilog-A model, the logic bench, the reset
-test and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists each of them, and
+The Verilog-A model, the logic bench and the reset
+test are not built yet. `signoff/pending` lists each of them, and
 every row that is still missed, with its reason.
+
+cal_sar is placed and routed on sg13g2_stdcell by OpenROAD-flow-scripts from `$FLOW_HOME`
+(logic/flow/, `scripts/flow_bench.py`, the bench `flow`). The flow repairs the slow and fast corners
+together, and the routed layout is then timed again at both with the parasitics from OpenRCX and a 5%
+derate. The bench prints the router's DRC violations plus the antenna violations, and the worst setup
+and hold slack. `make flow` runs it into build/flow in about 80 s on two cores. The flow stops at its
+finish stage. Its own LVS (`make lvs`) fails on this platform as installed and is not run, nor is its
+KLayout DRC.
 
 Two studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
@@ -158,7 +166,7 @@ doc/notes/corner_crossings.md and doc/notes/matching_corners.md.
 |---|---|
 | cells/ | one SPICE subcircuit a block; biquad, filter, replica and core are parent netlists |
 | studies/ | configurations of the studies that CI does not run |
-| logic/ | cal_sar in SystemVerilog and its d_cosim wrapper |
+| logic/ | cal_sar in SystemVerilog, its d_cosim wrapper, and its OpenROAD flow in logic/flow/ |
 | benches/ | ngspice testbenches that `signoff` runs |
 | scripts/ | measurement code, post scripts of the benches, the ac command bench and the layout script |
 | signoff/ | sign-off configuration, the locked rows and the list of open items |
