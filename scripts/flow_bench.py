@@ -23,8 +23,9 @@ CORES = 2
 FLOW_TIMEOUT_S = 900
 STA_TIMEOUT_S = 300
 
-# The flow stops at finish (GDS and the RCX extraction). Its own 'make lvs' fails on this
-# platform as installed, so it is left out, and so is its KLayout DRC.
+# The flow stops at finish (GDS and the RCX extraction). Its own 'make lvs' is left out because
+# on this platform, as installed, it compares nothing: it writes "LVS not supported on this
+# platform" into 6_lvs.lvsdb and exits 0. Its KLayout DRC is not run either.
 FLOW_TARGET = "finish"
 
 # Both corners read the one SPEF that OpenRCX writes from the platform's rules.

@@ -111,7 +111,8 @@ Figures from signoff run signoff/majolica.toml in .ci/run on a clean clone of co
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus Verilog, KLayout with its Python
-module, Magic, netgen, Python 3 with numpy, scipy, gdstk and pytest
+module, Magic, netgen, OpenROAD, Yosys with its slang frontend, OpenROAD-flow-scripts under `$FLOW_HOME`
+(default /opt/orfs/flow), Python 3 with numpy, scipy, gdstk and pytest
 (`python3 -m pip install numpy scipy gdstk pytest`), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` means that the IP is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -152,8 +153,8 @@ cal_sar is placed and routed on sg13g2_stdcell by OpenROAD-flow-scripts from `$F
 together, and the routed layout is then timed again at both with the parasitics from OpenRCX and a 5%
 derate. The bench prints the router's DRC violations plus the antenna violations, and the worst setup
 and hold slack. `make flow` runs it into build/flow in about 80 s on two cores. The flow stops at its
-finish stage. Its own LVS (`make lvs`) fails on this platform as installed and is not run, nor is its
-KLayout DRC.
+finish stage. Its own LVS (`make lvs`) is not run, because on this platform as installed it compares
+nothing and only writes "LVS not supported on this platform". Its KLayout DRC is not run either.
 
 Two studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
