@@ -37,7 +37,7 @@ class Plan:
     """Bench sources of a run of searches, with the code that each release of the clear must find."""
 
     def __init__(self):
-        # RST_N falls once at the start, so that Icarus sees an edge of the clear
+        # start with EN low and a pulse of RST_N
         self.en = [(0.0, 0.0)]
         self.rst_n = [(0.0, 1.0)]
         self.step(self.rst_n, 5e-9, 0.0)
@@ -95,7 +95,7 @@ class Plan:
         self.released = self.begin_after(at + 0.1 * TCLK + EN_PULSE)
 
     def rst_pulse(self, vin, count):
-        """A search broken off by RST_N low for two periods after edge count; its rise starts the next."""
+        """A search broken off by RST_N low for about 2.5 periods after edge count; its rise starts the next."""
         at = self.free_edge(self.begin(vin) + count - 1)
         self.expected.append(None)
         self.step(self.rst_n, at + 0.3 * TCLK, 0.0)

@@ -143,9 +143,19 @@ Every filter slot and the replica simulate the drawn cell: `make layout` extract
 whole-circuit figure therefore comes from the extracted gm_cell with the schematics of the other blocks.
 signoff labels these figures "on the schematic" because the other blocks are not drawn. The 20 fF node
 estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
-The Verilog-A model, the logic bench, the reset
-test and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists each of them, and
-every row that is still missed, with its reason.
+The Verilog-A model and the OpenROAD flow of the logic are not built yet. `signoff/pending` lists
+each of them, and every row that is still missed, with its reason.
+
+The logic bench (`scripts/logic_bench.py`) compiles cal_sar from logic/ in its run folder and runs it
+in d_cosim around the model replica and the model comparator. A short deck first reads the replica's
+integrated voltage at every code, and the bench then sets the replica's input level of each search so
+that the threshold lies midway between the expected code and the next one. The 70 searches find every
+code at least once, and include a 20 ns EN pulse, RST_N low and EN falling in the comparison during a
+search, and the clock stopped in the wait and after DONE. The checker counts each wrong code, each DONE
+that does not rise at the 48th rising clock edge after the release, and each output that changes when it
+must hold or is not cleared within 2 ns of the clear. The Icarus reset test (logic/tb/cal_sar_reset_tb.sv)
+counts the unknown output bits after resets at eight phases of the clock, with EN low and with EN high.
+The bench takes about 25 s.
 
 Two studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
@@ -158,7 +168,7 @@ doc/notes/corner_crossings.md and doc/notes/matching_corners.md.
 |---|---|
 | cells/ | one SPICE subcircuit a block; biquad, filter, replica and core are parent netlists |
 | studies/ | configurations of the studies that CI does not run |
-| logic/ | cal_sar in SystemVerilog and its d_cosim wrapper |
+| logic/ | cal_sar in SystemVerilog, its d_cosim wrapper, and the reset testbench in logic/tb/ |
 | benches/ | ngspice testbenches that `signoff` runs |
 | scripts/ | measurement code, post scripts of the benches, the ac command bench and the layout script |
 | signoff/ | sign-off configuration, the locked rows and the list of open items |
