@@ -29,8 +29,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Wake and calibrate at the typical corner, then measure the cutoff
-wake: cosim
-	signoff sim $(CONFIG) wake ac --corner typ --samples 0
+wake: setup all
+	signoff sim $(CONFIG) wake ac --corner typ --samples 0 -j 2
 
 # Run every check of every configuration
 signoff: all
@@ -39,9 +39,9 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
-# Write the results table of the last signoff run into the README
+# Write the results tables of one signoff run into the README and the datasheet
 datasheet:
-	$(PYTHON) scripts/datasheet.py --run "$(RUN)" README.md
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --out-dir $(RUN_DIR) README.md doc/datasheet.md
 
 clean:
 	rm -rf build
@@ -60,3 +60,19 @@ crossings: all
 # Calibrate 12 mismatch samples at the lowest- and highest-code corners
 matching: all
 	signoff sim $(CONFIG) ac --corner slow_cold,fast_cold --samples 12 -j $(JOBS) --out build/studies/matching
+
+# Python packages, and the datasheet's curves
+RUN_DIR ?= build/signoff/majolica
+LEVEL_SWEEP ?= build/level_sweep/level_sweep.csv
+FIGURE_FLAGS ?=
+
+.PHONY: setup datasheet-figures
+
+# Install the Python packages of the scripts and of the layout's Python
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest gdstk matplotlib
+	$(LAYOUT_PYTHON) -m pip install -q --disable-pip-version-check gdstk
+
+# Draw the datasheet's curves from one signoff run and the level sweep
+datasheet-figures:
+	$(PYTHON) scripts/datasheet_figures.py $(RUN_DIR) --run "$(RUN)" --level-sweep $(LEVEL_SWEEP) $(FIGURE_FLAGS)
