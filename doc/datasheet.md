@@ -121,53 +121,53 @@ Figures from signoff run signoff/majolica.toml in .ci/run on a clean clone of co
 
 | Row | Specification | Where | Limit | Value | Margin | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| cutoff | -3 dB cutoff after calibration | typ | at least 37.6, at most 42.4 | 39.13 | +1.53 | MHz | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff | | slow_hot | at least 37.6, at most 42.4 | 41.964 | +0.436 | MHz | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff | | slow_cold | at least 37.6, at most 42.4 | 39.275 | +1.67 | MHz | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff | | fast_cold | at least 37.6, at most 42.4 | 39.111 | +1.51 | MHz | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_mismatch | -3 dB cutoff after calibration, mismatch samples | typ, least of 12 samples (sample 10) | at least 37.6, at most 42.4 | 38.654 | +1.05 | MHz | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_mismatch | | typ, greatest of 12 samples (sample 12) | at least 37.6, at most 42.4 | 40.234 | +2.17 | MHz | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_mismatch | | typ, mean of 12 samples | at least 37.6, at most 42.4 | 39.332 | +1.73 | MHz | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_mismatch | | typ, sigma of 12 samples |  | 0.50394 |  | MHz | reported | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_uncalibrated | -3 dB cutoff at the mid code, reported beside the calibrated one | typ | no limit | 47.18 |  | MHz | reported (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_uncalibrated | | slow_hot | no limit | 36.054 |  | MHz | reported (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_uncalibrated | | slow_cold | no limit | 35.061 |  | MHz | reported (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_uncalibrated | | fast_cold | no limit | 63.957 |  | MHz | reported (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| group_delay | group delay deviation from its 4 MHz value, 4 to 40 MHz | typ | at most 5 | 1.8088 | +3.19 | % | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| group_delay | | slow_hot | at most 5 | 1.3261 | +3.67 | % | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| group_delay | | slow_cold | at most 5 | 3.1273 | +1.87 | % | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| group_delay | | fast_cold | at most 5 | 4.557 | +0.443 | % | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| thd | THD, 200 mVpp differential at 4 MHz | typ | at most -40 | -51.388 | +11.4 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| thd | | slow_hot | at most -40 | -55.217 | +15.2 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| thd | | slow_cold | at most -40 | -51.227 | +11.2 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| thd | | fast_cold | at most -40 | -43.336 | +3.34 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| noise | input-referred noise at 4 MHz, from .noise | typ | at most 50 | 20.484 | +29.5 | nV/rtHz | met (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| noise | | slow_hot | at most 50 | 21.734 | +28.3 | nV/rtHz | met (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| noise | | slow_cold | at most 50 | 17.219 | +32.8 | nV/rtHz | met (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| noise | | fast_cold | at most 50 | 18.502 | +31.5 | nV/rtHz | met (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| wake_time | enable to calibrated code with the output settled within 1% | typ | at most 2 | 1.4813 | +0.519 | us | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| wake_time | | slow_hot | at most 2 | 1.4813 | +0.519 | us | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| wake_time | | slow_cold | at most 2 | 1.4813 | +0.519 | us | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| wake_time | | fast_cold | at most 2 | 1.4813 | +0.519 | us | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| function_typ | gain at 40 MHz against DC after wake-up calibration, transient | typ | at least -3.45, at most -2.65 | -3.1465 | +0.304 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| function | gain at 40 MHz against DC after wake-up calibration, transient | typ | at least -3.45, at most -2.65 | -3.1465 | +0.304 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| function | | slow_hot | at least -3.45, at most -2.65 | -2.6907 | +0.0407 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| function | | slow_cold | at least -3.45, at most -2.65 | -3.0875 | +0.363 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| function | | fast_cold | at least -3.45, at most -2.65 | -3.1572 | +0.293 | dB | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| replica_swing | replica differential output at the comparison | typ | at least 200 | 252.66 | +52.7 | mV | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| replica_swing | | slow_hot | at least 200 | 254.38 | +54.4 | mV | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| replica_swing | | slow_cold | at least 200 | 252.58 | +52.6 | mV | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| replica_swing | | fast_cold | at least 200 | 250.08 | +50.1 | mV | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| active_current | active supply current | typ | at most 3 | 2.4866 | +0.513 | mA | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| powerdown_current | power-down current of the analog blocks, clock stopped | fast_cold temp=85 | at most 2 | 1.3163 | +0.684 | uA | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cm_phase_margin | common-mode loop phase margin | typ | at least 50 | 61.151 | +11.2 | deg | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cm_phase_margin | | slow_hot | at least 50 | 66.3 | +16.3 | deg | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cm_phase_margin | | slow_cold | at least 50 | 62.41 | +12.4 | deg | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cm_phase_margin | | fast_cold | at least 50 | 55.456 | +5.46 | deg | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| startup | enable to every common-mode loop and bias line settled, from the worst initial state | typ | at most 0.4 | 0.31746 | +0.0825 | us | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| startup | | slow_hot | at most 0.4 | 0.33065 | +0.0694 | us | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| startup | | slow_cold | at most 0.4 | 0.32968 | +0.0703 | us | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| startup | | fast_cold | at most 0.4 | 0.28468 | +0.115 | us | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
+| cutoff | -3 dB cutoff after calibration | typ | at least 37.6, at most 42.4 | 39.13 | +1.53 | MHz | met | extracted gm_cell, other blocks schematic |
+| cutoff | | slow_hot | at least 37.6, at most 42.4 | 41.964 | +0.436 | MHz | met | extracted gm_cell, other blocks schematic |
+| cutoff | | slow_cold | at least 37.6, at most 42.4 | 39.275 | +1.67 | MHz | met | extracted gm_cell, other blocks schematic |
+| cutoff | | fast_cold | at least 37.6, at most 42.4 | 39.111 | +1.51 | MHz | met | extracted gm_cell, other blocks schematic |
+| cutoff_mismatch | -3 dB cutoff after calibration, mismatch samples | typ, least of 12 samples (sample 10) | at least 37.6, at most 42.4 | 38.654 | +1.05 | MHz | met | extracted gm_cell, other blocks schematic |
+| cutoff_mismatch | | typ, greatest of 12 samples (sample 12) | at least 37.6, at most 42.4 | 40.234 | +2.17 | MHz | met | extracted gm_cell, other blocks schematic |
+| cutoff_mismatch | | typ, mean of 12 samples | at least 37.6, at most 42.4 | 39.332 | +1.73 | MHz | met | extracted gm_cell, other blocks schematic |
+| cutoff_mismatch | | typ, sigma of 12 samples |  | 0.50394 |  | MHz | reported | extracted gm_cell, other blocks schematic |
+| cutoff_uncalibrated | -3 dB cutoff at the mid code, reported beside the calibrated one | typ | no limit | 47.18 |  | MHz | reported (stretch) | extracted gm_cell, other blocks schematic |
+| cutoff_uncalibrated | | slow_hot | no limit | 36.054 |  | MHz | reported (stretch) | extracted gm_cell, other blocks schematic |
+| cutoff_uncalibrated | | slow_cold | no limit | 35.061 |  | MHz | reported (stretch) | extracted gm_cell, other blocks schematic |
+| cutoff_uncalibrated | | fast_cold | no limit | 63.957 |  | MHz | reported (stretch) | extracted gm_cell, other blocks schematic |
+| group_delay | group delay deviation from its 4 MHz value, 4 to 40 MHz | typ | at most 5 | 1.8088 | +3.19 | % | met | extracted gm_cell, other blocks schematic |
+| group_delay | | slow_hot | at most 5 | 1.3261 | +3.67 | % | met | extracted gm_cell, other blocks schematic |
+| group_delay | | slow_cold | at most 5 | 3.1273 | +1.87 | % | met | extracted gm_cell, other blocks schematic |
+| group_delay | | fast_cold | at most 5 | 4.557 | +0.443 | % | met | extracted gm_cell, other blocks schematic |
+| thd | THD, 200 mVpp differential at 4 MHz | typ | at most -40 | -51.388 | +11.4 | dB | met | extracted gm_cell, other blocks schematic |
+| thd | | slow_hot | at most -40 | -55.217 | +15.2 | dB | met | extracted gm_cell, other blocks schematic |
+| thd | | slow_cold | at most -40 | -51.227 | +11.2 | dB | met | extracted gm_cell, other blocks schematic |
+| thd | | fast_cold | at most -40 | -43.336 | +3.34 | dB | met | extracted gm_cell, other blocks schematic |
+| noise | input-referred noise at 4 MHz, from .noise | typ | at most 50 | 20.484 | +29.5 | nV/rtHz | met (stretch) | extracted gm_cell, other blocks schematic |
+| noise | | slow_hot | at most 50 | 21.734 | +28.3 | nV/rtHz | met (stretch) | extracted gm_cell, other blocks schematic |
+| noise | | slow_cold | at most 50 | 17.219 | +32.8 | nV/rtHz | met (stretch) | extracted gm_cell, other blocks schematic |
+| noise | | fast_cold | at most 50 | 18.502 | +31.5 | nV/rtHz | met (stretch) | extracted gm_cell, other blocks schematic |
+| wake_time | enable to calibrated code with the output settled within 1% | typ | at most 2 | 1.4813 | +0.519 | us | met | extracted gm_cell, other blocks schematic |
+| wake_time | | slow_hot | at most 2 | 1.4813 | +0.519 | us | met | extracted gm_cell, other blocks schematic |
+| wake_time | | slow_cold | at most 2 | 1.4813 | +0.519 | us | met | extracted gm_cell, other blocks schematic |
+| wake_time | | fast_cold | at most 2 | 1.4813 | +0.519 | us | met | extracted gm_cell, other blocks schematic |
+| function_typ | gain at 40 MHz against DC after wake-up calibration, transient | typ | at least -3.45, at most -2.65 | -3.1465 | +0.304 | dB | met | extracted gm_cell, other blocks schematic |
+| function | gain at 40 MHz against DC after wake-up calibration, transient | typ | at least -3.45, at most -2.65 | -3.1465 | +0.304 | dB | met | extracted gm_cell, other blocks schematic |
+| function | | slow_hot | at least -3.45, at most -2.65 | -2.6907 | +0.0407 | dB | met | extracted gm_cell, other blocks schematic |
+| function | | slow_cold | at least -3.45, at most -2.65 | -3.0875 | +0.363 | dB | met | extracted gm_cell, other blocks schematic |
+| function | | fast_cold | at least -3.45, at most -2.65 | -3.1572 | +0.293 | dB | met | extracted gm_cell, other blocks schematic |
+| replica_swing | replica differential output at the comparison | typ | at least 200 | 252.66 | +52.7 | mV | met | extracted gm_cell, other blocks schematic |
+| replica_swing | | slow_hot | at least 200 | 254.38 | +54.4 | mV | met | extracted gm_cell, other blocks schematic |
+| replica_swing | | slow_cold | at least 200 | 252.58 | +52.6 | mV | met | extracted gm_cell, other blocks schematic |
+| replica_swing | | fast_cold | at least 200 | 250.08 | +50.1 | mV | met | extracted gm_cell, other blocks schematic |
+| active_current | active supply current | typ | at most 3 | 2.4866 | +0.513 | mA | met | extracted gm_cell, other blocks schematic |
+| powerdown_current | power-down current of the analog blocks, clock stopped | fast_cold temp=85 | at most 2 | 1.3163 | +0.684 | uA | met | extracted gm_cell, other blocks schematic |
+| cm_phase_margin | common-mode loop phase margin | typ | at least 50 | 61.151 | +11.2 | deg | met | extracted gm_cell, other blocks schematic |
+| cm_phase_margin | | slow_hot | at least 50 | 66.3 | +16.3 | deg | met | extracted gm_cell, other blocks schematic |
+| cm_phase_margin | | slow_cold | at least 50 | 62.41 | +12.4 | deg | met | extracted gm_cell, other blocks schematic |
+| cm_phase_margin | | fast_cold | at least 50 | 55.456 | +5.46 | deg | met | extracted gm_cell, other blocks schematic |
+| startup | enable to every common-mode loop and bias line settled, from the worst initial state | typ | at most 0.4 | 0.31746 | +0.0825 | us | met | extracted gm_cell, other blocks schematic |
+| startup | | slow_hot | at most 0.4 | 0.33065 | +0.0694 | us | met | extracted gm_cell, other blocks schematic |
+| startup | | slow_cold | at most 0.4 | 0.32968 | +0.0703 | us | met | extracted gm_cell, other blocks schematic |
+| startup | | fast_cold | at most 0.4 | 0.28468 | +0.115 | us | met | extracted gm_cell, other blocks schematic |
 | comparator_offset | comparator input-referred offset | typ, sigma of 30 samples | at most 1 | 0.66621 | +0.334 | mV | met | schematic |
 | model_agreement | model's calibrated cutoff against the transistors' | | at most 3 | | | % | not measured in this run | Verilog-A model |
 | model_fit | cell polynomial fit error over +-300 mV, of full scale | | at most 1 | | | % | not measured in this run | Verilog-A model |
@@ -176,18 +176,18 @@ Figures from signoff run signoff/majolica.toml in .ci/run on a clean clone of co
 | flow_violations | routing and DRC violations of the logic's layout | | at most 0 | | |  | not measured in this run | routed layout of the logic |
 | flow_setup_slack | worst setup slack, slow and fast, 5% derate | | at least 0 | | | ns | not measured in this run | routed layout of the logic |
 | flow_hold_slack | worst hold slack, slow and fast, 5% derate | | at least 0 | | | ns | not measured in this run | routed layout of the logic |
-| calibrated_code | calibrated DAC code, inside the range with margin (design review, case 1) | typ | at least 4, at most 59 | 20 | +16 |  | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| calibrated_code | | slow_hot | at least 4, at most 59 | 46 | +13 |  | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| calibrated_code | | slow_cold | at least 4, at most 59 | 41 | +18 |  | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| calibrated_code | | fast_cold | at least 4, at most 59 | 7 | +3 |  | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| active_current_corners | active supply current at every corner, reported beside the typical row | typ | no limit | 2.4866 |  | mA | reported (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| active_current_corners | | slow_hot | no limit | 4.092 |  | mA | reported (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| active_current_corners | | slow_cold | no limit | 2.2042 |  | mA | reported (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| active_current_corners | | fast_cold | no limit | 1.6269 |  | mA | reported (stretch) | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| replica_cm_phase_margin | replica common-mode loop phase margin in every switch state (reset, offset, integrate, hold) | typ | at least 50 | 65.296 | +15.3 | deg | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| replica_cm_phase_margin | | slow_hot | at least 50 | 70.209 | +20.2 | deg | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| replica_cm_phase_margin | | slow_cold | at least 50 | 68.853 | +18.9 | deg | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| replica_cm_phase_margin | | fast_cold | at least 50 | 58.828 | +8.83 | deg | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
+| calibrated_code | calibrated DAC code, inside the range with margin (design review, case 1) | typ | at least 4, at most 59 | 20 | +16 |  | met | extracted gm_cell, other blocks schematic |
+| calibrated_code | | slow_hot | at least 4, at most 59 | 46 | +13 |  | met | extracted gm_cell, other blocks schematic |
+| calibrated_code | | slow_cold | at least 4, at most 59 | 41 | +18 |  | met | extracted gm_cell, other blocks schematic |
+| calibrated_code | | fast_cold | at least 4, at most 59 | 7 | +3 |  | met | extracted gm_cell, other blocks schematic |
+| active_current_corners | active supply current at every corner, reported beside the typical row | typ | no limit | 2.4866 |  | mA | reported (stretch) | extracted gm_cell, other blocks schematic |
+| active_current_corners | | slow_hot | no limit | 4.092 |  | mA | reported (stretch) | extracted gm_cell, other blocks schematic |
+| active_current_corners | | slow_cold | no limit | 2.2042 |  | mA | reported (stretch) | extracted gm_cell, other blocks schematic |
+| active_current_corners | | fast_cold | no limit | 1.6269 |  | mA | reported (stretch) | extracted gm_cell, other blocks schematic |
+| replica_cm_phase_margin | replica common-mode loop phase margin in every switch state (reset, offset, integrate, hold) | typ | at least 50 | 65.296 | +15.3 | deg | met | extracted gm_cell, other blocks schematic |
+| replica_cm_phase_margin | | slow_hot | at least 50 | 70.209 | +20.2 | deg | met | extracted gm_cell, other blocks schematic |
+| replica_cm_phase_margin | | slow_cold | at least 50 | 68.853 | +18.9 | deg | met | extracted gm_cell, other blocks schematic |
+| replica_cm_phase_margin | | fast_cold | at least 50 | 58.828 | +8.83 | deg | met | extracted gm_cell, other blocks schematic |
 | bias_startup | cgm_bias start-up to 1% from the dead state and from either rail | typ | at most 0.4 | 0.021941 | +0.378 | us | met | schematic |
 | bias_startup | | slow_hot | at most 0.4 | 0.013083 | +0.387 | us | met | schematic |
 | bias_startup | | slow_cold | at most 0.4 | 0.051811 | +0.348 | us | met | schematic |
@@ -208,11 +208,11 @@ Figures from signoff run signoff/majolica.toml in .ci/run on a clean clone of co
 | comparator_memory | | fast_cold | at most 0.3 | 0 | +0.3 | mV | met | schematic |
 | comparator_memory_fast_hot | comparator memory at ff and 85 C | fast_cold temp=85 vdd=1.14 | at most 0.3 | 0.0395 | +0.261 | mV | met | schematic |
 | comparator_memory_fast_hot | | fast_cold temp=85 vdd=1.32 | at most 0.3 | 0.02 | +0.28 | mV | met | schematic |
-| cutoff_centre | calibrated cutoff at typ, within 0.5% of 40 MHz | typ | at least 39.8, at most 40.2 | 39.13 | -0.67 | MHz | missed | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_corner_spread | calibrated cutoff within 2% of 40 MHz at every corner, without mismatch | typ | at least 39.2, at most 40.8 | 39.13 | -0.0705 | MHz | missed | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_corner_spread | | slow_hot | at least 39.2, at most 40.8 | 41.964 | -1.16 | MHz | missed | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_corner_spread | | slow_cold | at least 39.2, at most 40.8 | 39.275 | +0.0747 | MHz | met | extracted gm_cell in every filter slot and the replica, other blocks schematic |
-| cutoff_corner_spread | | fast_cold | at least 39.2, at most 40.8 | 39.111 | -0.0889 | MHz | missed | extracted gm_cell in every filter slot and the replica, other blocks schematic |
+| cutoff_centre | calibrated cutoff at typ, within 0.5% of 40 MHz | typ | at least 39.8, at most 40.2 | 39.13 | -0.67 | MHz | missed | extracted gm_cell, other blocks schematic |
+| cutoff_corner_spread | calibrated cutoff within 2% of 40 MHz at every corner, without mismatch | typ | at least 39.2, at most 40.8 | 39.13 | -0.0705 | MHz | missed | extracted gm_cell, other blocks schematic |
+| cutoff_corner_spread | | slow_hot | at least 39.2, at most 40.8 | 41.964 | -1.16 | MHz | missed | extracted gm_cell, other blocks schematic |
+| cutoff_corner_spread | | slow_cold | at least 39.2, at most 40.8 | 39.275 | +0.0747 | MHz | met | extracted gm_cell, other blocks schematic |
+| cutoff_corner_spread | | fast_cold | at least 39.2, at most 40.8 | 39.111 | -0.0889 | MHz | missed | extracted gm_cell, other blocks schematic |
 | cell_phase_spread | excess phase at 30 to 110 MHz, deviation from the typical value over codes (design review, case 3) | typ | at most 0.2 | 1.0593 | -0.859 | deg | missed | extracted gm_cell |
 | cell_phase_spread | | slow_hot | at most 0.2 | 1.6724 | -1.47 | deg | missed | extracted gm_cell |
 | cell_phase_spread | | slow_cold | at most 0.2 | 2.7243 | -2.52 | deg | missed | extracted gm_cell |
@@ -238,5 +238,5 @@ Calibrated code, and the cutoff at the mid code 32 beside the calibrated cutoff,
 
 Calibrated cutoff of the mismatch samples at typ against the limits of the row cutoff_mismatch, from the ac bench of signoff run signoff/majolica.toml in .ci/run on a clean clone of commit 49ecba4 (extracted gm_cell, other blocks schematic).
 
-The input-level sweep is not drawn, because no level sweep was given with this run.
+The input-level sweep is not drawn, because no level-sweep file was given when these curves were made.
 <!-- end of figures -->
