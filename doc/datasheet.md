@@ -70,7 +70,7 @@ the temperature or the supply changed as shown.
 
 | Signal | Requirement |
 |---|---|
-| VREF | 1.0 V. The testbenches drive it through 1 kOhm, and ref_ladder's top segment is trimmed for that source resistance, so VCM stays at 0.70 V. |
+| VREF | 1.0 V. ref_ladder draws about 70 uA from it. The testbenches drive it through 1 kOhm, and the ladder's top segment is trimmed for that source resistance to place VCM at 0.70 V. |
 | CLK | 32 MHz (31.25 ns period). The calibrated cutoff is proportional to the clock frequency. The testbenches use 100 ps edges into a kit buffer. |
 | EN | Rises to start a wake and stays high while the filter is in use. The testbenches use 100 ps edges into a kit buffer. |
 | RST_N | Released (high) before EN rises. In the testbenches it is released 30 ns before EN. |
