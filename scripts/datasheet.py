@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Results table of the datasheet and README from a signoff run."""
+"""Results tables of the README and the datasheet from a signoff run."""
 
 import argparse
 import csv
+import math
 import re
 import statistics
 import subprocess
@@ -63,7 +64,7 @@ def run_commit(folder):
 
 def describe_run(folder):
     commit = run_commit(folder)
-    where = f"{Path(folder).resolve()}"
+    where = str(Path(folder).resolve())
     return f"{where} (checkout at commit {commit})" if commit else f"{where} (commit not known)"
 
 
@@ -125,6 +126,8 @@ def load_values(path):
                 line["value"] = float(line["value"])
             except ValueError:
                 raise ValueError(f"{path}:{number}: value {line['value']!r} is not a number") from None
+            if not math.isfinite(line["value"]):
+                raise ValueError(f"{path}:{number}: value {line['value']} is not finite")
             if not line["row"] or not line["where"]:
                 raise ValueError(f"{path}:{number}: no row or no place")
             values.append(line)

@@ -164,6 +164,7 @@ def test_garbled_values_fail(tmp_path):
     for text in (VALUES + "thd,fast_cold,-44\n",
                  VALUES + "thd,fast_cold,about -44,dB,schematic\n",
                  VALUES + "thd,fast_cold,,dB,schematic\n",
+                 VALUES + "thd,fast_cold,nan,dB,schematic\n",
                  VALUES.replace("row,where", "name,where"),
                  ""):
         path.write_text(text)
