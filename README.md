@@ -123,9 +123,11 @@ the whole circuit at the typical corner and print the calibrated code, the gain 
 make wake
 ```
 
-The runs go into build/signoff/majolica.sim.wake+ac/. `signoff sim` exits non-zero, and so does
-`make wake`, while a row at typ is missed, and cutoff_centre and cutoff_corner_spread are missed at typ
-(both stand in `signoff/pending`). `make setup` installs the packages alone. Run the unit tests of the measurement code:
+The runs go into build/signoff/majolica.sim.wake+ac/. `make wake` ends with an error from `signoff sim`
+when a row is missed at typ. Today cutoff_centre and cutoff_corner_spread are missed there, and both
+stand in `signoff/pending`. `make setup` installs the packages alone.
+
+Run the unit tests of the measurement code:
 
 ```
 make test
