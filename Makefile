@@ -28,7 +28,7 @@ build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signo
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Wake and calibrate at the typical corner, then measure the cutoff
+# Wake and calibrate the whole circuit at the typical corner
 wake: setup all
 	signoff sim $(CONFIG) wake --corner typ --samples 0
 
@@ -50,16 +50,23 @@ datasheet:
 clean:
 	rm -rf build
 
-# Studies too long for CI; results go into doc/notes/corner_crossings.md and doc/notes/matching_corners.md
+# Studies too long for CI; results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md
+# and doc/notes/level_sweep.md
 JOBS ?= 8
 CROSSINGS := fast_hot_low,fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
 
-.PHONY: crossings matching
+.PHONY: crossings matching level-sweep
 
 # Run the short benches and the ac bench at the crossings of the specification's ranges
 crossings: all
 	signoff sim studies/crossings.toml cell cmfb comparator reset_residue startup ac --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/studies/crossings
+
+# Sweep the model filter's input level at the four corners; results go into doc/notes/level_sweep.md
+level-sweep: all
+	signoff sim studies/level_sweep.toml level_sweep --corner typ,slow_hot,slow_cold,fast_cold \
+		--samples 0 -j 4 --out build/studies/level_sweep
+	$(PYTHON) scripts/model_bench.py --gather build/studies/level_sweep build/level_sweep/level_sweep.csv
 
 # Calibrate 12 mismatch samples at the lowest- and highest-code corners
 matching: all

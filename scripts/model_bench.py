@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Model bench: characterise, fit, calibrate the model and compare it with the transistors."""
 
+import argparse
+import csv
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,12 +13,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ac_bench import (COSIM, ROOT, calibrated_code, check_same_sample, code_params,  # noqa: E402
                       figures_of, render, response_figures, run_deck)
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, read_wrdata, thd_db, tone_amplitude  # noqa: E402
 
 CELL_DECK = ROOT / "benches" / "model_cell.sp"
 COMPARATOR_DECK = ROOT / "benches" / "comparator.sp"
 MODEL_CALIBRATE = ROOT / "benches" / "model_calibrate.sp"
 MODEL_RESPONSE = ROOT / "benches" / "model_response.sp"
+MODEL_LEVEL = ROOT / "benches" / "model_level.sp"
 AC_CALIBRATE = ROOT / "benches" / "ac_calibrate.sp"
 AC_RESPONSE = ROOT / "benches" / "ac_response.sp"
 OSDI = [ROOT / "build" / "model" / "gm_cell.osdi", ROOT / "build" / "model" / "comparator.osdi"]
@@ -31,6 +35,15 @@ OUTPUT_ORDERS = (1, 3, 5)
 # each coefficient is a quadratic in the tail current
 LAW_DEGREE = 2
 SWEEP_SPAN = 0.3
+
+# level sweep: tones in MHz and levels in mVpp of benches/model_level.sp, the periods it keeps after
+# its 500 ns of settling, and the gain step between adjacent levels that counts as a jump
+LEVEL_TONES_MHZ = (4, 36)
+LEVELS_MVPP = (100, 150, 200, 250, 300)
+LEVEL_PERIODS = 8
+LEVEL_SETTLE = 500e-9
+JUMP_GAIN_DB = 0.5
+LEVEL_COLUMNS = ["corner", "tone_mhz", "vpp_mv", "gain_db", "thd_db", "peaking_shift_db"]
 
 
 def tail_scale(code, units0=UNITS0):
@@ -159,6 +172,67 @@ def characterise(folder, header, netlist, vdd):
     return text, errors, max(output_errors.values()), offset_v
 
 
+def level_figures(path, tone_hz):
+    """Return (gain in dB, THD in dB) of one level run: the output against the input over the kept periods."""
+    t, values = read_wrdata(path)
+    if values.shape[1] != 2:
+        raise MeasureError(f"{path}: {values.shape[1]} vectors, input and output are expected")
+    start = t[-1] - LEVEL_PERIODS / tone_hz
+    if start < LEVEL_SETTLE * 0.99:
+        raise MeasureError(f"{path}: ends at {t[-1]:.4g} s, too early for {LEVEL_PERIODS} periods after settling")
+    amplitude_in = tone_amplitude(t, values[:, 0], tone_hz, start, t[-1])
+    amplitude_out = tone_amplitude(t, values[:, 1], tone_hz, start, t[-1])
+    if not amplitude_in > 0 or not amplitude_out > 0:
+        raise MeasureError(f"{path}: no tone")
+    return 20 * math.log10(amplitude_out / amplitude_in), thd_db(t, values[:, 1], tone_hz, LEVEL_PERIODS)
+
+
+def level_rows(corner, results):
+    """Rows of level_sweep.csv from {(tone_mhz, vpp_mv): (gain_db, thd_db)}, and the jumps found.
+
+    The peaking shift is the gain against that of the same tone at the lowest level. A jump is a gain step
+    of more than JUMP_GAIN_DB between adjacent levels.
+    """
+    rows, jumps = [], []
+    for tone in LEVEL_TONES_MHZ:
+        previous_gain = None
+        for level in LEVELS_MVPP:
+            if (tone, level) not in results:
+                raise MeasureError(f"no result at {tone} MHz and {level} mVpp")
+            gain, thd = results[(tone, level)]
+            reference = results[(tone, LEVELS_MVPP[0])][0]
+            rows.append({"corner": corner, "tone_mhz": tone, "vpp_mv": level, "gain_db": round(gain, 4),
+                         "thd_db": round(thd, 2), "peaking_shift_db": round(gain - reference, 4)})
+            if previous_gain is not None and abs(gain - previous_gain) > JUMP_GAIN_DB:
+                jumps.append(f"{corner} {tone} MHz {level} mVpp")
+            previous_gain = gain
+    return rows, jumps
+
+
+def write_levels(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=LEVEL_COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def gather_levels(run_root, out):
+    """Join the level_sweep.csv of every corner's run folder under run_root into out."""
+    paths = sorted(Path(run_root).glob("spec/level_sweep/*/level_sweep.csv"))
+    if not paths:
+        raise MeasureError(f"{run_root}: no level_sweep.csv in any run folder")
+    rows = []
+    for path in paths:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != LEVEL_COLUMNS:
+                raise MeasureError(f"{path}: columns {reader.fieldnames}")
+            rows += list(reader)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    write_levels(out, rows)
+    return len(paths), len(rows)
+
+
 def model_code_of(figures, vdd):
     """Return the code that cal_sar found for the model, or fail if the search did not finish."""
     if "code" not in figures or "done_level" not in figures:
@@ -174,7 +248,42 @@ def link(folder, source):
         target.symlink_to(source)
 
 
-def main():
+def level_sweep(folder, header, netlist, corner):
+    """Run the model filter at every tone and level, write level_sweep.csv and print the figures."""
+    print("model_bench: sweeping the input level of the model", flush=True)
+    run_deck(render(MODEL_LEVEL.read_text(), folder, header, netlist), folder, "model_level.sp")
+    results = {(tone, level): level_figures(folder / f"level_{tone}+{level}", tone * 1e6)
+               for tone in LEVEL_TONES_MHZ for level in LEVELS_MVPP}
+    rows, jumps = level_rows(corner, results)
+    write_levels(folder / "level_sweep.csv", rows)
+    for row in rows:
+        stem = f"{row['tone_mhz']}mhz_{row['vpp_mv']}mvpp"
+        print(f"gain_{stem}_db = {row['gain_db']}")
+        print(f"thd_{stem}_db = {row['thd_db']}")
+    for tone in LEVEL_TONES_MHZ:
+        shift = [row["peaking_shift_db"] for row in rows if row["tone_mhz"] == tone][-1]
+        print(f"shift_{tone}mhz_db = {shift}")
+    print(f"jumps = {len(jumps)}")
+    for jump in jumps:
+        print(f"model_bench: jump at {jump}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--level-sweep", action="store_true",
+                        help="fit and calibrate the model, then sweep its input level, without the transistors")
+    parser.add_argument("--gather", nargs=2, metavar=("RUN_ROOT", "CSV"),
+                        help="join the level sweeps of a signoff sim folder into one CSV")
+    args = parser.parse_args(argv)
+    if args.gather:
+        try:
+            corners, rows = gather_levels(*args.gather)
+        except (MeasureError, OSError) as error:
+            print(f"model_bench: {error}", file=sys.stderr)
+            return 1
+        print(f"model_bench: {rows} rows of {corners} corners into {args.gather[1]}")
+        return 0
+
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -202,6 +311,11 @@ def main():
         run_deck(render(MODEL_RESPONSE.read_text(), folder, header, netlist), folder, "model_response.sp")
         model_cutoff, model_deviation = response_figures(folder / "model_response.txt")
         print(f"model_bench: model code {model_code}, cutoff {model_cutoff / 1e6:.4g} MHz", flush=True)
+        if args.level_sweep:
+            print(f"model_code = {model_code}")
+            print(f"model_f3db_mhz = {model_cutoff / 1e6:.6g}")
+            level_sweep(folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+            return 0
 
         # transistors: calibrate through cal_sar up to DONE, then AC at their code
         print("model_bench: calibrating the transistors", flush=True)

@@ -1,0 +1,191 @@
+"""Tests of the model bench's fit and figures."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import model_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# a cell like the extracted one at typ: Gm of 0.63 mS at code 32, compressing at +-300 mV
+KNOWN = {1: (1.3e-4, 6.1e-4, -1.1e-4), 3: (-2.8e-3, 5.0e-3, -1.8e-3),
+         5: (7.9e-3, -8.9e-2, 4.2e-2), 7: (8.2e-2, 2.9e-1, -1.7e-1)}
+VOLTS = np.linspace(-0.3, 0.3, 61)
+
+
+def known_sweeps(codes=model_bench.CODES):
+    return {code: (VOLTS, model_bench.polynomial_model(KNOWN, code, VOLTS)) for code in codes}
+
+
+def test_fit_recovers_known_coefficients():
+    print("fitting sweeps made from known coefficients")
+    coefficients, errors = model_bench.fit_polynomial(known_sweeps())
+    for order, values in KNOWN.items():
+        assert np.allclose(coefficients[order], values, rtol=1e-6, atol=1e-9)
+    assert max(errors.values()) < 1e-6
+
+
+def test_fit_error_is_in_percent_of_each_runs_full_scale():
+    print("doubling the current of code 8 alone")
+    sweeps = known_sweeps()
+    v, current = sweeps[8]
+    sweeps[8] = (v, 2 * current)
+    _, errors = model_bench.fit_polynomial(sweeps)
+    worst = max(errors, key=errors.get)
+    assert worst == 8
+    # the law cannot follow one run at twice its current
+    assert errors[8] > 20
+    assert errors[32] < errors[8]
+
+
+def test_fit_needs_enough_runs():
+    with pytest.raises(MeasureError):
+        model_bench.fit_polynomial(known_sweeps([16, 32, 48]))
+
+
+def test_fit_rejects_a_run_without_current():
+    sweeps = known_sweeps()
+    sweeps[40] = (VOLTS, np.zeros_like(VOLTS))
+    with pytest.raises(MeasureError):
+        model_bench.fit_polynomial(sweeps)
+
+
+def test_output_fit_uses_its_own_orders():
+    coefficients = {1: (-1e-6, -3e-6, 0.0), 3: (-4e-5, -2e-5, 0.0), 5: (0.0, -1e-4, 0.0)}
+    sweeps = {code: (VOLTS, model_bench.polynomial_model(coefficients, code, VOLTS)) for code in model_bench.CODES}
+    fitted, errors = model_bench.fit_polynomial(sweeps, model_bench.OUTPUT_ORDERS)
+    assert set(fitted) == {1, 3, 5}
+    assert np.allclose(fitted[3], coefficients[3], rtol=1e-6, atol=1e-12)
+    assert max(errors.values()) < 1e-6
+
+
+def test_tail_scale_is_one_at_code_32():
+    assert model_bench.tail_scale(32) == pytest.approx(1.0)
+    assert model_bench.tail_scale(0) == pytest.approx(15 / 47)
+
+
+def test_linear_law_known_answer():
+    values = {code: 2e-6 + 3e-6 * model_bench.tail_scale(code) for code in model_bench.CODES}
+    a, b = model_bench.fit_linear(values)
+    assert a == pytest.approx(2e-6, rel=1e-6)
+    assert b == pytest.approx(3e-6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        model_bench.fit_linear({32: 1.0})
+
+
+def test_cutoff_error_in_both_orders():
+    print("model above and below the transistors")
+    assert model_bench.cutoff_error_pct(41e6, 40e6) == pytest.approx(2.5)
+    assert model_bench.cutoff_error_pct(39e6, 40e6) == pytest.approx(2.5)
+    # against the transistors' cutoff, not the model's
+    assert model_bench.cutoff_error_pct(40e6, 20e6) == pytest.approx(100)
+    with pytest.raises(MeasureError):
+        model_bench.cutoff_error_pct(40e6, 0)
+
+
+def test_read_sweep(tmp_path):
+    good = tmp_path / "transfer_32"
+    np.savetxt(good, np.column_stack([VOLTS, 1e-3 * VOLTS]))
+    v, current = model_bench.read_sweep(good)
+    assert current[-1] == pytest.approx(3e-4)
+
+    short = tmp_path / "transfer_short"
+    np.savetxt(short, np.column_stack([VOLTS[10:-10], VOLTS[10:-10]]))
+    with pytest.raises(MeasureError):
+        model_bench.read_sweep(short)
+
+    garbled = tmp_path / "transfer_garbled"
+    garbled.write_text("-0.3 1e-5\n0.0 nan-ish\n0.3 -1e-5\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_sweep(garbled)
+
+    with pytest.raises(MeasureError):
+        model_bench.read_sweep(tmp_path / "missing")
+
+
+def test_model_code_needs_done_and_code():
+    assert model_bench.model_code_of({"code": 20.0, "done_level": 1.2}, 1.2) == 20
+    with pytest.raises(MeasureError):
+        model_bench.model_code_of({"code": 20.0}, 1.2)
+    with pytest.raises(MeasureError):
+        model_bench.model_code_of({"code": 20.0, "done_level": 0.0}, 1.2)
+
+
+def test_model_lines_turn_the_output_slope_into_a_conductance():
+    output = {1: (-1e-6, -2e-6, 0.0), 3: (0.0, 0.0, 0.0), 5: (0.0, 0.0, 0.0)}
+    figures = {"cin": 2.8e-13, "cout": 1.5e-13, "tlead": 5.8e-11, "switch_ron": 820.0, "cswitch": 1.2e-14,
+               "ladder_vcm": 0.7}
+    text = model_bench.model_lines(KNOWN, output, (1e-4, 2e-4), figures, -1e-5, 1.2)
+    assert "+ go1_1=2e-06" in text
+    assert "+ g1_1=0.00061" in text
+    assert "vos=-1e-05" in text
+    assert "switch_ron=820" in text
+    assert "+ vbit=0.6" in text
+
+
+def level_results(gains):
+    """Results of every tone and level, with the given gains of the 4 MHz tone."""
+    results = {}
+    for tone in model_bench.LEVEL_TONES_MHZ:
+        for level, gain in zip(model_bench.LEVELS_MVPP, gains if tone == 4 else [-3.0] * 5):
+            results[(tone, level)] = (gain, -60.0 + level / 10)
+    return results
+
+
+def test_level_rows_shift_and_jump():
+    print("a smooth compression, then a step up and a step down of 1 dB")
+    rows, jumps = model_bench.level_rows("typ", level_results([-0.2, -0.25, -0.3, -0.35, -0.4]))
+    assert jumps == []
+    last = [row for row in rows if row["tone_mhz"] == 4][-1]
+    assert last["peaking_shift_db"] == pytest.approx(-0.2)
+
+    _, jumps = model_bench.level_rows("typ", level_results([-0.2, -0.25, 0.75, 0.7, 0.65]))
+    assert jumps == ["typ 4 MHz 200 mVpp"]
+    _, jumps = model_bench.level_rows("typ", level_results([-0.2, -0.25, -1.25, -1.3, -1.35]))
+    assert jumps == ["typ 4 MHz 200 mVpp"]
+
+
+def test_level_rows_need_every_level():
+    results = level_results([-0.2] * 5)
+    del results[(36, 250)]
+    with pytest.raises(MeasureError):
+        model_bench.level_rows("typ", results)
+
+
+def test_level_figures_known_tone(tmp_path):
+    print("an output of half the input with a 1% third harmonic")
+    tone = 4e6
+    t = np.arange(0, 2.5e-6, 1 / (tone * 256))
+    vin = 0.1 * np.sin(2 * np.pi * tone * t)
+    vout = 0.05 * np.sin(2 * np.pi * tone * t) + 0.0005 * np.sin(2 * np.pi * 3 * tone * t)
+    path = tmp_path / "level_4+200"
+    np.savetxt(path, np.column_stack([t, vin, t, vout]))
+    gain, thd = model_bench.level_figures(path, tone)
+    assert gain == pytest.approx(-6.0206, abs=0.01)
+    assert thd == pytest.approx(-40.0, abs=0.1)
+
+    short = tmp_path / "level_short"
+    keep = t < 1.0e-6
+    np.savetxt(short, np.column_stack([t[keep], vin[keep], t[keep], vout[keep]]))
+    with pytest.raises(MeasureError):
+        model_bench.level_figures(short, tone)
+
+
+def test_gather_levels(tmp_path):
+    for corner in ("typ", "slow_hot"):
+        folder = tmp_path / "spec" / "level_sweep" / corner
+        folder.mkdir(parents=True)
+        rows, _ = model_bench.level_rows(corner, level_results([-0.2] * 5))
+        model_bench.write_levels(folder / "level_sweep.csv", rows)
+    out = tmp_path / "joined.csv"
+    assert model_bench.gather_levels(tmp_path, out) == (2, 20)
+    assert out.read_text().splitlines()[0] == ",".join(model_bench.LEVEL_COLUMNS)
+
+    (tmp_path / "spec" / "level_sweep" / "typ" / "level_sweep.csv").write_text("corner,gain\ntyp,1\n")
+    with pytest.raises(MeasureError):
+        model_bench.gather_levels(tmp_path, out)
+    with pytest.raises(MeasureError):
+        model_bench.gather_levels(tmp_path / "nothing", out)
