@@ -76,7 +76,7 @@ echo "ladder_vthr = $&ladder_vthr"
 let switch_ron = (v(tgc) - v(tgs)) / 1u
 echo "switch_ron = $&switch_ron"
 
-* transfer, output characteristic and common-mode conductance at each code
+* transfer, output characteristic, common-mode conductance and admittances at each code
 foreach code 4 7 8 15 16 23 24 31 32 39 40 47 48 55 56 59
   let b5 = floor($code/32)
   let b4 = floor($code/16) - 2*floor($code/32)
@@ -106,33 +106,28 @@ foreach code 4 7 8 15 16 23 24 31 32 39 40 47 48 55 56 59
   let gcm = -(icm[1] - icm[0]) / 0.02
   echo "gcm_$code = $&gcm"
   destroy all
+
+  * transadmittance and input admittance a side, 1 to 200 MHz
+  alter vd ac = 1
+  alter vod ac = 0
+  ac dec 10 1meg 200meg
+  let y21 = (i(vmop) - i(vmon)) / 2
+  let y11 = i(vmip) / 0.5
+  wrdata admittance_$code real(y21) imag(y21) real(y11) imag(y11)
+  destroy all
+
+  * output capacitance at 40 MHz
+  alter vd ac = 0
+  alter vod ac = 1
+  ac lin 1 40meg 40meg
+  let cout = -imag(i(vmop)) / (2*pi*40e6*0.5)
+  echo "cout_$code = $&cout"
+  destroy all
+  alter vod ac = 0
 end
 
-* input and output capacitance a side and excess phase at code 32, 40 MHz
-alter vc5 dc = vsup
-alter vc4 dc = 0
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
-ac lin 1 40meg 40meg
-let cin = imag(i(vmip)) / (2*pi*40e6*0.5)
-echo "cin = $&cin"
-
-* excess phase of the transconductance as a lead time constant
-let y21 = (i(vmop) - i(vmon)) / 2
-let tlead = tan(cph(y21)) / (2*pi*40e6)
-echo "tlead = $&tlead"
-destroy all
-alter vd ac = 0
-alter vod ac = 1
-ac lin 1 40meg 40meg
-let cout = -imag(i(vmop)) / (2*pi*40e6*0.5)
-echo "cout = $&cout"
-destroy all
-
 * capacitance of one open signal switch at one side
-alter vod ac = 0
+alter vd ac = 0
 alter vtfs ac = 1
 ac lin 1 40meg 40meg
 let cswitch = -imag(i(vtfs)) / (2*pi*40e6)

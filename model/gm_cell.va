@@ -5,6 +5,9 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
   inout inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0;
   electrical inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0;
 
+  // the differential input through the poles of the transconductance and of the input admittance
+  electrical gm_pole, in_pole;
+
   // tail_dac's fixed units, added to the code
   parameter real units0 = 15 from (0:inf);
 
@@ -22,18 +25,24 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
   // common-mode loop conductance, linear in the tail current
   parameter real gcm_0 = 0, gcm_1 = 250e-6;
 
-  // input and output capacitance a side
-  parameter real cin = 0 from [0:inf);
-  parameter real cout = 0 from [0:inf);
+  // transconductance against frequency, Gm (1 + ta s + tb2 s^2) / (1 + tp s), each a quadratic
+  // in the tail current; equal ta and tp leave it flat
+  parameter real ta_0 = 1e-10, ta_1 = 0, ta_2 = 0;
+  parameter real tb2_0 = 0, tb2_1 = 0, tb2_2 = 0;
+  parameter real tp_0 = 1e-10, tp_1 = 0, tp_2 = 0;
 
-  // excess phase of the transconductance, as a lead time constant
-  parameter real tlead = 0;
+  // input admittance a side, cin s + kin s^2 / (1 + tk s) of the differential input, and output
+  // capacitance a side, each a quadratic in the tail current
+  parameter real cin_0 = 0, cin_1 = 0, cin_2 = 0;
+  parameter real kin_0 = 0, kin_1 = 0, kin_2 = 0;
+  parameter real tk_0 = 1e-10, tk_1 = 0, tk_2 = 0;
+  parameter real cout_0 = 0, cout_1 = 0;
 
   // logic threshold of the code inputs
   parameter real vbit = 0.6;
   parameter real vbit_width = 0.02 from (0:inf);
 
-  real code, s, g1, g3, g5, g7, go1, go3, go5, gcm, vd, id, vod, vocm, io;
+  real code, s, g1, g3, g5, g7, go1, go3, go5, gcm, ta, tb2, tp, cin, kin, tk, cout, vd, id, vod, vocm, io;
 
   analog begin
     // code from its bits
@@ -56,6 +65,13 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
     go3 = go3_0 + go3_1 * s + go3_2 * s * s;
     go5 = go5_0 + go5_1 * s + go5_2 * s * s;
     gcm = gcm_0 + gcm_1 * s;
+    ta = ta_0 + ta_1 * s + ta_2 * s * s;
+    tb2 = tb2_0 + tb2_1 * s + tb2_2 * s * s;
+    tp = tp_0 + tp_1 * s + tp_2 * s * s;
+    cin = cin_0 + cin_1 * s + cin_2 * s * s;
+    kin = kin_0 + kin_1 * s + kin_2 * s * s;
+    tk = tk_0 + tk_1 * s + tk_2 * s * s;
+    cout = cout_0 + cout_1 * s;
 
     // differential output current, an odd polynomial of the input
     vd = V(inp, inn);
@@ -68,16 +84,22 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
     I(outp) <+ -id + io + gcm * (vocm - V(vcm));
     I(outn) <+ id - io + gcm * (vocm - V(vcm));
 
-    // excess phase as a lead charge
-    // A charge keeps the solver free of an implicit equation when the code steps. The code steps
-    // only while the inputs rest at VCM, so the charge's code term carries nothing.
-    I(outp) <+ -ddt(tlead * g1 * vd);
-    I(outn) <+ ddt(tlead * g1 * vd);
+    // poles, each node at 1 S: V + tau dV/dt = vd
+    I(gm_pole) <+ V(gm_pole) - vd;
+    I(gm_pole) <+ ddt(tp * V(gm_pole));
+    I(in_pole) <+ V(in_pole) - vd;
+    I(in_pole) <+ ddt(tk * V(in_pole));
 
-    // input and output capacitance
-    I(inp) <+ cin * ddt(V(inp));
-    I(inn) <+ cin * ddt(V(inn));
-    I(outp) <+ cout * ddt(V(outp));
-    I(outn) <+ cout * ddt(V(outn));
+    // transconductance's frequency terms, Gm ((ta - tp) s + tb2 s^2) / (1 + tp s) of vd
+    // Charges keep the solver free of implicit equations when the code steps. The code steps only
+    // while the inputs rest at VCM, so the charges' code terms carry next to nothing.
+    I(outp) <+ -g1 * (ta - tp) / tp * (vd - V(gm_pole)) - ddt(g1 * tb2 / tp * (vd - V(gm_pole)));
+    I(outn) <+ g1 * (ta - tp) / tp * (vd - V(gm_pole)) + ddt(g1 * tb2 / tp * (vd - V(gm_pole)));
+
+    // input admittance and output capacitance
+    I(inp) <+ ddt(cin * V(inp)) + ddt(kin / tk * (vd - V(in_pole)) / 2);
+    I(inn) <+ ddt(cin * V(inn)) - ddt(kin / tk * (vd - V(in_pole)) / 2);
+    I(outp) <+ ddt(cout * V(outp));
+    I(outn) <+ ddt(cout * V(outn));
   end
 endmodule

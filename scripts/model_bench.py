@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import linprog
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ac_bench import (COSIM, ROOT, calibrated_code, check_same_sample, code_params,  # noqa: E402
@@ -35,6 +36,8 @@ OUTPUT_ORDERS = (1, 3, 5)
 # each coefficient is a quadratic in the tail current
 LAW_DEGREE = 2
 SWEEP_SPAN = 0.3
+# small-signal figures of the cell deck at each code, and the degree of each one's law in the tail current
+LAWS = {"gcm": 1, "cout": 1, "ta": 2, "tb2": 2, "tp": 2, "cin": 2, "kin": 2, "tk": 2}
 
 # level sweep: tones in MHz and levels in mVpp of benches/model_level.sp, the periods it keeps after
 # its 500 ns of settling, and the gain step between adjacent levels that counts as a jump
@@ -73,7 +76,8 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
     """Fit odd coefficients, each a quadratic in the tail current, to sweeps {code: (v, i)}.
 
     Return (coefficients[order] = (c0, c1, c2), errors[code] in percent of that run's full scale).
-    Each run's residuals are weighted by its own full scale, the largest current of its sweep.
+    The fit is minimax: it makes the largest error over every run, each in its own full scale (the
+    largest current of its sweep), as small as it can be, since the limit bounds that largest error.
     """
     if len(sweeps) < LAW_DEGREE + 2:
         raise MeasureError(f"{len(sweeps)} runs, at least {LAW_DEGREE + 2} are needed")
@@ -84,7 +88,21 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
             raise MeasureError(f"code {code}: no output current")
         rows.append(_law_columns(code, v, orders) / full_scale)
         targets.append(current / full_scale)
-    solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)
+    matrix, target = np.vstack(rows), np.concatenate(targets)
+
+    # minimise the bound t on |matrix x - target|, with the columns scaled to one for the solver
+    column_scale = np.max(np.abs(matrix), axis=0)
+    scaled = matrix / column_scale
+    ones = np.ones((len(target), 1))
+    bounds = np.vstack([np.hstack([scaled, -ones]), np.hstack([-scaled, -ones])])
+    cost = np.zeros(scaled.shape[1] + 1)
+    cost[-1] = 1
+    result = linprog(cost, A_ub=bounds, b_ub=np.concatenate([target, -target]),
+                     bounds=[(None, None)] * scaled.shape[1] + [(0, None)], method="highs")
+    if result.status != 0:
+        raise MeasureError(f"the minimax fit did not finish: {result.message}")
+    solution = result.x[:-1] / column_scale
+
     width = LAW_DEGREE + 1
     coefficients = {order: tuple(solution[width * k:width * (k + 1)]) for k, order in enumerate(orders)}
     errors = {code: float(100 * np.max(np.abs(polynomial_model(coefficients, code, v) - current))
@@ -101,16 +119,67 @@ def polynomial_model(coefficients, code, v):
                for order in coefficients)
 
 
-def fit_linear(values):
-    """Fit value = a + b s to {code: value}; return (a, b)."""
-    if len(values) < 2:
-        raise MeasureError("a linear law needs two codes")
+def read_admittances(path):
+    """Return (frequency, y21, y11) of one admittance sweep, each complex."""
+    f, values = read_wrdata(path)
+    if values.shape[1] != 4:
+        raise MeasureError(f"{path}: {values.shape[1]} vectors, the real and imaginary parts of y21 and y11 are expected")
+    if f[0] > 2e6 or f[-1] < 100e6:
+        raise MeasureError(f"{path}: the sweep covers {f[0]:.3g} to {f[-1]:.3g} Hz, not 2 to 100 MHz")
+    return f, values[:, 0] + 1j * values[:, 1], values[:, 2] + 1j * values[:, 3]
+
+
+def fit_transadmittance(f, y21):
+    """Fit y21 = Gm (1 + ta s + tb2 s^2) / (1 + tp s), with Gm taken at the lowest frequency.
+
+    Return (ta, tb2, tp, largest error against Gm).
+    """
+    s = 2j * np.pi * np.asarray(f)
+    gm = y21[0].real
+    if not gm > 0:
+        raise MeasureError(f"the transadmittance at {f[0]:.3g} Hz is {y21[0]:.4g}, not positive")
+    ratio = y21 / gm
+    # ratio (1 + tp s) = 1 + ta s + tb2 s^2, linear in ta, tb2 and tp
+    columns = np.stack([s, s**2, -ratio * s], axis=1)
+    (ta, tb2, tp), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                        np.concatenate([(ratio - 1).real, (ratio - 1).imag]), rcond=None)
+    if not tp > 0:
+        raise MeasureError(f"the transadmittance's pole fits at {tp:.4g} s, not a positive time constant")
+    error = np.max(np.abs((1 + ta * s + tb2 * s**2) / (1 + tp * s) - ratio))
+    return float(ta), float(tb2), float(tp), float(error)
+
+
+def fit_input_admittance(f, y11, tk=None):
+    """Fit y11 = cin s + kin s^2 / (1 + tk s), with tk free or given.
+
+    Return (cin, kin, tk, largest error against |y11|).
+    """
+    s = 2j * np.pi * np.asarray(f)
+    if tk is None:
+        # y11 (1 + tk s) = cin s + (cin tk + kin) s^2, linear in cin, cin tk + kin and tk
+        columns = np.stack([s, s**2, -y11 * s], axis=1)
+        (cin, second, tk), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                                np.concatenate([y11.real, y11.imag]), rcond=None)
+        kin = second - cin * tk
+    else:
+        columns = np.stack([s, s**2 / (1 + tk * s)], axis=1)
+        (cin, kin), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                         np.concatenate([y11.real, y11.imag]), rcond=None)
+    if not tk > 0 or not cin > 0:
+        raise MeasureError(f"the input admittance fits at cin {cin:.4g} F and tk {tk:.4g} s, not positive")
+    model = cin * s + kin * s**2 / (1 + tk * s)
+    return float(cin), float(kin), float(tk), float(np.max(np.abs(model - y11) / np.abs(y11)))
+
+
+def fit_law(values, degree=1):
+    """Fit value = a0 + a1 s (+ a2 s^2) to {code: value} by least squares; return (a0, a1, ...)."""
+    if len(values) < degree + 2:
+        raise MeasureError(f"a law of degree {degree} needs {degree + 2} codes, got {len(values)}")
     codes = sorted(values)
-    b, a = np.polyfit(tail_scale(codes), [values[code] for code in codes], 1)
-    return float(a), float(b)
+    return tuple(float(c) for c in np.polyfit(tail_scale(codes), [values[code] for code in codes], degree)[::-1])
 
 
-def model_lines(transfer, output, gcm, cell_figures, offset_v, vdd):
+def model_lines(transfer, output, laws, cell_figures, offset_v, vdd):
     """Return model_params.inc: the .model cards, the switches and VCM."""
     cell = [f"units0={UNITS0}"]
     for order in TRANSFER_ORDERS:
@@ -118,8 +187,8 @@ def model_lines(transfer, output, gcm, cell_figures, offset_v, vdd):
     # the output's coefficients are conductances, the negative of the fitted current's
     for order in OUTPUT_ORDERS:
         cell += [f"go{order}_{power}={-value:.8g}" for power, value in enumerate(output[order])]
-    cell += [f"gcm_0={gcm[0]:.8g}", f"gcm_1={gcm[1]:.8g}"]
-    cell += [f"{name}={cell_figures[name]:.6g}" for name in ("cin", "cout", "tlead")]
+    for name in laws:
+        cell += [f"{name}_{power}={value:.8g}" for power, value in enumerate(laws[name])]
     cell.append(f"vbit={vdd / 2:.6g}")
     lines = ["* model parameters fitted by scripts/model_bench.py from this corner's block runs",
              ".model gm_fit gm_cell_model"]
@@ -160,15 +229,26 @@ def characterise(folder, header, netlist, vdd):
     transfer, errors = fit_polynomial({code: read_sweep(folder / f"transfer_{code}") for code in CODES})
     output, output_errors = fit_polynomial({code: read_sweep(folder / f"output_{code}") for code in CODES},
                                            OUTPUT_ORDERS)
-    gcm = fit_linear({code: figure(cell, f"gcm_{code}") for code in CODES})
-    cell_figures = {name: figure(cell, name)
-                    for name in ("cin", "cout", "tlead", "switch_ron", "cswitch", "ladder_vcm")}
+    small_signal = {code: {"gcm": figure(cell, f"gcm_{code}"), "cout": figure(cell, f"cout_{code}")}
+                    for code in CODES}
+    admittance_errors = {}
+    for code in CODES:
+        f, y21, y11 = read_admittances(folder / f"admittance_{code}")
+        ta, tb2, tp, error21 = fit_transadmittance(f, y21)
+        cin, kin, tk, error11 = fit_input_admittance(f, y11)
+        small_signal[code].update(ta=ta, tb2=tb2, tp=tp, cin=cin, kin=kin, tk=tk)
+        admittance_errors[code] = max(error21, error11)
+    worst = max(admittance_errors, key=admittance_errors.get)
+    print(f"model_bench: admittances fitted within {100 * admittance_errors[worst]:.3g}% (code {worst})", flush=True)
+    laws = {name: fit_law({code: small_signal[code][name] for code in CODES}, degree)
+            for name, degree in LAWS.items()}
+    cell_figures = {name: figure(cell, name) for name in ("switch_ron", "cswitch", "ladder_vcm")}
 
     print("model_bench: measuring the comparator's offset", flush=True)
     comparator = figures_of(run_deck(comparator_deck(header, netlist), folder, "comparator.sp"))
     offset_v = figure(comparator, "offset_mv") / 1e3
 
-    text = model_lines(transfer, output, gcm, cell_figures, offset_v, vdd)
+    text = model_lines(transfer, output, laws, cell_figures, offset_v, vdd)
     return text, errors, max(output_errors.values()), offset_v
 
 

@@ -34,11 +34,14 @@ def test_fit_error_is_in_percent_of_each_runs_full_scale():
     v, current = sweeps[8]
     sweeps[8] = (v, 2 * current)
     _, errors = model_bench.fit_polynomial(sweeps)
-    worst = max(errors, key=errors.get)
-    assert worst == 8
     # the law cannot follow one run at twice its current
-    assert errors[8] > 20
-    assert errors[32] < errors[8]
+    assert max(errors.values()) > 20
+    # a run at half the current of its neighbours shows up the same way
+    sweeps = known_sweeps()
+    v, current = sweeps[40]
+    sweeps[40] = (v, current / 2)
+    _, errors = model_bench.fit_polynomial(sweeps)
+    assert max(errors.values()) > 10
 
 
 def test_fit_needs_enough_runs():
@@ -67,13 +70,16 @@ def test_tail_scale_is_one_at_code_32():
     assert model_bench.tail_scale(0) == pytest.approx(15 / 47)
 
 
-def test_linear_law_known_answer():
+def test_laws_known_answer():
     values = {code: 2e-6 + 3e-6 * model_bench.tail_scale(code) for code in model_bench.CODES}
-    a, b = model_bench.fit_linear(values)
+    a, b = model_bench.fit_law(values)
     assert a == pytest.approx(2e-6, rel=1e-6)
     assert b == pytest.approx(3e-6, rel=1e-6)
+    values = {code: 1e-10 - 8e-11 * model_bench.tail_scale(code) + 2e-11 * model_bench.tail_scale(code) ** 2
+              for code in model_bench.CODES}
+    assert model_bench.fit_law(values, 2) == pytest.approx((1e-10, -8e-11, 2e-11), rel=1e-6)
     with pytest.raises(MeasureError):
-        model_bench.fit_linear({32: 1.0})
+        model_bench.fit_law({32: 1.0, 40: 1.1})
 
 
 def test_cutoff_error_in_both_orders():
@@ -116,14 +122,18 @@ def test_model_code_needs_done_and_code():
 
 def test_model_lines_turn_the_output_slope_into_a_conductance():
     output = {1: (-1e-6, -2e-6, 0.0), 3: (0.0, 0.0, 0.0), 5: (0.0, 0.0, 0.0)}
-    figures = {"cin": 2.8e-13, "cout": 1.5e-13, "tlead": 5.8e-11, "switch_ron": 820.0, "cswitch": 1.2e-14,
-               "ladder_vcm": 0.7}
-    text = model_bench.model_lines(KNOWN, output, (1e-4, 2e-4), figures, -1e-5, 1.2)
+    figures = {"switch_ron": 820.0, "cswitch": 1.2e-14, "ladder_vcm": 0.7}
+    laws = {"gcm": (1e-4, 2e-4), "cout": (1.4e-13, 1e-14), "ta": (4.7e-10, 0.0, 0.0), "tb2": (-5e-20, 0.0, 0.0),
+            "tp": (4.2e-10, 0.0, 1e-11), "cin": (2.6e-13, 2e-14, 0.0), "kin": (3e-23, 0.0, 0.0),
+            "tk": (3.9e-10, 0.0, 0.0)}
+    text = model_bench.model_lines(KNOWN, output, laws, figures, -1e-5, 1.2)
     assert "+ go1_1=2e-06" in text
     assert "+ g1_1=0.00061" in text
     assert "vos=-1e-05" in text
     assert "switch_ron=820" in text
     assert "+ vbit=0.6" in text
+    assert "+ tp_2=1e-11" in text
+    assert "+ cin_0=2.6e-13" in text
 
 
 def level_results(gains):
@@ -189,3 +199,46 @@ def test_gather_levels(tmp_path):
         model_bench.gather_levels(tmp_path, out)
     with pytest.raises(MeasureError):
         model_bench.gather_levels(tmp_path / "nothing", out)
+
+
+FREQUENCIES = np.logspace(6, np.log10(2e8), 24)
+
+
+def test_transadmittance_fit_known_answer():
+    print("a doublet of 470 ps over 420 ps with a rising magnitude")
+    s = 2j * np.pi * FREQUENCIES
+    y21 = 6.3e-4 * (1 + 4.7e-10 * s - 5.5e-20 * s**2) / (1 + 4.2e-10 * s)
+    ta, tb2, tp, error = model_bench.fit_transadmittance(FREQUENCIES, y21)
+    assert ta == pytest.approx(4.7e-10, rel=0.01)
+    assert tp == pytest.approx(4.2e-10, rel=0.01)
+    assert tb2 == pytest.approx(-5.5e-20, rel=0.02)
+    assert error < 1e-3
+    with pytest.raises(MeasureError):
+        model_bench.fit_transadmittance(FREQUENCIES, -y21)
+
+
+def test_input_admittance_fit_known_answer():
+    print("287 fF with a negative conductance rising as f squared")
+    s = 2j * np.pi * FREQUENCIES
+    y11 = 2.87e-13 * s + 3.4e-23 * s**2 / (1 + 3.9e-10 * s)
+    cin, kin, tk, error = model_bench.fit_input_admittance(FREQUENCIES, y11)
+    assert cin == pytest.approx(2.87e-13, rel=1e-3)
+    assert kin == pytest.approx(3.4e-23, rel=0.01)
+    assert tk == pytest.approx(3.9e-10, rel=0.01)
+    assert error < 1e-3
+    # a capacitance of the wrong sign is not an input admittance
+    with pytest.raises(MeasureError):
+        model_bench.fit_input_admittance(FREQUENCIES, -y11)
+
+
+def test_read_admittances(tmp_path):
+    path = tmp_path / "admittance_32"
+    columns = [FREQUENCIES, np.ones(24), FREQUENCIES, np.zeros(24), FREQUENCIES, np.zeros(24),
+               FREQUENCIES, 1e-12 * FREQUENCIES]
+    np.savetxt(path, np.column_stack(columns))
+    f, y21, y11 = model_bench.read_admittances(path)
+    assert y21[0] == 1
+    assert y11[-1].imag == pytest.approx(2e-4)
+    np.savetxt(path, np.column_stack(columns[:4]))
+    with pytest.raises(MeasureError):
+        model_bench.read_admittances(path)

@@ -152,8 +152,33 @@ Every filter slot and the replica simulate the drawn cell: `make layout` extract
 whole-circuit figure therefore comes from the extracted gm_cell with the schematics of the other blocks.
 signoff labels these figures "on the schematic" because the other blocks are not drawn. The 20 fF node
 estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
-The Verilog-A model is not built yet. `signoff/pending` lists it, and
-every row that is still missed, with its reason.
+`signoff/pending` lists every row that is still missed, with its reason.
+
+## Model
+
+The behavioural model is Verilog-A in model/, compiled by OpenVAF (`make model`). gm_cell_model is the
+integrator cell. Its differential output current is an odd polynomial of the input to seventh order, and
+its output conductance an odd polynomial of the output to fifth order. Its transconductance against
+frequency is Gm (1 + t_a s + t_b2 s^2) / (1 + t_p s), which holds the excess phase and the rise in
+magnitude that the cell's lead capacitors give near 100 MHz. Its input admittance is
+C_in s + k_in s^2 / (1 + t_k s), whose second term is the negative input conductance of the loaded
+pairs, and it has an output capacitance and a common-mode loop. Every coefficient is a quadratic (or a
+line) in the tail current (15 + code) / 47 against code 32, so Gm follows the code through the DAC's own
+law. comparator_model is a threshold with its offset. model/replica.sp is the model cell with the
+replica's kit capacitors and ideal switches of the measured on-resistance and capacitance, and
+model/filter_cell.sp puts the model cell at a fixed code into the filter's own netlists.
+
+The model bench (`scripts/model_bench.py`, the bench `model`) takes every parameter from its own runs
+at the corner. The cell deck (benches/model_cell.sp) sweeps the extracted cell's transfer and output
+characteristic over +-300 mV at 16 codes from 4 to 59, on both sides of every step of bit 3, and its
+admittances from 1 to 200 MHz. The comparator bench's deck gives the offset. The polynomials are fitted
+minimax, each run in its own full scale, and the largest error is model_fit. The model is then
+calibrated through cal_sar in d_cosim against the kit's ladder, its filter is swept in AC at the code
+that it finds, and its cutoff is compared with that of the transistors, calibrated up to DONE in the same
+bench (model_agreement). `make level-sweep` runs the model filter alone from 100 to 300 mVpp at 4 MHz and
+36 MHz at the four corners (doc/notes/level_sweep.md).
+
+## Logic
 
 The logic bench (`scripts/logic_bench.py`) compiles cal_sar from logic/ in its run folder and runs it
 in d_cosim around the model replica and the model comparator. A short deck first reads the replica's
@@ -174,16 +199,20 @@ and hold slack. `make flow` runs it into build/flow in about 80 s on two cores. 
 finish stage. Its own LVS (`make lvs`) is not run, because on this platform as installed it compares
 nothing and only writes "LVS not supported on this platform". Its KLayout DRC is not run either.
 
-Two studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
+## Studies
+
+Three studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
-calibrates 12 mismatch samples at slow_cold and fast_cold. Their results go into
-doc/notes/corner_crossings.md and doc/notes/matching_corners.md.
+calibrates 12 mismatch samples at slow_cold and fast_cold. `make level-sweep` sweeps the model's input
+level. Their results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md and
+doc/notes/level_sweep.md.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; biquad, filter, replica and core are parent netlists |
+| model/ | Verilog-A models of the cell and the comparator, the replica model and the filter's model cell |
 | studies/ | configurations of the studies that CI does not run |
 | logic/ | cal_sar in SystemVerilog, its d_cosim wrapper, the reset testbench in logic/tb/ and the OpenROAD flow in logic/flow/ |
 | benches/ | ngspice testbenches that `signoff` runs |
