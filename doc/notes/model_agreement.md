@@ -1,0 +1,48 @@
+# Model against transistors
+
+The model bench calibrates the model through cal_sar and compares its cutoff with the transistors',
+calibrated in the same bench (model_agreement, within 3%). The first cut missed at typ, and the model
+then needed three changes. Each figure below comes from the model bench on the extracted gm_cell, at
+the corner named.
+
+| Cut | Model | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| 1 | ideal ladder taps and switches, linear output conductance, capacitances at code 32 | -3.8% (code 16 against 20) | | | |
+| 2 | kit ladder, switch resistance and capacitance, output polynomial, excess phase as a lead at code 32 | -1.0% | -4.6% | -2.1% | -2.4% |
+| 3 | as 2, lead and capacitances with laws over code | -3.7% (model alone) | -3.8% (model alone) | | |
+| 4 | transadmittance and input admittance against frequency, minimax fit | -1.3% | -1.9% | +0.4% | -2.5% |
+
+"Model alone" rows were run with the model bench's `--level-sweep` mode and compared with the
+transistors' figures of the run before, since the transistors had not changed.
+
+## Replica
+
+The first model replica integrated 6.9% more than the transistor replica at typ and code 20 (a scratch
+deck of both replicas side by side on the same bias chain). The kit's ladder loads the taps through the
+cell's 280 fF inputs, the switches' 826 Ohm and 12 fF slow the start of each phase, and the output
+current falls by about 2 uA at 250 mV of output swing, three times what the linear conductance measured
+over +-20 mV gave. With these in the model (cut 2) the gap fell to 1.5% at typ and 3.5% at fast_cold and
+code 7. What is left is dynamic. The transistor replica's output common mode rises by 27 mV during the
+integration at fast_cold, and its output keeps rising for a nanosecond after INT opens, while the model's
+common-mode loop holds. The DC cross term of input and output swing is below 0.1 uA and does not explain it.
+
+## Filter
+
+At the same code the model filter ran 3.7% faster than the transistors at typ. The extracted cell's
+transadmittance leads by 0.8 degrees at 40 MHz and rises in magnitude by 2% at 80 MHz and 14% at
+140 MHz at slow_hot and code 7, from the doublet of its lead capacitors. Its input admittance has a
+negative conductance that rises with the square of frequency (-3 uS at 41 MHz, -25 uS at 141 MHz), as
+large as the output conductance of the two cells at a node. A lead alone (cut 2 and 3) could not hold
+both. Cut 4 fits Gm (1 + t_a s + t_b2 s^2) / (1 + t_p s) and C_in s + k_in s^2 / (1 + t_k s) to the
+cell's admittances from 1 to 200 MHz at every code, within 0.03% of y21 and 0.2% of y11 at slow_hot and code 46. At
+slow_hot and code 46 the model filter then read 42.34 MHz against the transistors' 41.96 MHz, where
+the lead alone gave 41.05 MHz.
+
+## Result
+
+With cut 4 the model's calibrated cutoff lies within 0.4% (slow_cold) to 2.5% (fast_cold) of the
+transistors' (`signoff sim signoff/majolica.toml model --corner typ,slow_hot,slow_cold,fast_cold
+--samples 0`). The model still calibrates one to three codes below the transistors because of the
+replica's remaining gap. At fast_cold one code is about 3% of Gm, so that corner keeps the least margin.
+The input admittance's fit at code 4 of slow_cold is poor (11%), because its pole leaves the sweep
+there; slow_cold calibrates near code 40, where the fit holds within 1%.
