@@ -107,38 +107,53 @@ def run_deck(text, folder, name):
     return log
 
 
+def bench_environment():
+    """Return (run folder, header, netlist, supply) from signoff's environment, or fail."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as missing:
+        raise MeasureError(f"no usable {missing}") from None
+
+
+def link_built(folder, source):
+    """Link a built file into the run folder, or fail if it is not built."""
+    if not source.exists():
+        raise MeasureError(f"{source} is not built")
+    target = folder / source.name
+    if not target.exists():
+        target.symlink_to(source)
+
+
+def calibrate(folder, header, netlist, vdd):
+    """Calibrate the transistors with cal_sar up to DONE; return the deck's figures and the code."""
+    calibration = figures_of(run_deck(render(CALIBRATE.read_text(), folder, header, netlist), folder, "calibrate.sp"))
+    return calibration, calibrated_code(calibration, vdd)
+
+
+def respond(folder, header, netlist, code, calibration, calibrated=True, name="response.sp"):
+    """Run the response deck at a code on the calibration's sample; return its figures."""
+    (folder / "code.inc").write_text(code_params(code, calibrated))
+    response = figures_of(run_deck(render(RESPONSE.read_text(), folder, header, netlist), folder, name))
+    check_same_sample(calibration, response)
+    return response
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        print(f"ac_bench: no usable {missing}", file=sys.stderr)
-        return 1
-    try:
-        if not COSIM.exists():
-            raise MeasureError(f"{COSIM} is not built")
-        link = folder / "cal_sar_cosim.vvp"
-        if not link.exists():
-            link.symlink_to(COSIM)
+        folder, header, netlist, vdd = bench_environment()
+        link_built(folder, COSIM)
 
         # calibrate with cal_sar up to DONE
         print("ac_bench: calibrating", flush=True)
-        calibration = figures_of(run_deck(render(CALIBRATE.read_text(), folder, header, netlist),
-                                          folder, "calibrate.sp"))
-        code = calibrated_code(calibration, vdd)
+        calibration, code = calibrate(folder, header, netlist, vdd)
         print(f"ac_bench: cal_sar found code {code}", flush=True)
 
         # AC and noise at that code, then AC at the mid code
-        deck = render(RESPONSE.read_text(), folder, header, netlist)
-        (folder / "code.inc").write_text(code_params(code, calibrated=True))
-        response = figures_of(run_deck(deck, folder, "response.sp"))
-        check_same_sample(calibration, response)
+        response = respond(folder, header, netlist, code, calibration)
         if "vn_in_nv" not in response:
             raise MeasureError("the response deck printed no noise")
-        (folder / "code.inc").write_text(code_params(MID_CODE, calibrated=False))
-        check_same_sample(calibration, figures_of(run_deck(deck, folder, "response_mid.sp")))
+        respond(folder, header, netlist, MID_CODE, calibration, calibrated=False, name="response_mid.sp")
         cutoff, deviation = response_figures(folder / "ac_calibrated.txt")
         cutoff_mid, _ = response_figures(folder / "ac_mid_code.txt")
     except (MeasureError, OSError) as error:

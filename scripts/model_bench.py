@@ -12,8 +12,8 @@ import numpy as np
 from scipy.optimize import linprog
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ac_bench import (COSIM, ROOT, calibrated_code, check_same_sample, code_params,  # noqa: E402
-                      figures_of, render, response_figures, run_deck)
+from ac_bench import (COSIM, ROOT, bench_environment, calibrate, calibrated_code, code_params,  # noqa: E402
+                      figures_of, link_built, render, respond, response_figures, run_deck)
 from measure import MeasureError, read_wrdata, thd_db, tone_amplitude  # noqa: E402
 
 CELL_DECK = ROOT / "benches" / "model_cell.sp"
@@ -21,8 +21,6 @@ COMPARATOR_DECK = ROOT / "benches" / "comparator.sp"
 MODEL_CALIBRATE = ROOT / "benches" / "model_calibrate.sp"
 MODEL_RESPONSE = ROOT / "benches" / "model_response.sp"
 MODEL_LEVEL = ROOT / "benches" / "model_level.sp"
-AC_CALIBRATE = ROOT / "benches" / "ac_calibrate.sp"
-AC_RESPONSE = ROOT / "benches" / "ac_response.sp"
 OSDI = [ROOT / "build" / "model" / "gm_cell.osdi", ROOT / "build" / "model" / "comparator.osdi"]
 
 # codes of the cell deck, from the lowest to the highest that the calibrated_code row allows, on
@@ -320,14 +318,6 @@ def model_code_of(figures, vdd):
     return calibrated_code(dict(figures, iref_cal_mv=0.0), vdd)
 
 
-def link(folder, source):
-    if not source.exists():
-        raise MeasureError(f"{source} is not built")
-    target = folder / source.name
-    if not target.exists():
-        target.symlink_to(source)
-
-
 def level_sweep(folder, header, netlist, corner):
     """Run the model filter at every tone and level, write level_sweep.csv and print the figures."""
     print("model_bench: sweeping the input level of the model", flush=True)
@@ -365,16 +355,9 @@ def main(argv=None):
         return 0
 
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        print(f"model_bench: no usable {missing}", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, vdd = bench_environment()
         for source in [COSIM] + OSDI:
-            link(folder, source)
+            link_built(folder, source)
 
         # block runs and fit
         params, errors, output_error, offset_v = characterise(folder, header, netlist, vdd)
@@ -399,13 +382,8 @@ def main(argv=None):
 
         # transistors: calibrate through cal_sar up to DONE, then AC at their code
         print("model_bench: calibrating the transistors", flush=True)
-        calibration = figures_of(run_deck(render(AC_CALIBRATE.read_text(), folder, header, netlist),
-                                          folder, "calibrate.sp"))
-        code = calibrated_code(calibration, vdd)
-        (folder / "code.inc").write_text(code_params(code, calibrated=True))
-        response = figures_of(run_deck(render(AC_RESPONSE.read_text(), folder, header, netlist),
-                                       folder, "response.sp"))
-        check_same_sample(calibration, response)
+        calibration, code = calibrate(folder, header, netlist, vdd)
+        respond(folder, header, netlist, code, calibration)
         cutoff, deviation = response_figures(folder / "ac_calibrated.txt")
     except (MeasureError, OSError, np.linalg.LinAlgError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
