@@ -88,7 +88,7 @@ def count_antenna_violations(text):
 
 
 def worst_slacks(text):
-    """Worst setup and hold slack over every corner of the STA session's log, in ns."""
+    """Worst setup and hold slack over every corner of the STA run's log, in ns."""
     slacks = {}
     for line in text.splitlines():
         if not line.startswith("worst slack"):
@@ -135,11 +135,11 @@ def read_report(path):
 
 
 def flow_figures(drc_report, sta_log):
-    """The bench's three figures from the router's DRC report and the STA session's log."""
+    """The bench's three figures from the router's DRC report and the STA run's log."""
     drc_text = read_report(drc_report)
     sta_text = read_report(sta_log)
     if "timing report complete" not in sta_text:
-        raise FlowError(f"the STA session stopped early, see {sta_log}")
+        raise FlowError(f"the STA run stopped early, see {sta_log}")
     missing = unannotated_drivers(sta_text)
     if missing:
         raise FlowError(f"drivers without parasitics: {' '.join(missing)}")

@@ -32,11 +32,11 @@ At the same code the model filter ran 3.7% faster than the transistors at typ. T
 transadmittance leads by 0.8 degrees at 40 MHz and rises in magnitude by 2% at 80 MHz and 14% at
 140 MHz at slow_hot and code 7, from the doublet of its lead capacitors. Its input admittance has a
 negative conductance that rises with the square of frequency (-3 uS at 41 MHz, -25 uS at 141 MHz), as
-large as the output conductance of the two cells at a node. A lead alone (cut 2 and 3) could not hold
+large as the output conductance of the two cells at a node. A lead term alone (cut 2 and 3) could not hold
 both. Cut 4 fits Gm (1 + t_a s + t_b2 s^2) / (1 + t_p s) and C_in s + k_in s^2 / (1 + t_k s) to the
 cell's admittances from 1 to 200 MHz at every code, within 0.03% of y21 and 0.2% of y11 at slow_hot and code 46. At
 slow_hot and code 46 the model filter then read 42.34 MHz against the transistors' 41.96 MHz, where
-the lead alone gave 41.05 MHz.
+the lead term alone gave 41.05 MHz.
 
 ## Result
 
