@@ -240,3 +240,10 @@ Calibrated cutoff of the mismatch samples at typ against the limits of the row c
 
 The input-level sweep is not drawn, because no level-sweep file was given when these curves were made.
 <!-- end of figures -->
+
+![Drawn gm_cell](gm_cell_layout.png)
+
+The drawn gm_cell, as `scripts/layout_png.py` renders the GDS that `scripts/draw_gm_cell.py` writes
+(`make layout`). signoff/gm_cell.toml runs KLayout DRC, Magic extraction and netgen LVS on it, and
+every filter slot and the replica simulate its extraction.
+
