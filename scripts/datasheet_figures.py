@@ -119,8 +119,12 @@ def stamp(figure, run):
     figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="0.4")
 
 
-def save(figure, path):
+def finish(plt, figure, path, run):
+    """Stamp the run on a figure, lay it out, write it and close it."""
+    stamp(figure, run)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI)
+    plt.close(figure)
     size = path.stat().st_size
     print(f"datasheet_figures: wrote {path} ({size // 1024} kB)")
 
@@ -141,10 +145,7 @@ def draw_response(plt, spec, path, run):
     for axes in (magnitude, delay):
         axes.grid(True, which="both", linewidth=0.3)
     figure.suptitle("Response after calibration", fontsize=10)
-    stamp(figure, run)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path)
-    plt.close(figure)
+    finish(plt, figure, path, run)
 
 
 def draw_calibration(plt, points, path, run):
@@ -167,10 +168,7 @@ def draw_calibration(plt, points, path, run):
         axes.set_xticks(positions, CORNERS, fontsize=7)
         axes.grid(True, axis="y", linewidth=0.3)
     figure.suptitle("Calibration at the corners", fontsize=10)
-    stamp(figure, run)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path)
-    plt.close(figure)
+    finish(plt, figure, path, run)
 
 
 def draw_mismatch(plt, cutoffs, row, path, run):
@@ -186,10 +184,7 @@ def draw_mismatch(plt, cutoffs, row, path, run):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     axes.set_title(f"Calibrated cutoff of {len(samples)} mismatch samples", fontsize=10)
-    stamp(figure, run)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path)
-    plt.close(figure)
+    finish(plt, figure, path, run)
 
 
 def draw_level_sweep(plt, sweep, path, run):
@@ -209,10 +204,7 @@ def draw_level_sweep(plt, sweep, path, run):
         axes.grid(True, linewidth=0.3)
     peaking.legend(fontsize=6)
     figure.suptitle("Input-level sweep", fontsize=10)
-    stamp(figure, run)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path)
-    plt.close(figure)
+    finish(plt, figure, path, run)
 
 
 def captions(run, source, sweep_run, figures):
