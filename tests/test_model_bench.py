@@ -242,3 +242,22 @@ def test_read_admittances(tmp_path):
     np.savetxt(path, np.column_stack(columns[:4]))
     with pytest.raises(MeasureError):
         model_bench.read_admittances(path)
+
+
+def capacitors(path):
+    """The cap_cmim instances of a netlist file: name to (nodes, w, l)."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if len(words) >= 4 and words[3] == "cap_cmim":
+            sizes = dict(word.split("=", 1) for word in words[4:])
+            found[words[0].upper()] = (tuple(word.upper() for word in words[1:3]), sizes["w"], sizes["l"])
+    return found
+
+
+def test_model_replica_has_the_replicas_capacitors():
+    root = Path(__file__).resolve().parents[1]
+    drawn = capacitors(root / "cells" / "replica.sp")
+    model = capacitors(root / "model" / "replica.sp")
+    assert set(drawn) == {"XCR", "XCMP", "XCMN", "XCDP", "XCDN"}
+    assert model == drawn
