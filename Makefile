@@ -37,10 +37,15 @@ flow:
 	$(PYTHON) scripts/flow_bench.py build/flow
 
 # Run every check of every configuration
+# signoff shares its jobs among the planted faults, so with 8 jobs the model bench under its fault ran
+# its four corners two at a time. With 12 the four run at once, and the rows' simulations run 12 at a
+# time on 8 cores at the same throughput.
+SIGNOFF_JOBS ?= 12
+
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # Write the results tables of one signoff run into the README and the datasheet
