@@ -38,8 +38,8 @@ flow:
 
 # Run every check of every configuration
 # signoff shares its jobs among the planted faults, so with 8 jobs the model bench under its fault ran
-# its four corners two at a time. With 12 the four run at once, and the rows' simulations run 12 at a
-# time on 8 cores at the same throughput.
+# its four corners two at a time. With 12 on 8 cores the four run at once: the faults took 300 s against
+# 650 s, and the rows' simulations 1523 s against 1336 s (one clean-clone .ci/run of each).
 SIGNOFF_JOBS ?= 12
 
 signoff: all
