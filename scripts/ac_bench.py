@@ -63,8 +63,8 @@ def figures_of(log):
 
 def calibrated_code(figures, vdd):
     """Return the code that cal_sar found, or fail if the search did not finish."""
-    if "code" not in figures or "done_level" not in figures or "iref_cal_mv" not in figures:
-        raise MeasureError("the calibration deck printed no code, DONE level or reference")
+    if "code" not in figures or "done_level" not in figures:
+        raise MeasureError("the calibration deck printed no code or DONE level")
     if figures["done_level"] < vdd / 2:
         raise MeasureError("DONE is low at the end of the calibration")
     code = figures["code"]
@@ -128,6 +128,8 @@ def link_built(folder, source):
 def calibrate(folder, header, netlist, vdd):
     """Calibrate the transistors with cal_sar up to DONE; return the deck's figures and the code."""
     calibration = figures_of(run_deck(render(CALIBRATE.read_text(), folder, header, netlist), folder, "calibrate.sp"))
+    if "iref_cal_mv" not in calibration:
+        raise MeasureError("the calibration deck printed no reference")
     return calibration, calibrated_code(calibration, vdd)
 
 

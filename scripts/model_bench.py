@@ -147,22 +147,14 @@ def fit_transadmittance(f, y21):
     return float(ta), float(tb2), float(tp), float(error)
 
 
-def fit_input_admittance(f, y11, tk=None):
-    """Fit y11 = cin s + kin s^2 / (1 + tk s), with tk free or given.
-
-    Return (cin, kin, tk, largest error against |y11|).
-    """
+def fit_input_admittance(f, y11):
+    """Fit y11 = cin s + kin s^2 / (1 + tk s); return (cin, kin, tk, largest error against |y11|)."""
     s = 2j * np.pi * np.asarray(f)
-    if tk is None:
-        # y11 (1 + tk s) = cin s + (cin tk + kin) s^2, linear in cin, cin tk + kin and tk
-        columns = np.stack([s, s**2, -y11 * s], axis=1)
-        (cin, second, tk), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
-                                                np.concatenate([y11.real, y11.imag]), rcond=None)
-        kin = second - cin * tk
-    else:
-        columns = np.stack([s, s**2 / (1 + tk * s)], axis=1)
-        (cin, kin), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
-                                         np.concatenate([y11.real, y11.imag]), rcond=None)
+    # y11 (1 + tk s) = cin s + (cin tk + kin) s^2, linear in cin, cin tk + kin and tk
+    columns = np.stack([s, s**2, -y11 * s], axis=1)
+    (cin, second, tk), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                            np.concatenate([y11.real, y11.imag]), rcond=None)
+    kin = second - cin * tk
     if not tk > 0 or not cin > 0:
         raise MeasureError(f"the input admittance fits at cin {cin:.4g} F and tk {tk:.4g} s, not positive")
     model = cin * s + kin * s**2 / (1 + tk * s)
@@ -311,13 +303,6 @@ def gather_levels(run_root, out):
     return len(paths), len(rows)
 
 
-def model_code_of(figures, vdd):
-    """Return the code that cal_sar found for the model, or fail if the search did not finish."""
-    if "code" not in figures or "done_level" not in figures:
-        raise MeasureError("the model's calibration deck printed no code or DONE level")
-    return calibrated_code(dict(figures, iref_cal_mv=0.0), vdd)
-
-
 def level_sweep(folder, header, netlist, corner):
     """Run the model filter at every tone and level, write level_sweep.csv and print the figures."""
     print("model_bench: sweeping the input level of the model", flush=True)
@@ -369,7 +354,7 @@ def main(argv=None):
         print("model_bench: calibrating the model", flush=True)
         model_cal = figures_of(run_deck(render(MODEL_CALIBRATE.read_text(), folder, header, netlist),
                                         folder, "model_calibrate.sp"))
-        model_code = model_code_of(model_cal, vdd)
+        model_code = calibrated_code(model_cal, vdd)
         (folder / "code.inc").write_text(code_params(model_code, calibrated=True))
         run_deck(render(MODEL_RESPONSE.read_text(), folder, header, netlist), folder, "model_response.sp")
         model_cutoff, model_deviation = response_figures(folder / "model_response.txt")

@@ -113,11 +113,12 @@ def test_read_sweep(tmp_path):
 
 
 def test_model_code_needs_done_and_code():
-    assert model_bench.model_code_of({"code": 20.0, "done_level": 1.2}, 1.2) == 20
+    print("the model's calibration deck prints no reference diode")
+    assert model_bench.calibrated_code({"code": 20.0, "done_level": 1.2}, 1.2) == 20
     with pytest.raises(MeasureError):
-        model_bench.model_code_of({"code": 20.0}, 1.2)
+        model_bench.calibrated_code({"code": 20.0}, 1.2)
     with pytest.raises(MeasureError):
-        model_bench.model_code_of({"code": 20.0, "done_level": 0.0}, 1.2)
+        model_bench.calibrated_code({"code": 20.0, "done_level": 0.0}, 1.2)
 
 
 def test_model_lines_turn_the_output_slope_into_a_conductance():
