@@ -134,10 +134,10 @@ make test
 ```
 
 `bash .ci/run` installs the packages, builds the logic, runs `signoff run` on every configuration in
-`signoff/`, prints `signoff/pending` and runs the tests. On a clean clone of commit 071b022 with 8 cores it
-took 1929 s, of which the simulations of the rows took 1523 s and the planted faults 300 s. signoff runs
-with 12 jobs, because it shares them among the planted faults, and with 8 the model bench under its fault
-ran its four corners two at a time (2093 s in all on commit 212b6ae). `make datasheet RUN="..." RUN_DIR=...` writes
+`signoff/`, prints `signoff/pending` and runs the tests. On a clean clone of commit 0f5ac4e with 8 cores it
+took 1778 s, of which the simulations of the rows took 1374 s and the planted faults 294 s (1929 s on
+071b022). signoff runs with 12 jobs, because it shares them among the planted faults, and with 8 the
+model bench under its fault ran its four corners two at a time (2093 s in all on commit 212b6ae). `make datasheet RUN="..." RUN_DIR=...` writes
 the results table above and the tables of doc/datasheet.md from one signoff out folder (RUN_DIR,
 build/signoff/majolica by default), and RUN names that run in both. `make datasheet-figures RUN="..."
 RUN_DIR=...` draws the curves of doc/datasheet.md from the same folder, with the level sweep from
