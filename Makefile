@@ -58,7 +58,7 @@ clean:
 # Studies too long for CI; results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md
 # and doc/notes/level_sweep.md
 JOBS ?= 8
-CROSSINGS := fast_hot_low,fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
+CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
 
 .PHONY: crossings matching level-sweep
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work. Concrete cases were worked through it by hand calculation,
 and only faults that a failing case showed were kept. Entries 1 to 11 come from the first review and
 entry 12 from a second one. Entries 13 to 17 come from a review of the work that followed the first
-transistor run, entries 18 to 27 from the findings of that run itself, and entry 28 from a later mismatch run. The table keeps each fault with its
+transistor run, entries 18 to 27 from the findings of that run itself, entry 28 from a later mismatch run, and
+entries 29 to 33 from a review of the landed design after the drawn cell. The table keeps each fault with its
 failing case, its severity, the fix that the design carries, and the signoff row or bench that covers it.
 Rows are named as in ``signoff/majolica.toml`` and ``signoff/majolica.limits.toml``. A row that is still
 open stands in ``signoff/pending``.
@@ -206,3 +207,41 @@ open stands in ``signoff/pending``.
      - cal_sar applies code 32 at the clock edge where the analog enable rises, so the whole wait settles
        the bias at the first trial code (doc/notes/stuck_at_mid_code.md).
      - ``cutoff_mismatch`` (12 samples)
+   * - 29
+     - The replica loses about w_R T/(2A) of its swing at V_thr/V_in = 6, so the calibrated cutoff follows
+       the cell's gain: 44.4, 41.96, 39.13 and 39.11 MHz at 23.2, 29.7, 35.9 and 45 dB. Droop and the
+       filter's own loss cancel only near V_thr/V_in = 2.5.
+     - serious
+     - Open. V_thr/V_in and C_R are to be chosen by simulation for first-order cancellation and shown by a
+       gain sweep.
+     - ``cutoff``, ``cutoff_corner_spread`` at five corners, open item ``droop_against_loss``
+   * - 30
+     - At ff, 1.14 V, 85 C the outer pairs run in the linear region whatever VBC is. The cell's gain falls
+       to 23.2 dB, its excess phase leaves the typical profile by 6.1 degrees, the filter calibrates to
+       44.4 MHz and its group delay rises by 9.4%. No locked corner held it.
+     - serious
+     - The corner fast_hot is locked, and every row now runs there. The cell's gain at the hot corners is
+       not raised yet (doc/notes/fast_hot_corner.md).
+     - every row at ``fast_hot``; ``cutoff``, ``group_delay``, ``function``, ``cell_gain`` and
+       ``cell_phase_spread`` are open
+   * - 31
+     - slow_hot sits 0.44 MHz below 42.4 MHz with a mismatch sigma near 0.5 MHz, and Q is predistorted for
+       one gain, so 5 of 12 fast_cold samples exceed 5% of group delay.
+     - moderate
+     - Open. Q is to be predistorted for the middle of 1/A, group delay held at 4% or less at every corner,
+       and ``make matching`` run at slow_hot, fast_hot and fast_cold.
+     - ``make matching``, open item ``q_over_gain_range``
+   * - 32
+     - The wake bench's DC input gives an output level that no code moves, so ``wake_time`` is DONE's clock
+       count and the settling after the last code step is never seen.
+     - moderate
+     - Open. Settling is to be measured on a tone near the cutoff, present from enable.
+     - ``wake_time``, open item ``wake_settling``
+   * - 33
+     - At fast_cold the model's replica integrates 3.5% more than the transistors' while its filter runs
+       fast by about as much at the same code, so ``model_agreement`` hides two errors, and the model's
+       THD (-36.3 dB) disagrees with the transistors' (-43.3 dB).
+     - moderate
+     - Open. Both parts are to be printed and held within 2%, the replica's large-signal loss modelled and
+       THD compared at the same code.
+     - ``model_agreement``, open item ``model_split_agreement``

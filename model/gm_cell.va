@@ -31,6 +31,9 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
   parameter real tb2_0 = 0, tb2_1 = 0, tb2_2 = 0;
   parameter real tp_0 = 1e-10, tp_1 = 0, tp_2 = 0;
 
+  // shortest pole time constant, since a law can pass below the floor of the fits it was drawn from
+  parameter real pole_min = 1e-11 from (0:inf);
+
   // input admittance a side, cin s + kin s^2 / (1 + tk s) of the differential input, and output
   // capacitance a side, each a quadratic in the tail current
   parameter real cin_0 = 0, cin_1 = 0, cin_2 = 0;
@@ -67,10 +70,10 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
     gcm = gcm_0 + gcm_1 * s;
     ta = ta_0 + ta_1 * s + ta_2 * s * s;
     tb2 = tb2_0 + tb2_1 * s + tb2_2 * s * s;
-    tp = tp_0 + tp_1 * s + tp_2 * s * s;
+    tp = max(tp_0 + tp_1 * s + tp_2 * s * s, pole_min);
     cin = cin_0 + cin_1 * s + cin_2 * s * s;
     kin = kin_0 + kin_1 * s + kin_2 * s * s;
-    tk = tk_0 + tk_1 * s + tk_2 * s * s;
+    tk = max(tk_0 + tk_1 * s + tk_2 * s * s, pole_min);
     cout = cout_0 + cout_1 * s;
 
     // differential output current, an odd polynomial of the input

@@ -36,6 +36,9 @@ LAW_DEGREE = 2
 SWEEP_SPAN = 0.3
 # small-signal figures of the cell deck at each code, and the degree of each one's law in the tail current
 LAWS = {"gcm": 1, "cout": 1, "ta": 2, "tb2": 2, "tp": 2, "cin": 2, "kin": 2, "tk": 2}
+# shortest time constant of a fitted pole, ten times above the 200 MHz top of the sweep; a pole beyond
+# it lies outside the band and can fit at any time, negative ones too (fast_hot)
+POLE_FLOOR = 1 / (2 * math.pi * 2e9)
 
 # level sweep: tones in MHz and levels in mVpp of benches/model_level.sp, the periods it keeps after
 # its 500 ns of settling, and the gain step between adjacent levels that counts as a jump
@@ -141,8 +144,14 @@ def fit_transadmittance(f, y21):
     columns = np.stack([s, s**2, -ratio * s], axis=1)
     (ta, tb2, tp), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
                                         np.concatenate([(ratio - 1).real, (ratio - 1).imag]), rcond=None)
-    if not tp > 0:
-        raise MeasureError(f"the transadmittance's pole fits at {tp:.4g} s, not a positive time constant")
+
+    # hold a pole beyond the band at the floor and fit the zeros again
+    if not tp > POLE_FLOOR:
+        tp = POLE_FLOOR
+        columns = np.stack([s, s**2], axis=1)
+        target = ratio * (1 + tp * s) - 1
+        (ta, tb2), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                        np.concatenate([target.real, target.imag]), rcond=None)
     error = np.max(np.abs((1 + ta * s + tb2 * s**2) / (1 + tp * s) - ratio))
     return float(ta), float(tb2), float(tp), float(error)
 
@@ -154,9 +163,16 @@ def fit_input_admittance(f, y11):
     columns = np.stack([s, s**2, -y11 * s], axis=1)
     (cin, second, tk), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
                                             np.concatenate([y11.real, y11.imag]), rcond=None)
+    # hold a pole beyond the band at the floor and fit the rest again
+    if not tk > POLE_FLOOR:
+        tk = POLE_FLOOR
+        columns = np.stack([s, s**2], axis=1)
+        target = y11 * (1 + tk * s)
+        (cin, second), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                            np.concatenate([target.real, target.imag]), rcond=None)
     kin = second - cin * tk
-    if not tk > 0 or not cin > 0:
-        raise MeasureError(f"the input admittance fits at cin {cin:.4g} F and tk {tk:.4g} s, not positive")
+    if not cin > 0:
+        raise MeasureError(f"the input admittance fits at cin {cin:.4g} F, not positive")
     model = cin * s + kin * s**2 / (1 + tk * s)
     return float(cin), float(kin), float(tk), float(np.max(np.abs(model - y11) / np.abs(y11)))
 
@@ -179,6 +195,7 @@ def model_lines(transfer, output, laws, cell_figures, offset_v, vdd):
         cell += [f"go{order}_{power}={-value:.8g}" for power, value in enumerate(output[order])]
     for name in laws:
         cell += [f"{name}_{power}={value:.8g}" for power, value in enumerate(laws[name])]
+    cell.append(f"pole_min={POLE_FLOOR:.6g}")
     cell.append(f"vbit={vdd / 2:.6g}")
     lines = ["* model parameters fitted by scripts/model_bench.py from this corner's block runs",
              ".model gm_fit gm_cell_model"]

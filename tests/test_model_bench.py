@@ -133,6 +133,7 @@ def test_model_lines_turn_the_output_slope_into_a_conductance():
     assert "vos=-1e-05" in text
     assert "switch_ron=820" in text
     assert "+ vbit=0.6" in text
+    assert f"+ pole_min={model_bench.POLE_FLOOR:.6g}" in text
     assert "+ tp_2=1e-11" in text
     assert "+ cin_0=2.6e-13" in text
 
@@ -218,6 +219,17 @@ def test_transadmittance_fit_known_answer():
         model_bench.fit_transadmittance(FREQUENCIES, -y21)
 
 
+def test_transadmittance_pole_beyond_band():
+    print("a transadmittance with no pole in the band, as at fast_hot and code 59")
+    s = 2j * np.pi * FREQUENCIES
+    y21 = 8.5e-4 * (1 - 3e-11 * s - 8e-21 * s**2)
+    ta, tb2, tp, error = model_bench.fit_transadmittance(FREQUENCIES, y21)
+    assert tp == pytest.approx(model_bench.POLE_FLOOR)
+    assert error < 5e-3
+    fitted = 8.5e-4 * (1 + ta * s + tb2 * s**2) / (1 + tp * s)
+    assert np.max(np.abs(fitted / y21 - 1)) < 5e-3
+
+
 def test_input_admittance_fit_known_answer():
     print("287 fF with a negative conductance rising as f squared")
     s = 2j * np.pi * FREQUENCIES
@@ -230,6 +242,17 @@ def test_input_admittance_fit_known_answer():
     # a capacitance of the wrong sign is not an input admittance
     with pytest.raises(MeasureError):
         model_bench.fit_input_admittance(FREQUENCIES, -y11)
+
+
+def test_input_admittance_pole_beyond_band():
+    print("442 fF and a negative conductance with no pole in the band, as at fast_hot")
+    s = 2j * np.pi * FREQUENCIES
+    y11 = 4.42e-13 * s + 3.0e-24 * s**2
+    cin, kin, tk, error = model_bench.fit_input_admittance(FREQUENCIES, y11)
+    assert tk == pytest.approx(model_bench.POLE_FLOOR)
+    assert cin == pytest.approx(4.42e-13, rel=1e-3)
+    assert kin == pytest.approx(3.0e-24, rel=0.1)
+    assert error < 0.01
 
 
 def test_read_admittances(tmp_path):

@@ -21,7 +21,7 @@ The locked corners cover the slow transistors at low supply, hot and cold, and t
 
 The cell's phase spread is judged against the typical profile, and it misses at every locked corner too (pending cell_phase_spread). The comparator, reset, start-up and common-mode rows are met at every crossing.
 
-The cell at fast and hot transistors now moves whole-filter rows. At fast_hot_low the calibrated cutoff is 44.4 MHz and the group-delay deviation 9.4%, and at fast_hot_high the group-delay deviation is 6.3%. The cell's DC gain is 23.2 dB and 30.3 dB there, so the sections' Q and the replica's integration both drift from their design values, as described below under "gm_cell, fast and hot". The drawn cell has the same bias as the schematic, so the cause is unchanged. It is listed as crossing_fast_hot_cell in signoff/pending.
+The cell at fast and hot transistors now moves whole-filter rows. At fast_hot_low the calibrated cutoff is 44.4 MHz and the group-delay deviation 9.4%, and at fast_hot_high the group-delay deviation is 6.3%. The cell's DC gain is 23.2 dB and 30.3 dB there, so the sections' Q and the replica's integration both drift from their design values, as described below under "gm_cell, fast and hot". The drawn cell has the same bias as the schematic, so the cause is unchanged. fast_hot_low has since become the locked corner fast_hot, so `make crossings` no longer runs it, and its misses stand in signoff/pending under the rows cutoff, group_delay, function, cell_gain and cell_phase_spread (The fast_hot corner). The miss at fast_hot_high is listed as crossing_fast_hot_high.
 
 The table under "Results" below is from the earlier cells (schematic, before the resize and the comparator fix), kept for comparison.
 
