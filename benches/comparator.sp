@@ -69,6 +69,8 @@ echo "ladder threshold $vthr_ladder V, common mode $vcm_ladder V"
 setplot const
 destroy all
 let span = 5m
+let resolution = 2 * span / 512
+let centre = 0
 let half = vsup / 2
 let trip_above = 0
 let trip_below = 0
@@ -78,20 +80,43 @@ let side = 0
 save v(out) v(rep_outp) v(rep_outn)
 
 * find the trip point after a first step above and after one below the threshold
-* Nine halvings of +-5 mV leave 0.02 mV. The trip point counts only when both a high and a low
-* decision were simulated, which also proves that the range brackets it. The 0.5 ns print step
-* lets the solver stride through the reset periods, and moved no trip point at typ by more than
-* the 0.02 mV resolution against a 0.1 ns step.
+* The bracket is halved down to 0.02 mV, and the trip point counts only when both a high and a low
+* decision were simulated, which also proves that the bracket holds it. The first search starts at
+* +-2.5 mV and the second at +-0.31 mV around the first one's trip, because the two differ by the
+* comparator's memory alone. A bracket that narrows without both decisions is widened once to
+* +-5 mV on its open side. The 0.5 ns print step lets the solver stride through the reset periods,
+* and moved no trip point at typ by more than the 0.02 mV resolution against a 0.1 ns step.
 foreach previous 0.03 -0.03
   alterparam dprev = $previous
-  let low = -span
-  let high = span
+  if side = 0
+    let window = 2.5m
+  else
+    let window = 0.3125m
+  end
+  let low = centre - window
+  let high = centre + window
+  let widened = 0
   let held_low = 0
   let held_high = 0
   let seen_low = 0
   let seen_high = 0
   let step = 0
-  while step < 9
+  while step < 40
+    if high - low < 1.001 * resolution
+      if seen_low = 1 & seen_high = 1
+        break
+      end
+      if widened = 1
+        break
+      end
+      let widened = 1
+      if seen_high = 0
+        let high = span
+      end
+      if seen_low = 0
+        let low = -span
+      end
+    end
     let trial = (low + high) / 2
     alterparam dtrial = $&trial
     let outlast = -1
@@ -132,6 +157,7 @@ foreach previous 0.03 -0.03
     let trip = 1000 * (held_low + held_high) / 2
     if side = 0
       let trip_above = trip
+      let centre = (low + high) / 2
     else
       let trip_below = trip
     end
