@@ -55,12 +55,12 @@ datasheet:
 clean:
 	rm -rf build
 
-# Studies too long for CI; results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md
-# and doc/notes/level_sweep.md
+# Studies too long for CI; results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md,
+# doc/notes/level_sweep.md and doc/notes/droop_against_loss.md
 JOBS ?= 8
 CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
 
-.PHONY: crossings matching level-sweep
+.PHONY: crossings matching level-sweep gain-sweep
 
 # Run the short benches and the ac bench at the crossings of the specification's ranges
 crossings: all
@@ -71,7 +71,15 @@ crossings: all
 level-sweep: all
 	signoff sim studies/level_sweep.toml level_sweep --corner typ,slow_hot,slow_cold,fast_cold \
 		--samples 0 -j 4 --out build/studies/level_sweep
-	$(PYTHON) scripts/model_bench.py --gather build/studies/level_sweep build/level_sweep/level_sweep.csv
+	$(PYTHON) scripts/model_bench.py --gather level_sweep build/studies/level_sweep build/level_sweep/level_sweep.csv
+
+# Divide the model cell's gain in steps at the five corners; results go into doc/notes/droop_against_loss.md
+# A corner with a failed step still writes its file, and the target gathers every file before it fails.
+gain-sweep: all
+	status=0; signoff sim studies/gain_sweep.toml gain_sweep --corner typ,slow_hot,slow_cold,fast_cold,fast_hot \
+		--samples 0 -j 5 --out build/studies/gain_sweep || status=$$?; \
+	$(PYTHON) scripts/model_bench.py --gather gain_sweep build/studies/gain_sweep build/gain_sweep/gain_sweep.csv \
+		&& exit $$status
 
 # Calibrate 12 mismatch samples at the lowest- and highest-code corners
 matching: all

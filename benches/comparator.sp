@@ -24,7 +24,7 @@ XNHP rsrcp hold rep_outp 0 sg13_lv_nmos w=8u l=0.5u ng=2
 XPHP rsrcp holdb rep_outp vdd sg13_lv_pmos w=8u l=0.3u ng=2
 XNHN rsrcn hold rep_outn 0 sg13_lv_nmos w=8u l=0.5u ng=2
 XPHN rsrcn holdb rep_outn vdd sg13_lv_pmos w=8u l=0.3u ng=2
-XCR rep_outp rep_outn cap_cmim w=41.6u l=41.6u
+XCR rep_outp rep_outn cap_cmim w=58.88u l=58.88u
 XCRP rep_outp 0 cap_cmim w=18u l=18u
 XCRN rep_outn 0 cap_cmim w=18u l=18u
 XWP rep_outp 0 cparasitic c=20f

@@ -12,19 +12,21 @@ XRT2 NT1 NT2 VSS rppd w=2u l=2u b=0
 XRT3 NT2 NT3 VSS rppd w=2u l=2u b=0
 XRT4 NT3 VTP VSS rppd w=2u l=1.75u b=0
 
-* threshold and input taps, 5:1:1:5 units so VTP-VTN = 6 (VIP-VIN)
+* threshold and input taps, 4:2:2:4 units so VTP-VTN = 3 (VIP-VIN)
+* At a ratio of 3 the replica's droop through the cell's finite gain is half of what it was at 6,
+* and the larger input has not yet compressed the triplet's Gm (doc/notes/droop_against_loss.md).
 XRA1 VTP NA1 VSS rppd w=2u l=2u b=0
 XRA2 NA1 NA2 VSS rppd w=2u l=2u b=0
 XRA3 NA2 NA3 VSS rppd w=2u l=2u b=0
-XRA4 NA3 NA4 VSS rppd w=2u l=2u b=0
-XRA5 NA4 VIP VSS rppd w=2u l=2u b=0
-XRB1 VIP VCM VSS rppd w=2u l=2u b=0
-XRC1 VCM VIN VSS rppd w=2u l=2u b=0
+XRA4 NA3 VIP VSS rppd w=2u l=2u b=0
+XRB1 VIP NB1 VSS rppd w=2u l=2u b=0
+XRB2 NB1 VCM VSS rppd w=2u l=2u b=0
+XRC1 VCM NC1 VSS rppd w=2u l=2u b=0
+XRC2 NC1 VIN VSS rppd w=2u l=2u b=0
 XRD1 VIN ND1 VSS rppd w=2u l=2u b=0
 XRD2 ND1 ND2 VSS rppd w=2u l=2u b=0
 XRD3 ND2 ND3 VSS rppd w=2u l=2u b=0
-XRD4 ND3 ND4 VSS rppd w=2u l=2u b=0
-XRD5 ND4 VTN VSS rppd w=2u l=2u b=0
+XRD4 ND3 VTN VSS rppd w=2u l=2u b=0
 
 * bottom segment, 27 units
 XRE1 VTN NE1 VSS rppd w=2u l=2u b=0

@@ -212,9 +212,11 @@ open stands in ``signoff/pending``.
        the cell's gain: 44.4, 41.96, 39.13 and 39.11 MHz at 23.2, 29.7, 35.9 and 45 dB. Droop and the
        filter's own loss cancel only near V_thr/V_in = 2.5.
      - serious
-     - Open. V_thr/V_in and C_R are to be chosen by simulation for first-order cancellation and shown by a
-       gain sweep.
-     - ``cutoff``, ``cutoff_corner_spread`` at five corners, open item ``droop_against_loss``
+     - V_thr/V_in is 3 and C_R 5.2 pF, which took two codes off slow_hot and fast_hot. The gain sweep of the
+       model shows the droop still about 1.7 times the filter's loss, and a ratio of 2 compressed the
+       triplet's Gm, so the dependence is reduced and not cancelled (doc/notes/droop_against_loss.md).
+     - ``cutoff``, ``cutoff_corner_spread`` at five corners, ``make gain-sweep``, open item
+       ``droop_against_loss``
    * - 30
      - At ff, 1.14 V, 85 C the outer pairs run in the linear region whatever VBC is. The cell's gain falls
        to 23.2 dB, its excess phase leaves the typical profile by 6.1 degrees, the filter calibrates to

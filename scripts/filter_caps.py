@@ -30,7 +30,7 @@ GROUND_SHARE = 0.3
 MIN_GROUND = {"node 1": 0.9e-12, "node 2": 0.0}
 
 # integrating capacitance of the replica, parasitics included
-REPLICA_TOTAL = 2.6e-12
+REPLICA_TOTAL = 5.2e-12
 REPLICA_GROUND = 0.5e-12
 
 

@@ -21,6 +21,7 @@ COMPARATOR_DECK = ROOT / "benches" / "comparator.sp"
 MODEL_CALIBRATE = ROOT / "benches" / "model_calibrate.sp"
 MODEL_RESPONSE = ROOT / "benches" / "model_response.sp"
 MODEL_LEVEL = ROOT / "benches" / "model_level.sp"
+MODEL_GAIN = ROOT / "benches" / "model_gain.sp"
 OSDI = [ROOT / "build" / "model" / "gm_cell.osdi", ROOT / "build" / "model" / "comparator.osdi"]
 
 # codes of the cell deck, from the lowest to the highest that the calibrated_code row allows, on
@@ -48,6 +49,10 @@ LEVEL_PERIODS = 8
 LEVEL_SETTLE = 500e-9
 JUMP_GAIN_DB = 0.5
 LEVEL_COLUMNS = ["corner", "tone_mhz", "vpp_mv", "gain_db", "thd_db", "peaking_shift_db"]
+
+# gain sweep: factors on the model cell's output conductance, which divide its DC gain
+GAIN_SCALES = (0.25, 0.5, 1, 2, 4, 8)
+GAIN_COLUMNS = ["corner", "code", "scale", "gain_db", "vrep_mv", "vthr_mv", "f3db_mhz", "fcal_mhz", "failure"]
 
 
 def tail_scale(code, units0=UNITS0):
@@ -296,27 +301,27 @@ def level_rows(corner, results):
     return rows, jumps
 
 
-def write_levels(path, rows):
+def write_rows(path, rows, columns):
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=LEVEL_COLUMNS)
+        writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
         writer.writerows(rows)
 
 
-def gather_levels(run_root, out):
-    """Join the level_sweep.csv of every corner's run folder under run_root into out."""
-    paths = sorted(Path(run_root).glob("spec/level_sweep/*/level_sweep.csv"))
+def gather_rows(run_root, bench, columns, out):
+    """Join the BENCH.csv of every corner's run folder of one bench under run_root into out."""
+    paths = sorted(Path(run_root).glob(f"spec/{bench}/*/{bench}.csv"))
     if not paths:
-        raise MeasureError(f"{run_root}: no level_sweep.csv in any run folder")
+        raise MeasureError(f"{run_root}: no {bench}.csv in any run folder")
     rows = []
     for path in paths:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            if reader.fieldnames != LEVEL_COLUMNS:
+            if reader.fieldnames != columns:
                 raise MeasureError(f"{path}: columns {reader.fieldnames}")
             rows += list(reader)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    write_levels(out, rows)
+    write_rows(out, rows, columns)
     return len(paths), len(rows)
 
 
@@ -327,7 +332,7 @@ def level_sweep(folder, header, netlist, corner):
     results = {(tone, level): level_figures(folder / f"level_{tone}+{level}", tone * 1e6)
                for tone in LEVEL_TONES_MHZ for level in LEVELS_MVPP}
     rows, jumps = level_rows(corner, results)
-    write_levels(folder / "level_sweep.csv", rows)
+    write_rows(folder / "level_sweep.csv", rows, LEVEL_COLUMNS)
     for row in rows:
         stem = f"{row['tone_mhz']}mhz_{row['vpp_mv']}mvpp"
         print(f"gain_{stem}_db = {row['gain_db']}")
@@ -340,20 +345,110 @@ def level_sweep(folder, header, netlist, corner):
         print(f"model_bench: jump at {jump}")
 
 
+def params_of(text):
+    """Return the '+ name=value' words of model_params.inc as a dict of floats."""
+    params = {}
+    for line in text.splitlines():
+        if not line.startswith("+ "):
+            continue
+        name, _, value = line[2:].partition("=")
+        try:
+            params[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable model parameter line: {line}") from None
+    return params
+
+
+def scale_output(text, factor):
+    """Return model_params.inc with every output conductance coefficient multiplied by factor."""
+    lines = []
+    for line in text.splitlines():
+        name, _, value = line[2:].partition("=")
+        if line.startswith("+ go"):
+            line = f"+ {name}={float(value) * factor:.8g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def cell_gain_db(params, code):
+    """DC gain of the model cell at a code, g1 over go1 of their laws in the tail current."""
+    scale = float(tail_scale(code))
+    g1 = sum(params[f"g1_{power}"] * scale**power for power in range(LAW_DEGREE + 1))
+    go1 = sum(params[f"go1_{power}"] * scale**power for power in range(LAW_DEGREE + 1))
+    if not g1 > 0 or not go1 > 0:
+        raise MeasureError(f"the model cell at code {code} has g1 {g1:.4g} S and go1 {go1:.4g} S, not a gain")
+    return 20 * math.log10(g1 / go1)
+
+
+def gain_row(corner, code, factor, gain_db, figures, f3db_hz):
+    """One row of gain_sweep.csv: the cutoff that the calibration would reach, from one code's figures.
+
+    cal_sar scales Gm until the replica's swing meets the threshold, and the cutoff follows Gm, so the
+    cutoff at the code is scaled by the threshold over the swing.
+    """
+    vrep, vthr = figure(figures, "vrep_mv"), figure(figures, "vthr_mv")
+    if not vrep > 0 or not vthr > 0 or not f3db_hz > 0:
+        raise MeasureError(f"swing {vrep} mV, threshold {vthr} mV and cutoff {f3db_hz} Hz must be positive")
+    return {"corner": corner, "code": code, "scale": factor, "gain_db": round(gain_db, 3),
+            "vrep_mv": round(vrep, 4), "vthr_mv": round(vthr, 4), "f3db_mhz": round(f3db_hz / 1e6, 5),
+            "fcal_mhz": round(f3db_hz / 1e6 * vthr / vrep, 5), "failure": ""}
+
+
+def gain_sweep(folder, header, netlist, corner, code, params):
+    """Divide the model cell's gain in steps at the model's code, write gain_sweep.csv and print the figures.
+
+    A step whose decks fail is kept in the file with its failure, and the bench then exits non-zero.
+    """
+    print("model_bench: sweeping the gain of the model cell", flush=True)
+    rows = []
+    for factor in GAIN_SCALES:
+        scaled = scale_output(params, factor)
+        (folder / "model_params.inc").write_text(scaled)
+        gain_db = cell_gain_db(params_of(scaled), code)
+        try:
+            figures = figures_of(run_deck(render(MODEL_GAIN.read_text(), folder, header, netlist), folder,
+                                          "model_gain.sp"))
+            run_deck(render(MODEL_RESPONSE.read_text(), folder, header, netlist), folder, "model_response.sp")
+            f3db_hz, _ = response_figures(folder / "model_response.txt")
+            rows.append(gain_row(corner, code, factor, gain_db, figures, f3db_hz))
+        except MeasureError as error:
+            rows.append({"corner": corner, "code": code, "scale": factor, "gain_db": round(gain_db, 3),
+                         "failure": str(error)})
+            print(f"model_bench: cell gain {gain_db:.1f} dB failed: {error}", flush=True)
+            continue
+        print(f"model_bench: cell gain {gain_db:.1f} dB, swing {rows[-1]['vrep_mv']} mV, cutoff "
+              f"{rows[-1]['f3db_mhz']} MHz, calibrated {rows[-1]['fcal_mhz']} MHz", flush=True)
+    (folder / "model_params.inc").write_text(params)
+    write_rows(folder / "gain_sweep.csv", rows, GAIN_COLUMNS)
+    spread = [row["fcal_mhz"] for row in rows if not row["failure"]]
+    failures = len(rows) - len(spread)
+    if spread:
+        print(f"fcal_spread_pct = {100 * (max(spread) - min(spread)) / min(spread):.4g}")
+    print(f"failed_steps = {failures}")
+    if failures:
+        raise MeasureError(f"{failures} of {len(rows)} gain steps failed; see gain_sweep.csv")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--level-sweep", action="store_true",
                         help="fit and calibrate the model, then sweep its input level, without the transistors")
-    parser.add_argument("--gather", nargs=2, metavar=("RUN_ROOT", "CSV"),
-                        help="join the level sweeps of a signoff sim folder into one CSV")
+    parser.add_argument("--gain-sweep", action="store_true",
+                        help="fit and calibrate the model, then divide its cell's gain in steps, without the transistors")
+    parser.add_argument("--gather", nargs=3, metavar=("BENCH", "RUN_ROOT", "CSV"),
+                        help="join the CSVs of a sweep bench (level_sweep or gain_sweep) of a signoff sim folder")
     args = parser.parse_args(argv)
     if args.gather:
+        bench, run_root, out = args.gather
+        columns = {"level_sweep": LEVEL_COLUMNS, "gain_sweep": GAIN_COLUMNS}
         try:
-            corners, rows = gather_levels(*args.gather)
+            if bench not in columns:
+                raise MeasureError(f"no sweep bench {bench}")
+            corners, rows = gather_rows(run_root, bench, columns[bench], out)
         except (MeasureError, OSError) as error:
             print(f"model_bench: {error}", file=sys.stderr)
             return 1
-        print(f"model_bench: {rows} rows of {corners} corners into {args.gather[1]}")
+        print(f"model_bench: {rows} rows of {corners} corners into {out}")
         return 0
 
     try:
@@ -380,6 +475,10 @@ def main(argv=None):
             print(f"model_code = {model_code}")
             print(f"model_f3db_mhz = {model_cutoff / 1e6:.6g}")
             level_sweep(folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+            return 0
+        if args.gain_sweep:
+            print(f"model_code = {model_code}")
+            gain_sweep(folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "unnamed"), model_code, params)
             return 0
 
         # transistors: calibrate through cal_sar up to DONE, then AC at their code

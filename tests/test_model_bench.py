@@ -191,16 +191,16 @@ def test_gather_levels(tmp_path):
         folder = tmp_path / "spec" / "level_sweep" / corner
         folder.mkdir(parents=True)
         rows, _ = model_bench.level_rows(corner, level_results([-0.2] * 5))
-        model_bench.write_levels(folder / "level_sweep.csv", rows)
+        model_bench.write_rows(folder / "level_sweep.csv", rows, model_bench.LEVEL_COLUMNS)
     out = tmp_path / "joined.csv"
-    assert model_bench.gather_levels(tmp_path, out) == (2, 20)
+    assert model_bench.gather_rows(tmp_path, "level_sweep", model_bench.LEVEL_COLUMNS, out) == (2, 20)
     assert out.read_text().splitlines()[0] == ",".join(model_bench.LEVEL_COLUMNS)
 
     (tmp_path / "spec" / "level_sweep" / "typ" / "level_sweep.csv").write_text("corner,gain\ntyp,1\n")
     with pytest.raises(MeasureError):
-        model_bench.gather_levels(tmp_path, out)
+        model_bench.gather_rows(tmp_path, "level_sweep", model_bench.LEVEL_COLUMNS, out)
     with pytest.raises(MeasureError):
-        model_bench.gather_levels(tmp_path / "nothing", out)
+        model_bench.gather_rows(tmp_path / "nothing", "level_sweep", model_bench.LEVEL_COLUMNS, out)
 
 
 FREQUENCIES = np.logspace(6, np.log10(2e8), 24)
@@ -285,3 +285,52 @@ def test_model_replica_has_the_replicas_capacitors():
     model = capacitors(root / "model" / "replica.sp")
     assert set(drawn) == {"XCR", "XCMP", "XCMN", "XCDP", "XCDN"}
     assert model == drawn
+
+
+PARAMS = """* model parameters
+.model gm_fit gm_cell_model
++ units0=15
++ g1_0=0.0001
++ g1_1=0.0004
++ g1_2=0
++ go1_0=1e-06
++ go1_1=4e-06
++ go1_2=0
++ go3_0=2e-05
+.model cmp_fit comparator_model vos=0
+"""
+
+
+def test_scale_output_multiplies_only_the_output_conductance():
+    print("doubling the output conductance leaves the transfer alone")
+    params = model_bench.params_of(model_bench.scale_output(PARAMS, 2))
+    assert params["go1_1"] == pytest.approx(8e-6)
+    assert params["go3_0"] == pytest.approx(4e-5)
+    assert params["g1_1"] == pytest.approx(4e-4)
+    assert ".model cmp_fit comparator_model vos=0" in model_bench.scale_output(PARAMS, 2)
+
+
+def test_cell_gain_known_answer():
+    print("0.5 mS over 5 uS at code 32 is 40 dB, and 6 dB less at twice the conductance")
+    params = model_bench.params_of(PARAMS)
+    assert model_bench.cell_gain_db(params, 32) == pytest.approx(40.0)
+    assert model_bench.cell_gain_db(model_bench.params_of(model_bench.scale_output(PARAMS, 2)), 32) == \
+        pytest.approx(40.0 - 20 * np.log10(2))
+    with pytest.raises(MeasureError):
+        model_bench.cell_gain_db(model_bench.params_of(model_bench.scale_output(PARAMS, -1)), 32)
+    with pytest.raises(MeasureError):
+        model_bench.params_of("+ g1_0=fast\n")
+
+
+def test_gain_row_scales_the_cutoff_by_the_missing_swing():
+    print("a swing 2% short of the threshold lifts the cutoff by 2%")
+    row = model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": 245.0, "vthr_mv": 249.9}, 40e6)
+    assert row["fcal_mhz"] == pytest.approx(40.0 * 249.9 / 245.0, rel=1e-5)
+    assert row["f3db_mhz"] == pytest.approx(40.0)
+    # the threshold and the swing swapped give the opposite error
+    swapped = model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": 249.9, "vthr_mv": 245.0}, 40e6)
+    assert swapped["fcal_mhz"] < 40.0 < row["fcal_mhz"]
+    with pytest.raises(MeasureError):
+        model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": 245.0}, 40e6)
+    with pytest.raises(MeasureError):
+        model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": -245.0, "vthr_mv": 249.9}, 40e6)

@@ -95,8 +95,8 @@ the clock running after DONE, and the power-down current is measured with the cl
 
 | Quantity | Value |
 |---|---|
-| V_thr = VTP - VTN | set by ref_ladder from VREF, 6 times V_in |
-| V_in = VIP - VIN | V_thr / 6 |
+| V_thr = VTP - VTN | set by ref_ladder from VREF, 3 times V_in |
+| V_in = VIP - VIN | V_thr / 3 |
 | Tail current | I_u (15 + code) into the tail diode, I_u = 1 uA, code 0 to 63 |
 | One step | five clock periods: two of reset, offset, reference, comparison |
 

@@ -1,0 +1,79 @@
+# Droop against loss
+
+The replica integrates V_in onto C_R for one period until its swing reaches V_thr, so w_R T = V_thr/V_in.
+Through the cell's output resistance it loses about w_R T/(2A) of that swing, where A is the cell's DC
+gain, and cal_sar makes up the loss with a higher code. The filter's own loss through the same finite
+gain moves the cutoff the other way, by a smaller multiple of 1/A. At the former ratio of 6 the droop won
+by far, and the calibrated cutoff followed the cell's gain from corner to corner.
+
+## Ratio
+
+The ladder's tap ratio and C_R were changed together, so that C_R/V_in and with it the calibrated Gm
+stayed the same. The ac bench was run at the five corners, on the extracted gm_cell in every slot, with
+the filter trim of 1.064 (`signoff sim signoff/majolica.toml ac --corner typ,slow_hot,slow_cold,fast_cold,fast_hot
+--samples 0`, run folders /tmp/exp1/out_ac and /tmp/exp2/out_ac of copies of the project, not kept).
+
+| V_thr/V_in | Taps | C_R drawn | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| 6 (former) | 5:1:1:5 | 2.23 pF | 39.13 MHz (20) | 41.96 MHz (46) | 39.28 MHz (41) | 39.11 MHz (7) | 44.43 MHz (14) |
+| 3 | 4:2:2:4 | 4.85 pF | 39.13 MHz (20) | 41.16 MHz (44) | 39.28 MHz (41) | 39.11 MHz (7) | 42.50 MHz (12) |
+| 2 | 3:3:3:3 | 7.45 pF | 39.13 MHz (20) | 41.96 MHz (46) | 39.75 MHz (42) | 40.28 MHz (8) | 42.50 MHz (12) |
+
+The codes are in parentheses. The filter at a given code does not change with the ratio, so only the code
+moves. A ratio of 3 takes two codes off slow_hot and fast_hot, where the cell's gain is lowest, and
+leaves the other corners alone. A ratio of 2 takes the same two codes off fast_hot, but slow_hot, slow_cold
+and fast_cold each calibrate one code higher than at 3. At 126 mV of input the triplet's large-signal Gm
+falls below its small-signal Gm, which the filter uses, and that error now outweighs the smaller droop.
+The ratio is 3 (V_in of about 84 mV, C_R of 5.2 pF in all).
+
+The cutoff at fast_hot still lies 8.6% above typ at the same ratio. That part comes from the filter,
+whose cells lose their excess-phase tracking there (The fast_hot corner), and no ratio removes it.
+
+## Trim
+
+With the ratio at 3 and the trim at 1.064, the 12 mismatch samples at typ calibrated to codes 19 to 22
+and 38.65 to 39.94 MHz (`signoff sim signoff/majolica.toml ac --corner typ --samples 12`), and fast_hot
+to 42.50 MHz. A trim of 1.08 scales every cutoff by 0.985 and leaves about 1.3% to each cutoff limit
+(38.08 and 41.87 MHz), but the wake bench then read -2.650 dB at 40 MHz at fast_hot against the -2.65 dB
+of the function row, because the filter peaks there. The trim is 1.087, which balances the function row
+at fast_hot against the lowest mismatch sample. The ac and wake benches gave (`signoff sim
+signoff/majolica.toml ac --corner typ,fast_hot,slow_cold` and `wake --corner fast_hot,fast_cold,slow_cold`):
+
+| Corner | Code | Cutoff | Gain at 40 MHz |
+|---|---|---|---|
+| typ | 20 | 38.30 MHz | |
+| slow_cold | 41 | 38.44 MHz | -3.256 dB |
+| fast_cold | 7 | | -3.356 dB |
+| fast_hot | 12 | 41.57 MHz | -2.699 dB |
+
+The lowest mismatch sample then sits at about 37.83 MHz, 0.6% above 37.6 MHz, and fast_hot 0.05 dB inside
+the function row. These margins are thin, and they stay so until fast_hot comes down. Typ sits 4.3% low,
+outside the 0.5% window of the cutoff_centre row.
+
+## Gain sweep
+
+`make gain-sweep` fits and calibrates the model at each of the five corners, as the model bench does,
+and then multiplies the model cell's output conductance (every term of its polynomial) by 0.25 to 8 at the
+model's code. At each step it reads the replica's swing at the strobe (benches/model_gain.sp) and the
+model filter's cutoff, and takes the cutoff that calibration would reach as the cutoff times V_thr over
+the swing. The gain is the model cell's own g1/go1. The run with the ratio at 3 and the trim at 1.087
+(build/gain_sweep/gain_sweep.csv) gave:
+
+| Corner | Code | Gain, cutoff that calibration reaches |
+|---|---|---|
+| typ | 19 | 54.7 dB 37.94 MHz, 42.6 dB 38.37 MHz (fitted), 30.6 dB 39.82 MHz, 24.6 dB 41.61 MHz |
+| slow_hot | 42 | 49.8 dB 38.67 MHz, 37.8 dB 40.04 MHz (fitted), 25.7 dB 43.99 MHz, 19.7 dB 48.56 MHz |
+| slow_cold | 41 | 57.3 dB 38.61 MHz, 45.2 dB 39.56 MHz (fitted), 33.2 dB 42.93 MHz |
+| fast_cold | 6 | 62.1 dB 39.54 MHz, 50.1 dB 39.68 MHz (fitted), 32.0 dB 40.85 MHz |
+| fast_hot | 11 | 47.2 dB 40.63 MHz, 35.2 dB 41.26 MHz (fitted), 17.1 dB 46.92 MHz |
+
+At slow_cold the steps at 2 and 8 times the conductance failed: the transient stopped with a time step
+too small at the replica cell's output just after the reset, where the doubled fifth-order term of the
+fitted output polynomial makes the conductance negative. The target therefore exits non-zero.
+
+The calibrated cutoff still rises as the gain falls at every corner. At typ, from the fitted 42.6 dB to
+30.6 dB, the swing falls by 8.5% and the filter's cutoff by 5.0%, so the droop is still about 1.7 times the
+filter's loss. The droop is about twice the linear estimate w_R T/(2A), because the cell's output current
+falls faster than linearly at the 125 mV a side of the comparison (Model against transistors, Replica).
+First-order cancellation would need a ratio near 1.8, where the run at a ratio of 2 already showed the
+triplet's compression. The remaining dependence is listed as droop_against_loss in signoff/pending.
