@@ -1,11 +1,11 @@
-wake bench: enable, calibrate, settle, then a 40 MHz tone
+wake bench: enable and calibrate with a 40 MHz tone applied, then a DC step
 .include $ROOT/cells/biquad.sp
 .include $ROOT/cells/filter.sp
 .include $ROOT/cells/replica.sp
 .include $ROOT/cells/core.sp
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
-.param tclk=31.25n ten=50n tflip=1.80u ttone=1.92u tstop=2.12u
+.param tclk=31.25n ten=50n ttone=2.00u tflip=2.15u tstop=2.30u
 
 * supplies ramp up from zero and the run starts from that state (uic), because the
 * power-down operating point of the whole core does not converge at slow_cold
@@ -17,10 +17,13 @@ VDDB vddb 0 pwl(0 0 20n {vdd})
 VREFS vrefs 0 pwl(0 0 20n 1.0)
 RREF vrefs vref 1k
 
-* input: +50 mV DC, -50 mV DC, then a 40 MHz tone of 50 mV peak, 200 Ohm a side at 0.70 V
+* input: a 40 MHz tone of 50 mV peak from the start, so that every code step shows at the output,
+* then +50 mV and -50 mV DC, 200 Ohm a side at 0.70 V
+* The second sine starts at ttone, a whole number of periods, in opposite phase and ends the tone.
 VCMO cmo 0 pwl(0 0 20n 0.70)
-VSTEP vd vtone pwl(0 0.05 {tflip} 0.05 {tflip+1n} -0.05 {ttone} -0.05 {ttone+1n} 0)
-VTONE vtone 0 sin(0 0.05 40meg {ttone+1n})
+VSTEP vd vtone pwl(0 0 {ttone} 0 {ttone+1n} 0.05 {tflip} 0.05 {tflip+1n} -0.05)
+VTONE vtone vstop sin(0 0.05 40meg 0)
+VSTOP vstop 0 sin(0 -0.05 40meg {ttone})
 EINP inps cmo vd 0 0.5
 EINN inns cmo vd 0 -0.5
 RINP inps inp 200
@@ -53,10 +56,10 @@ XLCN ln 0 cap_cmim w=15u l=15u
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xcore.repp) v(xcore.repn) v(cmp_clk) v(done) v(en)
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd#branch
-tran 0.1n 2.12u 0 0.5n uic
+tran 0.1n 2.30u 0 0.5n uic
 
 * supply current after DONE, DC input
-meas tran idd avg vdd#branch from=1.70u to=1.80u
+meas tran idd avg vdd#branch from=2.20u to=2.30u
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 

@@ -237,8 +237,9 @@ open stands in ``signoff/pending``.
      - The wake bench's DC input gives an output level that no code moves, so ``wake_time`` is DONE's clock
        count and the settling after the last code step is never seen.
      - moderate
-     - Open. Settling is to be measured on a tone near the cutoff, present from enable.
-     - ``wake_time``, open item ``wake_settling``
+     - The wake bench applies a 40 MHz tone from the start and takes the output as settled after the last
+       period whose phasor differs from the final one by more than 1% (doc/notes/wake_settling.md).
+     - ``wake_time``, ``function``
    * - 33
      - At fast_cold the model's replica integrates 3.5% more than the transistors' while its filter runs
        fast by about as much at the same code, so ``model_agreement`` hides two errors, and the model's

@@ -196,12 +196,15 @@ def window_mean(t, v, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-def tone_amplitude(t, v, frequency, start, stop, samples_per_period=200):
-    """Peak amplitude of the tone at frequency, by a least-squares fit of sine, cosine and offset."""
+def tone_phasor(t, v, frequency, start, stop, samples_per_period=200):
+    """Complex amplitude (sine part plus j times cosine part) of the tone at frequency over a window.
+
+    The phase is taken against absolute time, so phasors of different windows compare directly.
+    """
     if not frequency > 0:
         raise MeasureError(f"frequency must be positive, got {frequency}")
     periods = (stop - start) * frequency
-    if periods < 1:
+    if periods < 1 - 1e-9:
         raise MeasureError(f"window holds {periods:.3g} periods, at least one is needed")
     grid, values = _window(t, v, start, stop)
     uniform = np.linspace(start, stop, int(round(periods * samples_per_period)) + 1)
@@ -209,7 +212,40 @@ def tone_amplitude(t, v, frequency, start, stop, samples_per_period=200):
     phase = 2 * np.pi * frequency * uniform
     basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
     (sine, cosine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(math.hypot(sine, cosine))
+    return complex(sine, cosine)
+
+
+def tone_amplitude(t, v, frequency, start, stop, samples_per_period=200):
+    """Peak amplitude of the tone at frequency, by a least-squares fit of sine, cosine and offset."""
+    return abs(tone_phasor(t, v, frequency, start, stop, samples_per_period))
+
+
+def tone_settle_time(t, v, frequency, start, final_start, final_stop, tol=0.01):
+    """Time from start after which the tone stays within tol of its final phasor, period by period.
+
+    The final phasor is fitted over final_start to final_stop. Each whole period from start up to
+    final_start is fitted alone, and the result is the end of the last period whose phasor differs from
+    the final one by more than tol of its magnitude (zero when none does).
+    """
+    if not tol > 0:
+        raise MeasureError(f"tol must be positive, got {tol}")
+    if not start < final_start < final_stop:
+        raise MeasureError(f"windows out of order: start {start:.4g} s, final {final_start:.4g} to {final_stop:.4g} s")
+    final = tone_phasor(t, v, frequency, final_start, final_stop)
+    if abs(final) == 0:
+        raise MeasureError("the final window holds no tone")
+    period = 1 / frequency
+    count = int(math.floor((final_start - start) * frequency + 1e-9))
+    if count < 1:
+        raise MeasureError("no whole period lies between start and the final window")
+    settled = 0.0
+    for index in range(count):
+        begin = start + index * period
+        if abs(tone_phasor(t, v, frequency, begin, begin + period) - final) > tol * abs(final):
+            settled = (index + 1) * period
+    if settled >= count * period:
+        raise MeasureError("the tone has not settled before its final window")
+    return settled
 
 
 def crossings(t, v, level, rising=True):

@@ -9,15 +9,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_wrdata, run_folder, settle_time, tone_amplitude, window_mean  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata, run_folder, tone_phasor, tone_settle_time, window_mean  # noqa: E402
 
-# bench timing, as in benches/wake.sp
-FLIP = 1.80e-6
-TONE = 1.92e-6
-STOP = 2.12e-6
+# bench timing, as in benches/wake.sp: the tone until TONE_END, +50 mV until FLIP, -50 mV until STOP
+TONE_END = 2.00e-6
+FLIP = 2.15e-6
+STOP = 2.30e-6
 TONE_HZ = 40e6
 SETTLE_WINDOW = 50e-9
-TONE_PERIODS = 4
+FINAL_PERIODS = 8
+SETTLE_TOL = 0.01
 
 
 def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
@@ -37,7 +38,7 @@ def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
 
     # DC gain from the two input polarities
     high = (FLIP - SETTLE_WINDOW, FLIP)
-    low = (TONE - SETTLE_WINDOW, TONE)
+    low = (STOP - SETTLE_WINDOW, STOP)
     out_high, out_low = window_mean(t, vout, *high), window_mean(t, vout, *low)
     in_high, in_low = window_mean(t, vin, *high), window_mean(t, vin, *low)
     if in_high - in_low <= 0:
@@ -46,14 +47,16 @@ def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
     if dc_gain <= 0:
         raise MeasureError(f"DC gain {dc_gain:.4g} is not positive")
 
-    # settling of the output before the input flips
-    before = t <= FLIP
-    settled = settle_time(t[before], vout[before], out_high, tol=0.01, start=t_enable)
-    t_ready = max(t_done - t_enable, settled)
+    # gain at 40 MHz over the last whole periods of the tone
+    final = (TONE_END - FINAL_PERIODS / TONE_HZ, TONE_END)
+    tone_in = abs(tone_phasor(t, vin, TONE_HZ, *final))
+    if not tone_in > 0:
+        raise MeasureError("the input holds no tone")
+    tone_gain = abs(tone_phasor(t, vout, TONE_HZ, *final)) / tone_in
 
-    # gain at 40 MHz over the last whole periods
-    start = STOP - TONE_PERIODS / TONE_HZ
-    tone_gain = tone_amplitude(t, vout, TONE_HZ, start, STOP) / tone_amplitude(t, vin, TONE_HZ, start, STOP)
+    # settling of the output tone, period by period, after the last code step
+    settled = tone_settle_time(t, vout, TONE_HZ, t_enable, *final, tol=SETTLE_TOL)
+    t_ready = max(t_done - t_enable, settled)
 
     # replica swing at the last comparison
     replica = float(np.interp(strobes[5], t, vrep))

@@ -232,3 +232,33 @@ def test_cli_fails_loudly(tmp_path, content):
     assert result.returncode != 0
     assert "measure:" in result.stderr
     assert "=" not in result.stdout
+
+
+def test_tone_settle_time_known_answer():
+    print("a 40 MHz tone 5% high until 0.5 us, then at its final amplitude")
+    t = np.linspace(0, 1e-6, 40001)
+    tone = 0.05 * np.sin(2 * np.pi * 40e6 * t)
+    v = np.where(t < 0.5e-6, 1.05 * tone, tone)
+    settled = measure.tone_settle_time(t, v, 40e6, 0.1e-6, 0.8e-6, 1e-6)
+    assert settled == pytest.approx(0.4e-6, abs=1e-12)
+
+
+def test_tone_settle_time_sees_a_phase_step():
+    print("equal amplitudes in opposite phase are not settled")
+    t = np.linspace(0, 1e-6, 40001)
+    tone = 0.05 * np.sin(2 * np.pi * 40e6 * t)
+    v = np.where(t < 0.3e-6, -tone, tone)
+    assert measure.tone_settle_time(t, v, 40e6, 0.0, 0.8e-6, 1e-6) == pytest.approx(0.3e-6, abs=1e-12)
+    # a tone that is already final from the start settles at once
+    assert measure.tone_settle_time(t, tone, 40e6, 0.0, 0.8e-6, 1e-6) == 0.0
+
+
+def test_tone_settle_time_fails_when_unsettled_or_out_of_order():
+    t = np.linspace(0, 1e-6, 40001)
+    tone = 0.05 * np.sin(2 * np.pi * 40e6 * t)
+    with pytest.raises(MeasureError):
+        measure.tone_settle_time(t, np.where(t < 0.79e-6, 2 * tone, tone), 40e6, 0.0, 0.8e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.tone_settle_time(t, tone, 40e6, 0.9e-6, 0.8e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.tone_settle_time(t, np.zeros_like(t), 40e6, 0.0, 0.8e-6, 1e-6)

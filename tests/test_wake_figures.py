@@ -64,13 +64,11 @@ def wake_waveforms(gain_40=0.7079, ready=1.6e-6, done=1.55e-6, replica=0.25, vdd
     t = uneven_time(wake_figures.STOP, 60000)
     enable = np.where(t > 50e-9, vdd, 0.0)
     done_wave = np.where(t > done, vdd, 0.0)
-    vin = np.where(t < wake_figures.FLIP, 0.05, -0.05)
-    vin = np.where(t > wake_figures.TONE, 0.05 * np.sin(2 * np.pi * 40e6 * (t - wake_figures.TONE)), vin)
-    # output: DC gain 0.98, an exponential tail that enters the 1% band at `ready`
-    vout = 0.98 * vin
-    tail = 0.00049 * np.exp(-(t - ready) / 20e-9)
-    vout = np.where(t < wake_figures.FLIP, vout + np.minimum(tail, 0.2), vout)
-    vout = np.where(t > wake_figures.TONE, 0.98 * gain_40 * vin, vout)
+    tone = 0.05 * np.sin(2 * np.pi * 40e6 * t)
+    vin = np.where(t < wake_figures.TONE_END, tone, np.where(t < wake_figures.FLIP, 0.05, -0.05))
+    # output: DC gain 0.98, and a tone whose amplitude error decays into the 1% band at `ready`
+    error = np.minimum(0.1 * np.exp(-(t - ready) / 20e-9) * 0.01 / 0.1, 0.1)
+    vout = np.where(t < wake_figures.TONE_END, 0.98 * gain_40 * tone * (1 + error), 0.98 * vin)
     # six strobes, replica at the last one
     strobes = 50e-9 + 0.6e-6 + np.arange(6) * 156.25e-9
     cmp_clk = np.zeros_like(t)
