@@ -36,6 +36,7 @@ XBEN en ens vddb 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcore.iref)
+save v(xcore.repp) v(xcore.repn) v(rep_int)
 * steps of 1 ns at most moved the replica's comparison voltages by 0.04 mV of 250 mV against 0.5 ns
 tran 0.1n 1.56u 0 1n uic
 
@@ -52,5 +53,21 @@ echo "done_level = $&done_level"
 let code = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half)
 let code = code + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
 echo "code = $&code"
+
+* replica swing at the end of the last reference period, and the code it integrated at
+let swing = v(xcore.repp) - v(xcore.repn)
+meas tran tint when v(rep_int)=$&half fall=last
+let tread = tint - 0.1n
+meas tran rep_swing find swing at=$&tread
+let rep_swing_mv = rep_swing * 1e3
+echo "rep_swing_mv = $&rep_swing_mv"
+let rep_code = 0
+let weight = 32
+foreach bit 5 4 3 2 1 0
+  meas tran level find v(code$bit) at=$&tread
+  let rep_code = rep_code + weight * (level gt half)
+  let weight = weight / 2
+end
+echo "rep_code = $&rep_code"
 .endc
 .end

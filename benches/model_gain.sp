@@ -38,14 +38,18 @@ pre_osdi comparator.osdi
 set num_threads=1
 tran 0.1n 150n 0 0.5n
 
-* swing and threshold where cal_sar strobes the comparator, in the second half of p4
+* swing and threshold where cal_sar strobes the comparator, in the second half of p4, and the swing
+* at the end of the reference period, where the ac bench reads the transistors' replica
 let swing = v(repp) - v(repn)
 let threshold = v(vtp) - v(vtn)
 meas tran vrep find swing at=140n
 meas tran vthr find threshold at=140n
+meas tran vint find swing at=124.9n
 let vrep_mv = vrep * 1e3
 let vthr_mv = vthr * 1e3
+let vint_mv = vint * 1e3
 echo "vrep_mv = $&vrep_mv"
 echo "vthr_mv = $&vthr_mv"
+echo "vint_mv = $&vint_mv"
 .endc
 .end

@@ -218,6 +218,13 @@ def cutoff_error_pct(model_hz, transistor_hz):
     return 100 * abs(model_hz - transistor_hz) / transistor_hz
 
 
+def signed_error_pct(model, transistor):
+    """The model's error against the transistors' figure, in percent, with its sign."""
+    if not transistor > 0 or not model > 0:
+        raise MeasureError(f"figures must be positive, got {model} and {transistor}")
+    return 100 * (model - transistor) / transistor
+
+
 def figure(figures, name):
     if name not in figures:
         raise MeasureError(f"the deck printed no {name}")
@@ -486,6 +493,18 @@ def main(argv=None):
         calibration, code = calibrate(folder, header, netlist, vdd)
         respond(folder, header, netlist, code, calibration)
         cutoff, deviation = response_figures(folder / "ac_calibrated.txt")
+
+        # parts of the agreement: both filters at the transistors' code, and both replicas at the code
+        # of the transistors' last reference period, read at its end
+        print("model_bench: comparing the filters and the replicas at the same codes", flush=True)
+        (folder / "code.inc").write_text(code_params(code, calibrated=True))
+        run_deck(render(MODEL_RESPONSE.read_text(), folder, header, netlist), folder, "model_response.sp")
+        filter_error = signed_error_pct(response_figures(folder / "model_response.txt")[0], cutoff)
+        replica_code = int(figure(calibration, "rep_code"))
+        (folder / "code.inc").write_text(code_params(replica_code, calibrated=False))
+        replica = figures_of(run_deck(render(MODEL_GAIN.read_text(), folder, header, netlist), folder,
+                                      "model_gain.sp"))
+        replica_error = signed_error_pct(figure(replica, "vint_mv"), figure(calibration, "rep_swing_mv"))
     except (MeasureError, OSError, np.linalg.LinAlgError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -501,6 +520,11 @@ def main(argv=None):
     print(f"model_gd_dev_pct = {abs(model_deviation):.6g}")
     print(f"gd_dev_pct = {abs(deviation):.6g}")
     print(f"fc_error_pct = {cutoff_error_pct(model_cutoff, cutoff):.6g}")
+    print(f"replica_code = {replica_code}")
+    print(f"filter_error_signed_pct = {filter_error:.6g}")
+    print(f"replica_error_signed_pct = {replica_error:.6g}")
+    print(f"filter_error_pct = {abs(filter_error):.6g}")
+    print(f"replica_error_pct = {abs(replica_error):.6g}")
     return 0
 
 

@@ -334,3 +334,13 @@ def test_gain_row_scales_the_cutoff_by_the_missing_swing():
         model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": 245.0}, 40e6)
     with pytest.raises(MeasureError):
         model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": -245.0, "vthr_mv": 249.9}, 40e6)
+
+
+def test_signed_error_keeps_its_sign():
+    print("a model 2% high reads +2%, and the same figures swapped read about -1.96%")
+    assert model_bench.signed_error_pct(40.8, 40.0) == pytest.approx(2.0)
+    assert model_bench.signed_error_pct(40.0, 40.8) == pytest.approx(-1.9608, abs=1e-4)
+    with pytest.raises(MeasureError):
+        model_bench.signed_error_pct(40.0, 0.0)
+    with pytest.raises(MeasureError):
+        model_bench.signed_error_pct(-40.0, 40.0)

@@ -46,3 +46,30 @@ transistors' (`signoff sim signoff/majolica.toml model --corner typ,slow_hot,slo
 replica's remaining gap. At fast_cold one code is about 3% of Gm, so that corner keeps the least margin.
 The input admittance's fit at code 4 of slow_cold is poor (11%), because its pole leaves the sweep
 there; slow_cold calibrates near code 40, where the fit holds within 1%.
+
+## Filter and replica apart
+
+With V_thr/V_in at 3 the whole agreement improved (0.57% at fast_cold, 0.85% at fast_hot, 1.22% at typ),
+but the two parts still cancel. The model bench now also runs the model filter at the transistors'
+calibrated code and the model replica (benches/model_gain.sp) at the code of the transistors' last
+reference period, and compares the cutoff and the replica's swing at the end of that period
+(`signoff sim signoff/majolica.toml model --corner typ,fast_cold,fast_hot --samples 0`):
+
+| Corner | Filter, same code | Replica, same code | Whole |
+|---|---|---|---|
+| typ | +0.60% | +1.98% | 1.22% |
+| fast_cold | +3.69% | +2.20% | 0.57% |
+| fast_hot | +1.58% | +3.53% | 0.85% |
+
+A positive replica error makes the model calibrate lower, and a positive filter error makes its filter
+faster, so the two cancel in the whole figure. The rows model_filter_agreement and model_replica_agreement
+hold each part within 2%, and both miss.
+
+The filter's part at fast_cold comes from the transfer fit. The minimax fit bounds the error in full
+scale, so the small-signal slope g1, which sets the filter's Gm, lands 2.9% above the cell's slope at
+40 mV and code 7 of fast_cold. A fit held to each code's small-signal slope within 1% (an extra linear
+constraint on the g1 law, tried on the transfer sweeps of that run) reached 1.36% of full scale at
+fast_cold against the 1% of model_fit, with quadratic laws and with cubic ones alike, so the seventh-order
+form cannot hold both there. The replica's part is not from the transfer, which lies within 0.7% at
+84 mV at these codes. The replica's large-signal output loss at 125 mV a side is the likely rest, and it
+is not modelled yet.
