@@ -245,6 +245,8 @@ open stands in ``signoff/pending``.
        fast by about as much at the same code, so ``model_agreement`` hides two errors, and the model's
        THD (-36.3 dB) disagrees with the transistors' (-43.3 dB).
      - moderate
-     - Open. Both parts are to be printed and held within 2%, the replica's large-signal loss modelled and
-       THD compared at the same code.
-     - ``model_agreement``, open item ``model_split_agreement``
+     - The model bench prints the filter's and the replica's errors at the transistors' codes, and rows hold
+       each within 2%. Both miss (3.7% and 3.5% at the fast corners), the replica's large-signal loss is
+       not modelled, and THD is not compared at the same code (doc/notes/model_agreement.md).
+     - ``model_agreement``, ``model_filter_agreement`` and ``model_replica_agreement`` (open), open item
+       ``model_thd_same_code``
