@@ -12,11 +12,14 @@ all: cosim model layout
 include logic/Makefile.inc
 include model/Makefile.inc
 
-# Draw gm_cell from its schematic, extract it and merge its fingers
-layout: build/gds/gm_cell.gds build/merged/gm_cell.spice
+# Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder
+layout: build/gds/gm_cell.gds build/merged/gm_cell.spice build/gds/ref_ladder.gds
 
 build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
 	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
+
+build/gds/ref_ladder.gds: scripts/draw_ref_ladder.py scripts/ladder_plan.py scripts/cell_netlist.py cells/ref_ladder.sp
+	$(LAYOUT_PYTHON) scripts/draw_ref_ladder.py --netlist cells/ref_ladder.sp --out $@
 
 # Magic writes every finger as a device, which makes the whole-circuit benches ten times slower
 build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signoff/gm_cell.toml

@@ -83,3 +83,53 @@ def test_missing_file_fails(tmp_path):
     print("reading a file that is not there")
     with pytest.raises(OSError):
         cell_netlist.read_file(tmp_path / "none.sp", "pair")
+
+
+PASSIVES = """* test
+.subckt ladder TOP BOT EN VSS
+XR1 TOP MID VSS rppd w=2u l=2u b=0
+XR2 MID N1 VSS rppd w=2u l=1.75u ; the shorter unit
+XC1 MID VSS cap_cmim w=36u l=36u $ 2 pF
+XM1 N1 EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; foot switch
+.ends ladder
+"""
+
+
+def test_passives_are_read():
+    print("reading resistors and capacitors beside a MOS device")
+    ports, devices, passives = cell_netlist.read_elements(PASSIVES, "ladder")
+    assert ports == ["TOP", "BOT", "EN", "VSS"]
+    assert [device.name for device in devices] == ["XM1"]
+    assert devices[0].ng == 4 and devices[0].w == pytest.approx(8)
+    first, second, cap = passives
+    assert first.ends == ("TOP", "MID") and first.nodes[2] == "VSS" and first.bends == 0
+    assert second.l == pytest.approx(1.75) and second.w == pytest.approx(2)
+    assert cap.model == "cap_cmim" and cap.nodes == ["MID", "VSS"] and cap.w == pytest.approx(36)
+
+
+def test_mos_reader_still_refuses_passives():
+    print("expecting the MOS reader to refuse a resistor")
+    with pytest.raises(cell_netlist.NetlistError, match="not an sg13_lv"):
+        cell_netlist.read_subcircuit(PASSIVES, "ladder")
+
+
+@pytest.mark.parametrize("deck, message", [
+    (PASSIVES.replace("XR1 TOP MID VSS rppd", "XR1 TOP MID rppd"), "takes 3"),
+    (PASSIVES.replace("XC1 MID VSS cap_cmim w=36u l=36u", "XC1 MID VSS cap_cmim w=36u"), "no l"),
+    (PASSIVES.replace("b=0", "b=0 m=2"), "has m"),
+    (PASSIVES.replace("b=0", "b=0.5"), "b=0.5"),
+    (PASSIVES.replace("XR2 MID", "XR1 MID"), "duplicate"),
+])
+def test_garbled_passives_fail(deck, message):
+    print(f"expecting an error that says {message!r}")
+    with pytest.raises(cell_netlist.NetlistError, match=message):
+        cell_netlist.read_elements(deck, "ladder")
+
+
+def test_the_project_ladder_reads():
+    print("reading cells/ref_ladder.sp")
+    ports, devices, passives = cell_netlist.read_file_elements(ROOT / "cells" / "ref_ladder.sp", "ref_ladder")
+    assert ports[:6] == ["VREF", "VCM", "VTP", "VTN", "VIP", "VIN"]
+    assert len(devices) == 1
+    assert sum(element.model == "rppd" for element in passives) == 44
+    assert sum(element.model == "cap_cmim" for element in passives) == 5
