@@ -153,6 +153,7 @@ Every filter slot and the replica simulate the drawn cell: `make layout` extract
 `signoff extract` and merges its parallel fingers (`scripts/merge_fingers.py`), and
 `signoff/majolica.toml` gives that netlist to signoff as the cell's extracted netlist. Every
 whole-circuit figure therefore comes from the extracted gm_cell with the schematics of the other blocks.
+ref_ladder is drawn by `scripts/draw_ref_ladder.py` (`make layout`) with its 12 tap units in common centroid, and signed off in `signoff/ref_ladder.toml`: KLayout DRC, LVS, extraction with wiring resistance, and the tap ratio under mismatch at the five corners (doc/notes/ref_ladder_layout.md). Its extracted netlist, with the wiring resistance, stands in every whole-circuit bench too.
 signoff labels these figures "on the schematic" because the other blocks are not drawn. The 20 fF node
 estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
 `signoff/pending` lists every row that is still missed, with its reason.

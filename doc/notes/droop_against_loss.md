@@ -46,9 +46,23 @@ signoff/majolica.toml ac --corner typ,fast_hot,slow_cold` and `wake --corner fas
 | fast_cold | 7 | | -3.356 dB |
 | fast_hot | 12 | 41.57 MHz | -2.699 dB |
 
-The lowest mismatch sample then sits at about 37.83 MHz, 0.6% above 37.6 MHz, and fast_hot 0.05 dB inside
-the function row. These margins are thin, and they stay so until fast_hot comes down. Typ sits 4.3% low,
-outside the 0.5% window of the cutoff_centre row.
+The lowest mismatch sample then sat at about 37.83 MHz, 0.6% above 37.6 MHz, and fast_hot 0.05 dB inside
+the function row.
+
+Once ref_ladder's extracted netlist stood in the whole-circuit benches, the mismatch samples drew other
+values (the devices are numbered anew), and the lowest of the 12 samples at typ read 37.66 MHz at the trim
+of 1.087 (`signoff sim signoff/majolica.toml ac --corner typ --samples 12`, sigma 0.48 MHz). The trim is
+now 1.0845, which gave:
+
+| Figure | Value | Limit |
+|---|---|---|
+| lowest of 12 samples at typ | 37.73 MHz (sample 10, code 19 to 22 over the samples) | at least 37.6 MHz |
+| gain at 40 MHz at fast_hot | -2.679 dB | at most -2.65 dB |
+| THD at code 4, fast_cold | -40.50 dB | at most -40 dB |
+
+Both ends keep about 0.4% of cutoff. The samples' sigma of 1.25% at typ puts three sigma below 37.6 MHz,
+so the window does not hold the mismatch with the margin of the plan while fast_hot calibrates 8.6% above
+typ. Typ sits about 4% low, outside the 0.5% window of the cutoff_centre row.
 
 ## Gain sweep
 

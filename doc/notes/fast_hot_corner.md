@@ -38,7 +38,7 @@ The active supply current was 3.18 mA there, against 3 mA, but that row holds at
 
 The table is from the former ratio V_thr/V_in = 6. With the ratio at 3 and the filter trim at 1.087
 (Droop against loss), fast_hot calibrates to code 12 and 41.57 MHz, its gain at 40 MHz is -2.70 dB and
-its group-delay deviation 8.74%, so the cutoff and function rows are met there and group_delay is not.
+its group-delay deviation 8.74% (-2.679 dB at the final trim of 1.0845), so the cutoff and function rows are met there and group_delay is not.
 The model agrees within 0.85% at fast_hot and 0.58% at fast_cold.
 
 ## Cause

@@ -45,6 +45,15 @@ The powerdown bench read 1.294 uA at fast_cold, 85 C, against 1.292 uA in build/
 
 With the switch above XMN2, NS jumps from VSS towards VBP when EN rises and lifts KICK through the channel of XMN2. The cgm_bias deck read KICK at 1.50 V for about 11 ns at fast_cold (1.32 V supply), at -40 C and at 85 C, and 1.28 V at slow_cold (1.14 V supply). This is above the 1.32 V top of the supply range. A 0.25 pF cap_cmim from KICK to VSS held it at 1.327 V, but KICK then could not charge within the 0.2 ns of power-down at the start of the bias_startup bench, and the copies started dead and from VSS stayed at zero current (t_bias_us 54.5 us at typ, build/runs/r4_final). The same cap as a gate capacitor leaked about 70 nA in power-down at fast, 85 C (build/runs/r3_final, stopped after its powerdown and cmfb runs). Neither is in the netlist, and the overshoot is open.
 
+Two more attempts were run at fast_cold, typ and slow_cold in a copy of the bias_startup deck that also
+records KICK (schematic, `signoff sim` with a scratch configuration outside the project). A dummy PMOS
+of half XMP2's width, its drain and source on KICK and its gate on ENB, took the charge of XMP2's edge
+and held KICK at 1.42 V at fast_cold. With the dummy, XMN2 at 1 um by 0.13 um and XMN3 at 0.5 um by 1 um,
+so that NS stays lower while XMN3 sets the kick current, KICK reached 1.35 V from the dead and VSS starts
+and 1.41 V from VDD. bias_startup stayed at 0.043 us or less in both. Neither reached 1.32 V, and neither
+is in the netlist, so the overshoot stays open.
+
 ## Not run
 
 The wake bench was run at typ only, and the ac, thd, cell, comparator and reset_residue benches were not run with these netlists. No mismatch samples were run. The crossings of supply, temperature and passives were not run.
+
