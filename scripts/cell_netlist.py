@@ -130,7 +130,8 @@ def read_elements(text, name, passives=True):
     return ports, devices, found
 
 
-def read_device(words):
+def split_instance(words):
+    """Return (name, nodes, parameters) of a kit subcircuit instance line."""
     name = words[0]
     if not name.lower().startswith("x"):
         raise NetlistError(f"only kit subcircuit instances are drawn: {' '.join(words)}")
@@ -142,6 +143,11 @@ def read_device(words):
             params[key.lower()] = value
         else:
             nodes.append(word)
+    return name, nodes, params
+
+
+def read_device(words):
+    name, nodes, params = split_instance(words)
     if len(nodes) != 5 or nodes[-1].lower() not in MOS_MODELS:
         raise NetlistError(f"not an sg13_lv MOS instance: {' '.join(words)}")
     for key in ("w", "l", "ng"):
@@ -161,17 +167,7 @@ def read_device(words):
 
 
 def read_passive(words):
-    name = words[0]
-    if not name.lower().startswith("x"):
-        raise NetlistError(f"only kit subcircuit instances are drawn: {' '.join(words)}")
-    params = {}
-    nodes = []
-    for word in words[1:]:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            params[key.lower()] = value
-        else:
-            nodes.append(word)
+    name, nodes, params = split_instance(words)
     model = nodes.pop().lower()
     if len(nodes) != PASSIVE_NODES[model]:
         raise NetlistError(f"{name} has {len(nodes)} nodes, and {model} takes {PASSIVE_NODES[model]}")
