@@ -12,11 +12,14 @@ all: cosim model layout
 include logic/Makefile.inc
 include model/Makefile.inc
 
-# Draw gm_cell from its schematic, extract it and merge its fingers
-layout: build/gds/gm_cell.gds build/merged/gm_cell.spice
+# Draw gm_cell from its schematic, extract it and merge its fingers; draw strongarm
+layout: build/gds/gm_cell.gds build/merged/gm_cell.spice build/gds/strongarm.gds
 
 build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
 	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
+
+build/gds/strongarm.gds: scripts/draw_strongarm.py scripts/cell_netlist.py cells/strongarm.sp
+	$(LAYOUT_PYTHON) scripts/draw_strongarm.py --netlist cells/strongarm.sp --out $@
 
 # Magic writes every finger as a device, which makes the whole-circuit benches ten times slower
 build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signoff/gm_cell.toml
