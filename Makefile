@@ -87,9 +87,9 @@ gain-sweep: all
 	$(PYTHON) scripts/model_bench.py --gather gain_sweep build/studies/gain_sweep build/gain_sweep/gain_sweep.csv \
 		&& exit $$status
 
-# Calibrate 12 mismatch samples at the lowest- and highest-code corners
+# Calibrate 12 mismatch samples at the highest-code corner and at the fast corners, which bound the cutoff
 matching: all
-	signoff sim $(CONFIG) ac --corner slow_cold,fast_cold --samples 12 -j $(JOBS) --out build/studies/matching
+	signoff sim $(CONFIG) ac --corner slow_hot,fast_cold,fast_hot --samples 12 -j $(JOBS) --out build/studies/matching
 
 # Python packages, and the datasheet's curves
 RUN_DIR ?= build/signoff/majolica

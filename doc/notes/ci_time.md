@@ -1,0 +1,47 @@
+# CI time
+
+`.ci/run` must finish within 120 minutes on a machine that may have only 2 cores, so a whole run stays
+within 11,000 core-seconds (user plus system time). With the fifth corner locked, every corner row runs
+once more, and each planted fault reruns its row at five corners. Most of the time goes into the
+whole-circuit transients that calibrate through cal_sar in d_cosim (ac, wake, thd and the model bench's
+transistor reference) and into the comparator bench's bisection.
+
+## Changes
+
+**trtol with XSPICE.** ngspice cuts trtol from 7 to 1 in any circuit that holds XSPICE devices, so the
+d_cosim transients took about half as many steps again as the same circuit would without the logic. The
+sign-off configuration sets `xtrtol=7` in its start-up lines. The calibration deck of the ac bench was run
+at fast_hot both ways, directly with ngspice in a copy of its run folder:
+
+| Setting | Steps | CPU | Code | Replica at the six comparisons, largest difference |
+|---|---|---|---|---|
+| trtol 1 (ngspice's default with XSPICE), 0.5 ns steps at most | 11,394 | 155 s | 14 | |
+| trtol 7, 0.5 ns | 7,479 | 104 s | 14 | 0.014 mV |
+| trtol 7, 1 ns | 6,155 | 92 s | 14 | 0.038 mV |
+| trtol 7, 2 ns | 5,605 | 85 s | 14 | 0.105 mV |
+
+The calibration deck now runs with trtol 7 and steps of 1 ns at most. 0.04 mV of 250 mV is a fiftieth
+of the comparator's memory. The ac bench at typ then gave exactly the code, cutoff, group delay and noise
+of the run before (code 20, 39.13 MHz).
+
+**Comparator search.** The bench bisected both trip points over +-5 mV in nine halvings each. The first
+search now starts at +-2.5 mV and the second at +-0.31 mV around the first trip point, each halved to the
+same 0.02 mV, and a bracket that closes without a high and a low decision is widened once to +-5 mV. A
+run takes 13 transients instead of 18. At typ the figures moved by no more than the resolution (offset
+-0.013 to -0.008 mV, memory 0.020 to 0.010 mV).
+
+**Rows at fast_hot.** comparator_offset_fast_hot and comparator_memory_fast_hot ran at ff, 85 C and both
+1.14 V and 1.32 V. At 1.14 V that is now the corner fast_hot, where comparator_systematic_offset and
+comparator_memory hold the same limits, so the two rows keep 1.32 V alone.
+
+## Cost of one run
+
+`signoff sim` of one bench at one corner, with other runs on the machine at the same time:
+
+| Bench | Runs in CI | CPU of one run, before | after |
+|---|---|---|---|
+| ac | 5 corners and 12 samples | 182 s (fast_hot) | 109 s (fast_hot) |
+| comparator | 6 points and 30 samples, and 5 under its planted fault | 50 s (typ) | 39 s (typ) |
+| thd | 5 | | 150 s (fast_hot) |
+| wake | 5 | | 126 s (fast_hot), 148 s with the tone from enable |
+| model | 5, and 5 under its planted fault | | 143 s (fast_hot) |
