@@ -148,7 +148,7 @@ is given.
 
 gm_cell is drawn by `scripts/draw_gm_cell.py` (`make layout`, into build/gds/) and signed off as a drawn
 block in `signoff/gm_cell.toml`: KLayout DRC, Magic extraction, netgen LVS and the common-mode margin of
-the extracted cell at the four corners. doc/gm_cell_layout.png shows it, drawn by `scripts/layout_png.py`.
+the extracted cell at the five corners. doc/gm_cell_layout.png shows it, drawn by `scripts/layout_png.py`.
 Every filter slot and the replica simulate the drawn cell: `make layout` extracts it with
 `signoff extract` and merges its parallel fingers (`scripts/merge_fingers.py`), and
 `signoff/majolica.toml` gives that netlist to signoff as the cell's extracted netlist. Every

@@ -255,3 +255,17 @@ The drawn gm_cell, as `scripts/layout_png.py` renders the GDS that `scripts/draw
 (`make layout`). signoff/gm_cell.toml runs KLayout DRC, Magic extraction and netgen LVS on it, and
 every filter slot and the replica simulate its extraction.
 
+![Drawn ref_ladder](ref_ladder_layout.png)
+
+The drawn ref_ladder, written by `scripts/draw_ref_ladder.py`. Its 12 tap units sit in one common-centroid
+row with dummies at both ends. signoff/ref_ladder.toml checks it with KLayout DRC, LVS and an extraction
+with wiring resistance, and holds the tap ratio under mismatch at the five corners. Every whole-circuit
+bench simulates that extraction.
+
+![Drawn strongarm](strongarm_layout.png)
+
+The drawn strongarm, written by `scripts/draw_strongarm.py`, with each matched pair as a cross-coupled
+quad and the kit's standard cells placed from the kit's GDS. signoff/strongarm.toml checks it with KLayout
+DRC and LVS and holds its decision time at the five corners on the extraction, which every whole-circuit
+bench and the comparator bench simulate.
+

@@ -19,7 +19,7 @@ them within 15% of the widest other row, so it follows the tail sizes.
 doc/gm_cell_layout.png is drawn by `scripts/layout_png.py` from the GDS of `make layout`.
 `signoff run signoff/gm_cell.toml` checks the cell with KLayout's DRC, Magic's extraction
 (capacitance only) and netgen's LVS, and runs benches/gm_cell_cm.sp on the extracted cell at the
-four corners.
+five corners.
 
 ## Via pads left notches in Metal3
 

@@ -30,3 +30,20 @@ fast_cold, and an error of that size over +-300 mV is of the order of the harmon
 so the model's THD below about -45 dB is not a figure to trust. The thd row stays judged on the
 transistors. A transistor run at fast_cold with the code held at 5 was not made, and is listed in
 signoff/pending as model_thd_fast_cold.
+
+## With V_thr/V_in at 3
+
+`make level-sweep` was run again with V_thr/V_in = 3, the filter trim of 1.0845 and the extracted
+ref_ladder and strongarm (build/level_sweep/level_sweep.csv, 425 core-seconds on four cores):
+
+| Corner | Code | THD at 4 MHz, 100 / 200 / 300 mVpp | Gain shift at 4 MHz, 300 mVpp | Gain shift at 36 MHz, 300 mVpp | Jumps |
+|---|---|---|---|---|---|
+| typ | 19 | -65.7 / -50.6 / -39.5 dB | -0.12 dB | -0.28 dB | none |
+| slow_hot | 42 | -68.5 / -56.4 / -47.8 dB | -0.08 dB | -0.06 dB | none |
+| slow_cold | 41 | -62.3 / -46.5 / -35.0 dB | -0.12 dB | -0.47 dB | none |
+| fast_cold | 6 | -50.3 / -37.0 / -27.7 dB | -0.18 dB | -1.10 dB | none |
+
+The model at fast_cold and code 6 still reads -37.0 dB at 200 mVpp, where the transistors read -40.50 dB
+at code 4 (thd_low_code bench), a lower code with less tail current. The model's THD at fast_cold is
+therefore at least 3.5 dB pessimistic there, which fits the fit error described above.
+
