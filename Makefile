@@ -43,10 +43,9 @@ flow:
 	$(PYTHON) scripts/flow_bench.py build/flow
 
 # Run every check of every configuration
-# signoff shares its jobs among the planted faults, so with 8 jobs the model bench under its fault ran
-# its four corners two at a time. With 12 on 8 cores the four run at once: the faults took 300 s against
-# 650 s, and the rows' simulations 1523 s against 1336 s (one clean-clone .ci/run of each).
-SIGNOFF_JOBS ?= 12
+# One job a core, because the run must also fit 11,000 core-seconds on a 2-core machine, where more
+# jobs than cores only add switching; signoff shares its jobs among the planted faults too.
+SIGNOFF_JOBS ?= 8
 
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

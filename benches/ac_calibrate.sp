@@ -37,8 +37,8 @@ XBEN en ens vddb 0 sg13g2_buf_1
 set num_threads=1
 save v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcore.iref)
 save v(xcore.repp) v(xcore.repn) v(rep_int)
-* steps of 1 ns at most moved the replica's comparison voltages by 0.04 mV of 250 mV against 0.5 ns
-tran 0.1n 1.56u 0 1n uic
+* steps of 2 ns at most moved the replica's comparison voltages by 0.1 mV of 250 mV against 0.5 ns
+tran 0.1n 1.56u 0 2n uic
 
 * reference diode of tail_dac, a figure of this sample's bias chain that no code moves
 meas tran iref_settled avg v(xcore.iref) from=1.40u to=1.50u

@@ -82,16 +82,17 @@ save v(out) v(rep_outp) v(rep_outn)
 * find the trip point after a first step above and after one below the threshold
 * The bracket is halved down to 0.02 mV, and the trip point counts only when both a high and a low
 * decision were simulated, which also proves that the bracket holds it. The first search starts at
-* +-2.5 mV and the second at +-0.31 mV around the first one's trip, because the two differ by the
+* +-2.5 mV and the second at +-0.08 mV around the first one's trip, because the two differ by the
 * comparator's memory alone. A bracket that narrows without both decisions is widened once to
-* +-5 mV on its open side. The 0.5 ns print step lets the solver stride through the reset periods,
-* and moved no trip point at typ by more than the 0.02 mV resolution against a 0.1 ns step.
+* +-5 mV on its open side. The 0.5 ns print step and 1 ns internal steps let the solver stride
+* through the reset periods, and moved no trip point at typ by more than the 0.02 mV resolution
+* against a 0.1 ns step.
 foreach previous 0.03 -0.03
   alterparam dprev = $previous
   if side = 0
     let window = 2.5m
   else
-    let window = 0.3125m
+    let window = 0.078125m
   end
   let low = centre - window
   let high = centre + window
@@ -122,7 +123,7 @@ foreach previous 0.03 -0.03
     let outlast = -1
     let tend = 0
     reset
-    tran 0.5n 311n
+    tran 0.5n 311n 0 1n
 
     * count a transient that stopped early as a failed trial, not as a decision
     let tend = time[length(time) - 1]

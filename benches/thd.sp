@@ -51,7 +51,8 @@ XLCN ln 0 cap_cmim w=15u l=15u
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.5n $&tstop 0 0.5n uic
+* steps of 1 ns at most gave the THD of 0.5 ns steps within 0.002 dB at typ
+tran 0.5n $&tstop 0 1n uic
 
 * calibrated code and its timing
 let half = vsup/2

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import tomllib
+
 import numpy as np
 from scipy.optimize import linprog
 
@@ -216,6 +218,23 @@ def cutoff_error_pct(model_hz, transistor_hz):
     if not transistor_hz > 0 or not model_hz > 0:
         raise MeasureError(f"cutoffs must be positive, got {model_hz} and {transistor_hz}")
     return 100 * abs(model_hz - transistor_hz) / transistor_hz
+
+
+LIMITS = ROOT / "signoff" / "majolica.limits.toml"
+
+
+def row_limit(name, path=LIMITS):
+    """The max of one [[spec]] row of a limits file."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    for row in rows:
+        if row.get("name") == name:
+            if "max" not in row:
+                raise MeasureError(f"{path}: row {name} has no max")
+            return float(row["max"])
+    raise MeasureError(f"{path}: no row {name}")
 
 
 def signed_error_pct(model, transistor):
@@ -468,6 +487,17 @@ def main(argv=None):
         (folder / "model_params.inc").write_text(params)
         worst = max(errors, key=errors.get)
         print(f"model_bench: fit error {errors[worst]:.3f}% at code {worst}", flush=True)
+
+        # stop a model that misses its fit limit before the calibrations, since its agreement would mean
+        # nothing; the agreement rows then fail as not measured
+        fit_limit = row_limit("model_fit")
+        if errors[worst] > fit_limit and not (args.level_sweep or args.gain_sweep):
+            print(f"model_bench: the fit misses the model_fit row's {fit_limit}%, so the model is neither "
+                  "calibrated nor compared", flush=True)
+            print(f"fit_error_pct = {errors[worst]:.6g}")
+            print(f"fit_worst_code = {worst}")
+            print(f"output_fit_error_pct = {output_error:.6g}")
+            return 0
 
         # model: calibrate through cal_sar, then AC at its code
         print("model_bench: calibrating the model", flush=True)

@@ -344,3 +344,16 @@ def test_signed_error_keeps_its_sign():
         model_bench.signed_error_pct(40.0, 0.0)
     with pytest.raises(MeasureError):
         model_bench.signed_error_pct(-40.0, 40.0)
+
+
+def test_row_limit_reads_the_locked_fit_limit(tmp_path):
+    print("the model_fit row's limit is 1%, and a missing or garbled file fails")
+    assert model_bench.row_limit("model_fit") == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        model_bench.row_limit("no_such_row")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]\nname = 'model_fit'\n")
+    with pytest.raises(MeasureError):
+        model_bench.row_limit("model_fit", garbled)
+    with pytest.raises(MeasureError):
+        model_bench.row_limit("model_fit", tmp_path / "missing.toml")
