@@ -22,8 +22,10 @@ SPEC_END = "<!-- end of specification -->"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Benches by what they simulate
-WHOLE_CIRCUIT = {"ac", "wake", "thd", "powerdown", "startup", "cmfb"}
-BLOCKS = {"comparator", "bias_startup", "reset_residue"}
+WHOLE_CIRCUIT = {"ac", "wake", "thd", "thd_low_code", "powerdown", "startup", "cmfb"}
+CELLS = ("gm_cell", "ref_ladder", "strongarm", "cmp_front", "tail_dac", "cgm_bias")
+BLOCKS = {"comparator": ("ref_ladder", "cmp_front", "strongarm"), "bias_startup": ("cgm_bias",),
+          "reset_residue": ("gm_cell", "ref_ladder", "tail_dac")}
 OTHER_SOURCES = {
     "model": "Verilog-A model",
     "logic": "RTL in Icarus, and ngspice with the model",
@@ -48,8 +50,8 @@ def load_rows(config):
 
 
 def extracted_cells(config):
-    """Names of the cells that the configuration simulates from an extracted netlist."""
-    return {cell["name"] for cell in load_entries(config, "cell") if cell.get("extracted")}
+    """Names of the cells that the configuration simulates from an extracted netlist or a drawn layout."""
+    return {cell["name"] for cell in load_entries(config, "cell") if cell.get("extracted") or cell.get("layout")}
 
 
 def run_commit(folder):
@@ -155,13 +157,14 @@ def limit_text(row):
 
 def source(bench, extracted):
     """What a bench simulates in a run, given the cells that are simulated from their extraction."""
-    cell = "extracted gm_cell" if "gm_cell" in extracted else "schematic gm_cell"
-    if bench in WHOLE_CIRCUIT:
-        return f"{cell}, other blocks schematic"
     if bench == "cell":
-        return cell
-    if bench in BLOCKS:
-        return "schematic"
+        return "extracted gm_cell" if "gm_cell" in extracted else "schematic gm_cell"
+    if bench in WHOLE_CIRCUIT or bench in BLOCKS:
+        drawn = [cell for cell in BLOCKS.get(bench, CELLS) if cell in extracted]
+        if not drawn:
+            return "schematic"
+        names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+        return f"extracted {names}, other blocks schematic"
     if bench in OTHER_SOURCES:
         return OTHER_SOURCES[bench]
     raise ValueError(f"bench {bench} has no known source")

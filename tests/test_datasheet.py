@@ -179,6 +179,24 @@ def test_unknown_bench_has_no_source():
     assert datasheet.source("comparator", {"gm_cell"}) == "schematic"
 
 
+def test_sources_name_every_extracted_cell():
+    print("the drawn ladder and latch show in the sources of the benches that hold them")
+    drawn = {"gm_cell", "ref_ladder", "strongarm"}
+    assert datasheet.source("ac", drawn) == "extracted gm_cell, ref_ladder and strongarm, other blocks schematic"
+    assert datasheet.source("comparator", drawn) == "extracted ref_ladder and strongarm, other blocks schematic"
+    assert datasheet.source("bias_startup", drawn) == "schematic"
+    assert datasheet.source("reset_residue", {"gm_cell"}) == "extracted gm_cell, other blocks schematic"
+
+
+
+def test_drawn_cells_count_as_extracted(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "gm_cell"\nschematic = "a.sp"\nextracted = "x.spice"\n\n'
+                      '[[cell]]\nname = "strongarm"\nschematic = "b.sp"\nlayout = "b.gds"\n\n'
+                      '[[cell]]\nname = "tail_dac"\nschematic = "c.sp"\n')
+    assert datasheet.extracted_cells(config) == {"gm_cell", "strongarm"}
+
+
 def write_run(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n'

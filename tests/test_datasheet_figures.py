@@ -14,7 +14,7 @@ import datasheet_figures  # noqa: E402
 from datasheet_figures import FigureError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "level_sweep.csv"
-CODES = {"typ": 20, "slow_hot": 46, "slow_cold": 41, "fast_cold": 7}
+CODES = {"typ": 20, "slow_hot": 46, "slow_cold": 41, "fast_cold": 7, "fast_hot": 12}
 
 
 def bessel_file(path, cutoff_hz, delay_s=0.0):
@@ -123,7 +123,7 @@ def test_level_sweep_rows_in_any_order(tmp_path):
     lambda text: text.replace("peaking_shift_db", "peaking_db"),
     lambda text: text + "typ,4,250,-0.12\n",
     lambda text: text + "typ,4,250,-0.12,high,0\n",
-    lambda text: text + "fast_hot,4,250,-0.12,-50,0\n",
+    lambda text: text + "warm,4,250,-0.12,-50,0\n",
     lambda text: text + "typ,4,200,-0.12,-50,0\n",
     lambda text: text + "typ,4,250,-0.12,nan,0\n",
     lambda text: text.splitlines()[0] + "\n",
@@ -165,7 +165,7 @@ def test_main_draws_every_curve_small(tmp_path):
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and path.stat().st_size < 80_000
     text = sheet.read_text()
     assert "\nold\n" not in text and text.count("run 9") == 3 and "(datasheet/level_sweep.png)" in text
-    assert "extracted gm_cell, other blocks schematic" in text
+    assert "extracted gm_cell, ref_ladder and strongarm, other blocks schematic" in text
 
 
 def test_main_fails_without_the_level_sweep(tmp_path, capsys):

@@ -20,7 +20,7 @@ at fast_hot both ways, directly with ngspice in a copy of its run folder:
 | trtol 7, 1 ns | 6,155 | 92 s | 14 | 0.038 mV |
 | trtol 7, 2 ns | 5,605 | 85 s | 14 | 0.105 mV |
 
-The calibration deck now runs with trtol 7 and steps of 1 ns at most. 0.04 mV of 250 mV is a fiftieth
+The calibration deck then ran with trtol 7 and steps of 1 ns at most. 0.04 mV of 250 mV is a fiftieth
 of the comparator's memory. The ac bench at typ then gave exactly the code, cutoff, group delay and noise
 of the run before (code 20, 39.13 MHz).
 
@@ -34,9 +34,32 @@ run takes 13 transients instead of 18. At typ the figures moved by no more than 
 1.14 V and 1.32 V. At 1.14 V that is now the corner fast_hot, where comparator_systematic_offset and
 comparator_memory hold the same limits, so the two rows keep 1.32 V alone.
 
+**Second round.** The first clean-clone `.ci/run` with these changes, five corners, the drawn ref_ladder
+and strongarm in the whole-circuit benches and 12 signoff jobs took 1,902 s and 12,429 core-seconds
+(205.6 minutes of user and 1.5 of system time), although it stopped after signoff/majolica.toml on a
+malformed pending key, before the ref_ladder and strongarm configurations and the tests. One run of the ac
+bench at typ took 151 s with a single other run beside it, so the single-bench figures below, taken at
+fast_hot, had understated the cost. Then:
+
+- The comparator's second search starts at +-0.08 mV, since the memory reads 0.01 to 0.04 mV at every
+  corner, and its transients take 1 ns steps at most. A run takes 11 transients and 50 s instead of
+  69 s, with the figures at typ unchanged.
+- The calibration deck takes steps of 2 ns at most (0.1 mV of difference in the table above, 0.02 mV
+  at typ) and the thd deck 1 ns (THD at typ -51.365 dB against -51.367 dB with 0.5 ns). The wake deck keeps
+  0.5 ns, because 1 ns moved its gain at 40 MHz by 0.05 dB at fast_hot.
+- The model bench stops after the fit when the fit misses the model_fit row's limit, because the
+  agreement of such a model means nothing. The agreement rows then fail as not measured. This cuts the
+  planted DAC fault, which reruns the model bench at five corners, to the block runs and the fit.
+- signoff runs one job a core (8) instead of 12.
+
+The clean-clone `.ci/run` of commit 0c5f7b7 then passed in 1,393 s with 9,492 core-seconds (156.8 minutes
+of user and 1.4 of system time): signoff's rows of signoff/majolica.toml took 1,068 s and its planted
+faults 207 s of that, and all four configurations and the tests ran. That leaves 14% of the 11,000
+core-seconds and holds the 30 minutes that the specification aims at.
+
 ## Cost of one run
 
-`signoff sim` of one bench at one corner, with other runs on the machine at the same time:
+`signoff sim` of one bench at one corner in the first round, with other runs on the machine at the same time:
 
 | Bench | Runs in CI | CPU of one run, before | after |
 |---|---|---|---|

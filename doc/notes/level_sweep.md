@@ -33,7 +33,7 @@ signoff/pending as model_thd_fast_cold.
 
 ## With V_thr/V_in at 3
 
-`make level-sweep` was run again with V_thr/V_in = 3, the filter trim of 1.0845 and the extracted
+`make level-sweep` was run again at commit cfef0a9, with V_thr/V_in = 3, the filter trim of 1.0845 and the extracted
 ref_ladder and strongarm (build/level_sweep/level_sweep.csv, 425 core-seconds on four cores):
 
 | Corner | Code | THD at 4 MHz, 100 / 200 / 300 mVpp | Gain shift at 4 MHz, 300 mVpp | Gain shift at 36 MHz, 300 mVpp | Jumps |
