@@ -147,3 +147,11 @@ fix keeps the one before it.
 
 A 0.2 fF difference between X1 and X2 moved the latch's trip point by more than 1 mV, so you
 should run scripts/wiring_caps.py after every change to the drawing.
+
+## Shared drawing code
+
+scripts/draw_gm_cell.py, scripts/draw_ref_ladder.py and scripts/draw_strongarm.py each carry their own copy
+of the layer table, the drawing rules, the rectangle, square and via helpers and the PCell writer, which
+differ only in the cell-name prefix and the tie strips. One shared module should serve all three. It was
+not merged yet, because every drawn GDS must then be shown unchanged, polygon for polygon, before the next
+sign-off run.
