@@ -11,24 +11,12 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cell_netlist  # noqa: E402
 import ladder_plan  # noqa: E402
+from kit_layout import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL, PIN, PSD, SALBLOCK, TOP_METAL, TOP_VIA, VIA,  # noqa: E402
+                        rect, snap, square)
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# IHP SG13G2 layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-EXTBLOCK = (111, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TOP_METAL = (126, 0)
-TOP_VIA = (125, 0)
-PIN = {1: (8, 2), 2: (10, 2), 4: (50, 2)}
-
 # drawing rules in um
-GRID = 0.005
 VIA_SIZE = 0.19
 VIA_PITCH = 0.45
 PAD = 0.40
@@ -66,19 +54,6 @@ VSS_STRAP = 3.0
 
 # bus tracks from the upper caps down to the lower caps
 BUS_ORDER = ["VTP", "VTN", "VIP", "VIN", "VCM"]
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def via_array(cell, level, x, y, columns, rows):

@@ -10,24 +10,17 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cell_netlist  # noqa: E402
+from kit_layout import CONT, GATPOLY, METAL, NWELL, PIN, PSD, VIA, make_pcells, rect, snap, square  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "strongarm"
 
-# IHP SG13G2 layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-PIN4 = (50, 2)
+# pins and labels
+PIN4 = PIN[4]
 M1_PIN = (8, 2)
 M1_LABEL = (8, 25)
 
 # drawing rules in um
-GRID = 0.005
 VIA_SIZE = 0.19
 PAD = 0.40
 M1_VIA_PAD = 0.29
@@ -76,19 +69,6 @@ SPINE_ORDER = ["CLKI", "TAIL", "INP", "X1", "O1"]
 
 # rows that carry the joins of the spines of mirrored pairs, nested in the order given
 JOINS = {"pair_b": ["INP", "X1"], "latch_n_b": ["O1"]}
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def via_stack(cell, x, y, lowest, highest, pad=PAD):
@@ -306,59 +286,6 @@ class Piece:
         square(cell, VIA[2], x, middle, VIA_SIZE)
         square(cell, METAL[3], x, middle, PAD)
         self.terminals.append((x, middle, self.drain))
-
-
-def make_pcells(keys, path, first=0):
-    """Draw every distinct device and tie strip with IHP's PCells and write them to PATH."""
-    import klayout.db as db
-
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    sys.path += [str(pdk), str(pdk / "pycell4klayout-api" / "source" / "python")]
-    import sg13g2_pycell_lib  # noqa: F401
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    metal1 = layout.layer(*METAL[1])
-    active = layout.layer(*ACTIV)
-    shapes = {}
-    names = {}
-    for key in sorted(keys):
-        kind, width, length, fingers = key
-        if kind in ("nmos", "pmos"):
-            params = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}
-        else:
-            params = {"w": f"{width:g}u", "l": f"{length:g}u"}
-        print(f"PCell {kind} {params}", flush=True)
-        cell = layout.create_cell(kind, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"PCell {kind} {params} was not created")
-        name = f"{CELL}_{kind}_{first + len(names)}"
-        cell = layout.cell(layout.convert_cell_to_static(cell.cell_index()))
-        cell.name = name
-        names[key] = name
-        area = db.Region(cell.begin_shapes_rec(active)).merged().bbox()
-        stripes = sorted((box.left * 0.001, box.right * 0.001)
-                         for box in (polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(metal1)).merged().each()))
-        if kind in ("nmos", "pmos"):
-            if area.left != 0 or area.bottom != 0 or len(stripes) != fingers + 1:
-                raise RuntimeError(f"unexpected PCell geometry for {key}: {area}, {len(stripes)} stripes")
-
-            # the PCell leaves out contacts on some finger widths and still returns a cell
-            contacts = db.Region(cell.begin_shapes_rec(layout.layer(*CONT)))
-            for left, right in stripes:
-                box = db.Region(db.Box(int(round(left * 1000)), 0, int(round(right * 1000)), area.top))
-                if (contacts & box).is_empty():
-                    raise RuntimeError(f"PCell {key} has a source or drain stripe without contacts")
-        shapes[key] = (area.right * 0.001, area.top * 0.001, stripes)
-
-    # keep only the static copies
-    for index in [cell.cell_index() for cell in layout.each_cell() if cell.name not in names.values()]:
-        if layout.is_valid_cell_index(index) and layout.cell(index).is_pcell_variant():
-            layout.delete_cell(index)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(path), options)
-    return shapes, names
 
 
 # floorplan
@@ -703,7 +630,7 @@ def pcells(library, keys):
     """PCells of KEYS added to LIBRARY: (their shapes, their cells by key)."""
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "devices.gds"
-        shapes, names = make_pcells(keys, path, len(library.cells))
+        shapes, names = make_pcells(keys, path, CELL, len(library.cells))
         imported = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
     for cell in imported.values():
         library.add(cell)
