@@ -150,8 +150,9 @@ should run scripts/wiring_caps.py after every change to the drawing.
 
 ## Shared drawing code
 
-scripts/draw_gm_cell.py, scripts/draw_ref_ladder.py and scripts/draw_strongarm.py each carry their own copy
-of the layer table, the drawing rules, the rectangle, square and via helpers and the PCell writer, which
-differ only in the cell-name prefix and the tie strips. One shared module should serve all three. It was
-not merged yet, because every drawn GDS must then be shown unchanged, polygon for polygon, before the next
-sign-off run.
+scripts/kit_layout.py holds the kit's layers, the grid, the rectangle and square helpers and the PCell
+writer of the MOS devices, and scripts/draw_gm_cell.py, scripts/draw_strongarm.py and
+scripts/draw_ref_ladder.py draw with it. After the change the three GDS files held the same cells,
+polygons, references and labels as before, and the merged gm_cell extraction was byte for byte the same.
+The class that draws a device with its gate and source-drain bars is still repeated in draw_gm_cell.py and
+draw_strongarm.py, and ref_ladder keeps its own PCell writer, which also draws rppd and cap_cmim.
