@@ -54,8 +54,15 @@ fast_hot, had understated the cost. Then:
 
 The clean-clone `.ci/run` of commit 0c5f7b7 then passed in 1,393 s with 9,492 core-seconds (156.8 minutes
 of user and 1.4 of system time): signoff's rows of signoff/majolica.toml took 1,068 s and its planted
-faults 207 s of that, and all four configurations and the tests ran. That leaves 14% of the 11,000
-core-seconds and holds the 30 minutes that the specification aims at.
+faults 207 s of that, and all four configurations and the tests ran. That left 14% of the 11,000
+core-seconds and held the 30 minutes that the specification aims at.
+
+A second clean-clone run, of commit 220fe83, which only moved the layout scripts' shared code into one
+module and drew the same three GDS files polygon for polygon, took 1,650 s and 11,377 core-seconds (188.0
+minutes of user and 1.6 of system time). Every part was slower by about the same share (rows 1,298 s
+against 1,068 s), with nothing else running on the machine, so the core-second count of the same work
+varies by about 20% from run to run here. The budget is therefore not held with margin, and the item
+stands in signoff/pending as ci_time.
 
 ## Cost of one run
 
