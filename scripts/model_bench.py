@@ -137,6 +137,13 @@ def read_admittances(path):
     return f, values[:, 0] + 1j * values[:, 1], values[:, 2] + 1j * values[:, 3]
 
 
+def complex_lstsq(columns, target):
+    """Least-squares real coefficients of complex columns against a complex target, real and imaginary parts alike."""
+    solution, *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)
+    return solution
+
+
 def fit_transadmittance(f, y21):
     """Fit y21 = Gm (1 + ta s + tb2 s^2) / (1 + tp s), with Gm taken at the lowest frequency.
 
@@ -149,16 +156,12 @@ def fit_transadmittance(f, y21):
     ratio = y21 / gm
     # ratio (1 + tp s) = 1 + ta s + tb2 s^2, linear in ta, tb2 and tp
     columns = np.stack([s, s**2, -ratio * s], axis=1)
-    (ta, tb2, tp), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
-                                        np.concatenate([(ratio - 1).real, (ratio - 1).imag]), rcond=None)
+    ta, tb2, tp = complex_lstsq(columns, ratio - 1)
 
     # hold a pole beyond the band at the floor and fit the zeros again
     if not tp > POLE_FLOOR:
         tp = POLE_FLOOR
-        columns = np.stack([s, s**2], axis=1)
-        target = ratio * (1 + tp * s) - 1
-        (ta, tb2), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
-                                        np.concatenate([target.real, target.imag]), rcond=None)
+        ta, tb2 = complex_lstsq(np.stack([s, s**2], axis=1), ratio * (1 + tp * s) - 1)
     error = np.max(np.abs((1 + ta * s + tb2 * s**2) / (1 + tp * s) - ratio))
     return float(ta), float(tb2), float(tp), float(error)
 
@@ -168,15 +171,11 @@ def fit_input_admittance(f, y11):
     s = 2j * np.pi * np.asarray(f)
     # y11 (1 + tk s) = cin s + (cin tk + kin) s^2, linear in cin, cin tk + kin and tk
     columns = np.stack([s, s**2, -y11 * s], axis=1)
-    (cin, second, tk), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
-                                            np.concatenate([y11.real, y11.imag]), rcond=None)
+    cin, second, tk = complex_lstsq(columns, y11)
     # hold a pole beyond the band at the floor and fit the rest again
     if not tk > POLE_FLOOR:
         tk = POLE_FLOOR
-        columns = np.stack([s, s**2], axis=1)
-        target = y11 * (1 + tk * s)
-        (cin, second), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
-                                            np.concatenate([target.real, target.imag]), rcond=None)
+        cin, second = complex_lstsq(np.stack([s, s**2], axis=1), y11 * (1 + tk * s))
     kin = second - cin * tk
     if not cin > 0:
         raise MeasureError(f"the input admittance fits at cin {cin:.4g} F, not positive")
@@ -215,9 +214,7 @@ def model_lines(transfer, output, laws, cell_figures, offset_v, vdd):
 
 def cutoff_error_pct(model_hz, transistor_hz):
     """Size of the model's cutoff error against the transistors', in percent."""
-    if not transistor_hz > 0 or not model_hz > 0:
-        raise MeasureError(f"cutoffs must be positive, got {model_hz} and {transistor_hz}")
-    return 100 * abs(model_hz - transistor_hz) / transistor_hz
+    return abs(signed_error_pct(model_hz, transistor_hz))
 
 
 LIMITS = ROOT / "signoff" / "majolica.limits.toml"
