@@ -139,8 +139,8 @@ make test
 `bash .ci/run` installs the packages, builds the logic, runs `signoff run` on every configuration in
 `signoff/`, prints `signoff/pending` and runs the tests. On a clean clone of commit 0c5f7b7 with 8 cores it
 took 1393 s and 9,492 core-seconds (user plus system time), and on one of commit 220fe83, which draws
-the same layouts and runs the same benches, 1650 s and 11,377 core-seconds, against the 11,000 that keep
-it within 120 minutes on 2 cores. Both ran 8 signoff jobs (doc/notes/ci_time.md, signoff/pending). `make datasheet RUN="..." RUN_DIR=...` writes
+the same layouts and runs the same benches, 1650 s and 11,377 core-seconds (1600 s and 11,092 on
+716d364), against the 11,000 that keep it within 120 minutes on 2 cores. Both ran 8 signoff jobs (doc/notes/ci_time.md, signoff/pending). `make datasheet RUN="..." RUN_DIR=...` writes
 the results table above and the tables of doc/datasheet.md from one signoff out folder (RUN_DIR,
 build/signoff/majolica by default), and RUN names that run in both. `make datasheet-figures RUN="..."
 RUN_DIR=...` draws the curves of doc/datasheet.md from the same folder, with the level sweep from

@@ -61,7 +61,8 @@ A second clean-clone run, of commit 220fe83, which only moved the layout scripts
 module and drew the same three GDS files polygon for polygon, took 1,650 s and 11,377 core-seconds (188.0
 minutes of user and 1.6 of system time). Every part was slower by about the same share (rows 1,298 s
 against 1,068 s), with nothing else running on the machine, so the core-second count of the same work
-varies by about 20% from run to run here. The budget is therefore not held with margin, and the item
+varies by about 20% from run to run here. A third run, of commit 716d364 (one shared least-squares helper in the
+model bench, with the same fits bit for bit), took 1,600 s and 11,092 core-seconds. The budget is therefore not held with margin, and the item
 stands in signoff/pending as ci_time.
 
 ## Cost of one run
