@@ -84,9 +84,9 @@ save v(out) v(rep_outp) v(rep_outn)
 * decision were simulated, which also proves that the bracket holds it. The first search starts at
 * +-2.5 mV and the second at +-0.08 mV around the first one's trip, because the two differ by the
 * comparator's memory alone. A bracket that narrows without both decisions is widened once to
-* +-5 mV on its open side. The 0.5 ns print step and 1 ns internal steps let the solver stride
-* through the reset periods, and moved no trip point at typ by more than the 0.02 mV resolution
-* against a 0.1 ns step.
+* +-5 mV on its open side. The 0.5 ns print step and 2 ns internal steps let the solver stride
+* through the reset periods, and moved no figure at typ, slow_hot or fast_hot by more than the
+* 0.02 mV resolution against 1 ns steps.
 foreach previous 0.03 -0.03
   alterparam dprev = $previous
   if side = 0
@@ -123,7 +123,7 @@ foreach previous 0.03 -0.03
     let outlast = -1
     let tend = 0
     reset
-    tran 0.5n 311n 0 1n
+    tran 0.5n 311n 0 2n
 
     * count a transient that stopped early as a failed trial, not as a decision
     let tend = time[length(time) - 1]

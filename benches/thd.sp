@@ -5,7 +5,7 @@
 .include $ROOT/cells/core.sp
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
-.param tclk=31.25n ftone=4meg twindow={4/ftone} tstop=2.70u
+.param tclk=31.25n ftone=4meg twindow={2/ftone} tstop=2.20u
 .csparam twindow={twindow}
 .csparam tstop={tstop}
 
@@ -64,7 +64,7 @@ let window_start = tstop - twindow
 let settling = window_start - tdone
 echo "code = $&code"
 
-* write the last four periods, from the point at or before their start
+* write the last two periods, from the point at or before their start
 * Nothing is written unless DONE rose at least 150 ns before the window, so the post script
 * then finds no file and fails.
 if settling >= 150n

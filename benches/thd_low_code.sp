@@ -5,7 +5,7 @@
 .include $ROOT/cells/core.sp
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
-.param tclk=31.25n ftone=4meg twindow={4/ftone} tstop=1.60u
+.param tclk=31.25n ftone=4meg twindow={2/ftone} tstop=1.10u
 .param code=4
 .csparam twindow={twindow}
 .csparam tstop={tstop}
@@ -65,7 +65,7 @@ set num_threads=1
 save v(outp) v(outn)
 tran 0.5n $&tstop 0 0.5n uic
 
-* write the last four periods, from the point at or before their start
+* write the last two periods, from the point at or before their start
 let last = length(time) - 1
 let window_start = tstop - twindow
 let after = time ge window_start

@@ -5,7 +5,7 @@ wake bench: enable and calibrate with a 40 MHz tone applied, then a DC step
 .include $ROOT/cells/core.sp
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
-.param tclk=31.25n ten=50n ttone=2.00u tflip=2.15u tstop=2.30u
+.param tclk=31.25n ten=50n ttone=1.90u tflip=2.02u tstop=2.14u
 
 * supplies ramp up from zero and the run starts from that state (uic), because the
 * power-down operating point of the whole core does not converge at slow_cold
@@ -56,10 +56,10 @@ XLCN ln 0 cap_cmim w=15u l=15u
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xcore.repp) v(xcore.repn) v(cmp_clk) v(done) v(en)
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd#branch
-tran 0.1n 2.30u 0 0.5n uic
+tran 0.1n 2.14u 0 0.5n uic
 
 * supply current after DONE, DC input
-meas tran idd avg vdd#branch from=2.20u to=2.30u
+meas tran idd avg vdd#branch from=2.04u to=2.14u
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, f3db, group_delay_dev_pct, read_wrdata  # noqa: E402
+from shared_run import run_shared  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CALIBRATE = ROOT / "benches" / "ac_calibrate.sp"
@@ -126,8 +127,16 @@ def link_built(folder, source):
 
 
 def calibrate(folder, header, netlist, vdd):
-    """Calibrate the transistors with cal_sar up to DONE; return the deck's figures and the code."""
-    calibration = figures_of(run_deck(render(CALIBRATE.read_text(), folder, header, netlist), folder, "calibrate.sp"))
+    """Calibrate the transistors with cal_sar up to DONE; return the deck's figures and the code.
+
+    The ac and model benches calibrate the same netlist at the same corner, so whichever comes second
+    reads the first one's run.
+    """
+    text = render(CALIBRATE.read_text(), folder, header, netlist)
+    log, ran = run_shared(text, folder, "calibrate.sp", header, netlist, run_deck, inputs=[COSIM.name])
+    if not ran:
+        print("calibration: read from another bench's identical run in this sign-off", flush=True)
+    calibration = figures_of(log)
     if "iref_cal_mv" not in calibration:
         raise MeasureError("the calibration deck printed no reference")
     return calibration, calibrated_code(calibration, vdd)

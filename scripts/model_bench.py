@@ -253,11 +253,12 @@ def comparator_deck(header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def characterise(folder, header, netlist, vdd):
-    """Run the cell and comparator decks.
+def characterise(folder, header, netlist):
+    """Run the cell deck and fit it.
 
-    Return the text of model_params.inc, the transfer's fit errors by code, the output
-    characteristic's worst fit error and the comparator's offset.
+    Return the fitted transfer, output characteristic and small-signal laws, the cell bench's
+    switch and ladder figures, the transfer's fit errors by code and the output characteristic's
+    worst fit error.
     """
     print("model_bench: characterising the cell", flush=True)
     cell = figures_of(run_deck(render(CELL_DECK.read_text(), folder, header, netlist), folder, "cell.sp"))
@@ -278,13 +279,14 @@ def characterise(folder, header, netlist, vdd):
     laws = {name: fit_law({code: small_signal[code][name] for code in CODES}, degree)
             for name, degree in LAWS.items()}
     cell_figures = {name: figure(cell, name) for name in ("switch_ron", "cswitch", "ladder_vcm")}
+    return transfer, output, laws, cell_figures, errors, max(output_errors.values())
 
+
+def comparator_offset(folder, header, netlist):
+    """Run the comparator bench's deck and return its offset in V."""
     print("model_bench: measuring the comparator's offset", flush=True)
     comparator = figures_of(run_deck(comparator_deck(header, netlist), folder, "comparator.sp"))
-    offset_v = figure(comparator, "offset_mv") / 1e3
-
-    text = model_lines(transfer, output, laws, cell_figures, offset_v, vdd)
-    return text, errors, max(output_errors.values()), offset_v
+    return figure(comparator, "offset_mv") / 1e3
 
 
 def level_figures(path, tone_hz):
@@ -480,8 +482,7 @@ def main(argv=None):
             link_built(folder, source)
 
         # block runs and fit
-        params, errors, output_error, offset_v = characterise(folder, header, netlist, vdd)
-        (folder / "model_params.inc").write_text(params)
+        transfer, output, laws, cell_figures, errors, output_error = characterise(folder, header, netlist)
         worst = max(errors, key=errors.get)
         print(f"model_bench: fit error {errors[worst]:.3f}% at code {worst}", flush=True)
 
@@ -495,6 +496,11 @@ def main(argv=None):
             print(f"fit_worst_code = {worst}")
             print(f"output_fit_error_pct = {output_error:.6g}")
             return 0
+
+        # the comparator's offset completes the model
+        offset_v = comparator_offset(folder, header, netlist)
+        params = model_lines(transfer, output, laws, cell_figures, offset_v, vdd)
+        (folder / "model_params.inc").write_text(params)
 
         # model: calibrate through cal_sar, then AC at its code
         print("model_bench: calibrating the model", flush=True)

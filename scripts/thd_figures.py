@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, read_wrdata, run_folder, thd_db  # noqa: E402
 
 F0 = 4e6
-PERIODS = 4
+PERIODS = 2
 WINDOW_FILE = "thd_window.txt"
 
 

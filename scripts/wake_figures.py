@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, read_wrdata, run_folder, tone_phasor, tone_settle_time, window_mean  # noqa: E402
 
 # bench timing, as in benches/wake.sp: the tone until TONE_END, +50 mV until FLIP, -50 mV until STOP
-TONE_END = 2.00e-6
-FLIP = 2.15e-6
-STOP = 2.30e-6
+TONE_END = 1.90e-6
+FLIP = 2.02e-6
+STOP = 2.14e-6
 TONE_HZ = 40e6
 SETTLE_WINDOW = 50e-9
 FINAL_PERIODS = 8

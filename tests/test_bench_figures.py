@@ -38,7 +38,7 @@ def figure(result, name):
 
 # THD window files
 
-def write_window(folder, harmonics, periods=4.0, lead=0.3e-9, points=3000):
+def write_window(folder, harmonics, periods=thd_figures.PERIODS, lead=0.3e-9, points=3000):
     # uneven steps that start just before the window, as the deck writes them
     rng = np.random.default_rng(2)
     steps = rng.uniform(0.5, 1.5, points)
@@ -91,7 +91,7 @@ def test_thd_truncated_file_fails(tmp_path):
     assert run_script("thd_figures.py", tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("periods", [3.5, 6.0])
+@pytest.mark.parametrize("periods", [1.5, 3.0])
 def test_thd_window_of_wrong_length_fails(tmp_path, periods):
     print(f"checking that a window of {periods} periods fails")
     write_window(tmp_path, {3: 0.001}, periods=periods)
