@@ -31,7 +31,7 @@ build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signo
 	$(PYTHON) scripts/merge_fingers.py build/extracted/gm_cell.spice gm_cell --out $@
 
 # Run the unit tests of the measurement code
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Wake and calibrate the whole circuit at the typical corner

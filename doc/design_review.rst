@@ -5,7 +5,7 @@ The plan was reviewed before design work. Concrete cases were worked through it 
 and only faults that a failing case showed were kept. Entries 1 to 11 come from the first review and
 entry 12 from a second one. Entries 13 to 17 come from a review of the work that followed the first
 transistor run, entries 18 to 27 from the findings of that run itself, entry 28 from a later mismatch run, and
-entries 29 to 33 from a review of the landed design after the drawn cell. The table keeps each fault with its
+entries 29 to 37 from a review of the landed design after the drawn cell. The table keeps each fault with its
 failing case, its severity, the fix that the design carries, and the signoff row or bench that covers it.
 Rows are named as in ``signoff/majolica.toml`` and ``signoff/majolica.limits.toml``. A row that is still
 open stands in ``signoff/pending``.
@@ -250,3 +250,35 @@ open stands in ``signoff/pending``.
        not modelled, and THD is not compared at the same code (doc/notes/model_agreement.md).
      - ``model_agreement``, ``model_filter_agreement`` and ``model_replica_agreement`` (open), open item
        ``model_thd_same_code``
+   * - 34
+     - ref_ladder's top segment set VCM to 0.70 V with the benches' 1 kOhm in series with VREF. From an
+       ideal source VCM rose to 0.754 V, and slow_hot then calibrated to code 52 and read -2.30 dB at
+       40 MHz, above the function row's -2.65 dB.
+     - serious
+     - Open (vcm_source_resistance in ``signoff/pending``).
+     - open item ``vcm_source_resistance``
+   * - 35
+     - Statements that the files did not support: an open item tied the fast, hot failure to VBC at
+       0.77 V, a note called slow_cold the highest-code corner, the README's table called figures of the
+       extracted gm_cell "met on the schematic", and ``make test`` lacked the packages that only
+       ``make wake`` installed.
+     - minor
+     - The open items name the outer pairs' headroom, the note names slow_hot, the README's table drops
+       signoff's "on the schematic" and names the netlists of each figure, and ``make test`` installs the
+       packages first.
+     - README results table, ``make test`` on a fresh machine
+   * - 36
+     - The thd bench runs only at the code that each corner calibrates to without mismatch, while the
+       fast corners calibrate lowest and mismatch moves the code by about 3 codes sigma. The model read
+       -36.3 dB at fast_cold and code 5.
+     - moderate
+     - benches/thd_low_code.sp forces code 4, the lowest that ``calibrated_code`` allows, from bench
+       sources, and the transistors read -40.50 dB at fast_cold (doc/notes/thd_lowest_code.md).
+     - ``thd_lowest_code`` at fast_cold and fast_hot
+   * - 37
+     - cgm_bias's start-up kick node rises to 1.50 V for about 11 ns at fast_cold with a 1.32 V supply.
+     - moderate
+     - Open. Three attempts (a capacitor on KICK, a half-width dummy on KICK, and the dummy with resized
+       kick devices) held the node at 1.33 to 1.42 V but stopped the kick or left it above the supply
+       from one of the starting states (doc/notes/startup_code32.md).
+     - open item ``kick_overshoot``

@@ -99,14 +99,19 @@ def pair_results(rows, results):
     return pairs
 
 
-def table(rows, results):
-    """signoff's verdicts in the order of the rows, with each row's name and bench."""
-    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Bench |",
-             "|---|---|---|---|---|---|---|---|---|"]
+def table(rows, results, extracted):
+    """signoff's verdicts in the order of the rows, with each row's name, bench and netlists.
+
+    signoff calls every figure of this configuration one "on the schematic", because the whole circuit
+    has no layout of its own, so the status drops those words and the last column names the netlists.
+    """
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Bench | Netlists |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row, result in pair_results(rows, results):
         bench = row["figure"].split(".", 1)[0]
-        cells = [row["name"]] + [result[key] for key in
-                                 ("Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")] + [bench]
+        status = result["Status"].replace(" on the schematic", "")
+        cells = ([row["name"]] + [result[key] for key in ("Limit", "Worst", "Unit", "Where", "Least", "Greatest")]
+                 + [status, bench, source(bench, extracted)])
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -317,11 +322,12 @@ def main(argv=None):
 
         # build every block, so that a document gets none of them when one fails
         heading = f"Figures from {args.run}."
-        blocks = [(BEGIN, END, f"{heading}\n\n" + table(rows, results))]
+        extracted = extracted_cells(Path(args.config))
+        blocks = [(BEGIN, END, f"{heading}\n\n" + table(rows, results, extracted))]
         if any(SPEC_BEGIN in Path(name).read_text() for name in args.files):
             values = load_values(out / "spec" / "values.csv")
             names = [corner["name"] for corner in corners]
-            spec = spec_table(rows, results, values, names, extracted_cells(Path(args.config)))
+            spec = spec_table(rows, results, values, names, extracted)
             blocks.append((SPEC_BEGIN, SPEC_END, f"{heading}\n\n{spec}"))
         blocks.append((CORNERS_BEGIN, CORNERS_END, corner_table(corners)))
 

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import datasheet  # noqa: E402
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+EXTRACTED = {"gm_cell", "ref_ladder"}
 ROWS = [
     {"name": "cutoff", "figure": "ac.f3db_mhz", "about": "cutoff after calibration"},
     {"name": "thd", "figure": "thd.thd_db", "about": "THD at 4 MHz"},
@@ -22,17 +23,19 @@ def write_table(tmp_path, body):
 
 
 def test_rows_keep_the_configuration_order_and_get_their_bench(tmp_path):
-    path = write_table(tmp_path, "| THD at 4 MHz | at most -40 | -51 | dB | typ | -60 | -51 | met |\n"
-                                 "| cutoff after calibration | at least 37.6 | 38.1 | MHz | typ | 38.1 | 41 | met |\n")
-    lines = datasheet.table(ROWS, datasheet.load_table(path)).splitlines()
-    assert lines[2].startswith("| cutoff |") and lines[2].endswith("| ac |")
-    assert lines[3].startswith("| thd |") and "| -51 |" in lines[3]
+    path = write_table(tmp_path, "| THD at 4 MHz | at most -40 | -51 | dB | typ | -60 | -51 | met on the schematic |\n"
+                                 "| cutoff after calibration | at least 37.6 | 38.1 | MHz | typ | 38.1 | 41 | missed on the schematic |\n")
+    lines = datasheet.table(ROWS, datasheet.load_table(path), EXTRACTED).splitlines()
+    assert lines[2].startswith("| cutoff |")
+    assert lines[2].endswith("| missed | ac | extracted gm_cell and ref_ladder, other blocks schematic |")
+    assert lines[3].startswith("| thd |") and "| -51 |" in lines[3] and "| met | thd |" in lines[3]
+    assert "on the schematic" not in "\n".join(lines)
 
 
 def test_missing_row_fails(tmp_path):
     path = write_table(tmp_path, "| THD at 4 MHz | at most -40 | -51 | dB | typ | -60 | -51 | met |\n")
     with pytest.raises(ValueError):
-        datasheet.table(ROWS, datasheet.load_table(path))
+        datasheet.table(ROWS, datasheet.load_table(path), EXTRACTED)
 
 
 def test_garbled_table_fails(tmp_path):
