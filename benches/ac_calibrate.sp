@@ -32,6 +32,7 @@ XBEN en ens vddb 0 sg13g2_buf_1
 
 * cal_sar in d_cosim
 .include $ROOT/benches/cal_sar_cosim.inc
+.include $ROOT/benches/cal_sar_search.inc
 
 .control
 set num_threads=1

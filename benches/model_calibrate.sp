@@ -27,6 +27,7 @@ NCMP repp repn vtp vtn cmp vdd cmp_fit
 
 * cal_sar in d_cosim
 .include $ROOT/benches/cal_sar_cosim.inc
+.include $ROOT/benches/cal_sar_search.inc
 .control
 pre_osdi gm_cell.osdi
 pre_osdi comparator.osdi

@@ -39,6 +39,7 @@ XBEN en ens vddb 0 sg13g2_buf_1
 
 * cal_sar in d_cosim
 .include $ROOT/benches/cal_sar_cosim.inc
+.include $ROOT/benches/cal_sar_search.inc
 
 * device under test
 XCORE vref inp inn outp outn aen code5 code4 code3 code2 code1 code0

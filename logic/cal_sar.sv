@@ -1,11 +1,16 @@
 // Cutoff calibration sequencer
 `timescale 1ps / 1ps
 
-module cal_sar (
+module cal_sar #(
+    parameter int SEARCH_WAIT = 16,
+    parameter int LOAD_WAIT   = 10
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic       cmp,
+    input  logic       load,
+    input  logic [5:0] code_in,
     output logic [5:0] code,
     output logic       done,
     output logic       aen,
@@ -29,16 +34,23 @@ module cal_sar (
   logic clear_n;
   assign clear_n = rst_n & en;
 
-  // two-flop synchroniser on EN
+  // two-flop synchroniser on EN, with LOAD beside it
+  // The mode is taken from LOAD's first flop at the edge where AEN rises, together with the first
+  // code, and held until the clear. LOAD changes while EN is high are ignored until the next wake.
   logic sync_first, sync_second;
+  logic load_first, load_mode;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       sync_first  <= 1'b0;
       sync_second <= 1'b0;
+      load_first  <= 1'b0;
+      load_mode   <= 1'b0;
     end else begin
       sync_first  <= 1'b1;
       sync_second <= sync_first;
+      load_first  <= load;
+      if (sync_first && !sync_second) load_mode <= load_first;
     end
   end
 
@@ -49,24 +61,32 @@ module cal_sar (
   logic [3:0] wait_count, wait_count_next;
   logic [2:0] phase, phase_next;
   logic [2:0] bit_index, bit_index_next;
+  logic       second_step, second_step_next;
   logic [5:0] code_next;
 
+  // last count of the settling wait in each mode
+  localparam logic [3:0] SEARCH_LAST = 4'(SEARCH_WAIT - 1);
+  localparam logic [3:0] LOAD_LAST = 4'(LOAD_WAIT - 1);
+  logic [3:0] wait_last;
+  assign wait_last = load_mode ? LOAD_LAST : SEARCH_LAST;
+
   always_comb begin
-    state_next      = state;
-    wait_count_next = wait_count;
-    phase_next      = phase;
-    bit_index_next  = bit_index;
-    code_next       = code;
+    state_next       = state;
+    wait_count_next  = wait_count;
+    phase_next       = phase;
+    bit_index_next   = bit_index;
+    second_step_next = second_step;
+    code_next        = code;
 
     case (state)
       WAIT: begin
         // apply the first trial code with AEN
         // The bias lines then settle at the search's starting code through the wait, rather than
-        // stepping from code 0 at the start of the first step.
-        if (sync_first) code_next = 6'b100000;
+        // stepping from code 0 at the start of the first step. A loaded code is its own first trial.
+        if (sync_first && !sync_second) code_next = load_first ? code_in : 6'b100000;
 
         if (sync_second) begin
-          if (wait_count == 4'd15) begin
+          if (wait_count == wait_last) begin
             state_next     = STEP;
             phase_next     = 3'd0;
             bit_index_next = 3'd5;
@@ -77,7 +97,20 @@ module cal_sar (
       end
 
       STEP: begin
-        if (phase == 3'd4) begin
+        if (phase == 3'd4 && load_mode) begin
+          // tracking: too much Gm at CODE_IN gives CODE_IN - 1, otherwise CODE_IN + 1 is tried, and
+          // too much Gm there gives CODE_IN; both ends saturate
+          if (cmp) begin
+            if (code != 6'd0) code_next = code - 6'd1;
+            state_next = FINISHED;
+          end else if (second_step || code == 6'd63) begin
+            state_next = FINISHED;
+          end else begin
+            code_next        = code + 6'd1;
+            second_step_next = 1'b1;
+            phase_next       = 3'd0;
+          end
+        end else if (phase == 3'd4) begin
           // decide the bit under test, then try the next one
           if (cmp) code_next[bit_index] = 1'b0;
           if (bit_index == 3'd0) begin
@@ -99,29 +132,31 @@ module cal_sar (
   // outputs decoded from the next state and registered
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      state      <= WAIT;
-      wait_count <= 4'd0;
-      phase      <= 3'd0;
-      bit_index  <= 3'd5;
-      code       <= 6'd0;
-      done       <= 1'b0;
+      state       <= WAIT;
+      wait_count  <= 4'd0;
+      phase       <= 3'd0;
+      bit_index   <= 3'd5;
+      second_step <= 1'b0;
+      code        <= 6'd0;
+      done        <= 1'b0;
       // hold C_R at VCM in power-down so that no replica node floats
-      rep_rst    <= 1'b1;
-      rep_ofs    <= 1'b0;
-      rep_int    <= 1'b0;
-      cmp_smp    <= 1'b0;
+      rep_rst     <= 1'b1;
+      rep_ofs     <= 1'b0;
+      rep_int     <= 1'b0;
+      cmp_smp     <= 1'b0;
     end else begin
-      state      <= state_next;
-      wait_count <= wait_count_next;
-      phase      <= phase_next;
-      bit_index  <= bit_index_next;
-      code       <= code_next;
-      done       <= (state_next == FINISHED);
-      rep_rst    <= (state_next == FINISHED) || (state_next == WAIT && sync_first)
-                    || (state_next == STEP && phase_next <= 3'd1);
-      rep_ofs    <= (state_next == STEP && phase_next == 3'd2);
-      rep_int    <= (state_next == STEP && phase_next == 3'd3);
-      cmp_smp    <= (state_next == STEP && phase_next == 3'd4);
+      state       <= state_next;
+      wait_count  <= wait_count_next;
+      phase       <= phase_next;
+      bit_index   <= bit_index_next;
+      second_step <= second_step_next;
+      code        <= code_next;
+      done        <= (state_next == FINISHED);
+      rep_rst     <= (state_next == FINISHED) || (state_next == WAIT && sync_first)
+                     || (state_next == STEP && phase_next <= 3'd1);
+      rep_ofs     <= (state_next == STEP && phase_next == 3'd2);
+      rep_int     <= (state_next == STEP && phase_next == 3'd3);
+      cmp_smp     <= (state_next == STEP && phase_next == 3'd4);
     end
   end
 

@@ -2,15 +2,17 @@
 `timescale 1ps / 1ps
 
 module cal_sar_cosim (
-    input  wire [3:0]  inputs,
+    input  wire [10:0] inputs,
     output wire [12:0] outputs
 );
 
   cal_sar core (
-      .clk    (inputs[3]),
-      .rst_n  (inputs[2]),
-      .en     (inputs[1]),
-      .cmp    (inputs[0]),
+      .clk    (inputs[10]),
+      .rst_n  (inputs[9]),
+      .en     (inputs[8]),
+      .cmp    (inputs[7]),
+      .load   (inputs[6]),
+      .code_in(inputs[5:0]),
       .code   (outputs[12:7]),
       .done   (outputs[6]),
       .aen    (outputs[5]),

@@ -17,6 +17,17 @@ CLEARED["rep_rst"] = 1
 # rising clock edges from the release of the clear to DONE: synchroniser, wait, six steps
 SEARCH_EDGES = 2 + 16 + 6 * 5
 
+
+def planned(entry):
+    """(code, DONE's edge) of an entry of a plan: a code or None for a full search, or such a pair.
+
+    None as the code marks a search that the bench breaks off before DONE.
+    """
+    if entry is None or isinstance(entry, int):
+        return entry, SEARCH_EDGES
+    code, edges = entry
+    return code, edges
+
 # An output must follow its clock edge or the clear within this time. The bridges add about 0.1 ns.
 SETTLE = 2e-9
 
@@ -108,7 +119,8 @@ def check_searches(waves, expected, vdd):
     """Return one message for each failure of the searches in waves.
 
     expected holds, for every release of the clear in order, the code that the search must find,
-    or None for a search that the bench breaks off before DONE.
+    or None for a search that the bench breaks off before DONE; an entry may also be a pair of that
+    and the rising clock edge of DONE, counted from the release, which is SEARCH_EDGES otherwise.
     """
     time = waves["time"]
     threshold = vdd / 2
@@ -147,17 +159,17 @@ def check_searches(waves, expected, vdd):
         end = falls[index + 1] if index + 1 < len(falls) else time[-1]
         edges = clock_rises[(clock_rises > release) & (clock_rises < end)]
         done_up = done_rises[(done_rises > release) & (done_rises < end)]
-        code = expected[index]
+        code, done_edge = planned(expected[index])
         label = f"search {index} (release at {release * 1e9:.3f} ns)"
         if code is None:
-            if len(edges) >= SEARCH_EDGES:
+            if len(edges) >= done_edge:
                 raise CheckError(f"{label} is planned to break off but reaches DONE's edge")
             if len(done_up):
                 failures.append(f"{label}: DONE rises at {done_up[0] * 1e9:.3f} ns in a broken-off search")
             continue
-        if len(edges) < SEARCH_EDGES:
+        if len(edges) < done_edge:
             raise CheckError(f"{label} is planned to finish but has only {len(edges)} clock edges")
-        due = edges[SEARCH_EDGES - 1]
+        due = edges[done_edge - 1]
         if not len(done_up):
             failures.append(f"{label}: no DONE, due at {due * 1e9:.3f} ns")
             continue

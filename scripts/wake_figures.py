@@ -20,9 +20,18 @@ SETTLE_WINDOW = 50e-9
 FINAL_PERIODS = 8
 SETTLE_TOL = 0.01
 
+# comparator strobes of a full search
+SEARCH_STROBES = 6
 
-def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
-    """Return the wake bench's figures as a dict."""
+
+def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd, timing=(TONE_END, FLIP, STOP),
+                 strobes_allowed=(SEARCH_STROBES,)):
+    """Return the figures of a wake as a dict.
+
+    timing holds the ends of the tone and of the two DC steps, and strobes_allowed the counts of
+    comparator strobes that the wake may take. The last strobe gives the replica's swing.
+    """
+    tone_end, flip, stop = timing
     half = vdd / 2
     enable_edges = crossings(t, enable, half)
     done_edges = crossings(t, done, half)
@@ -31,14 +40,14 @@ def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
         raise MeasureError("EN never rises")
     if done_edges.size == 0:
         raise MeasureError("DONE never rises")
-    if strobes.size < 6:
-        raise MeasureError(f"{strobes.size} comparator strobes, six are needed")
+    if strobes.size not in strobes_allowed:
+        raise MeasureError(f"{strobes.size} comparator strobes, {' or '.join(map(str, strobes_allowed))} expected")
     t_enable = enable_edges[0]
     t_done = done_edges[0]
 
     # DC gain from the two input polarities
-    high = (FLIP - SETTLE_WINDOW, FLIP)
-    low = (STOP - SETTLE_WINDOW, STOP)
+    high = (flip - SETTLE_WINDOW, flip)
+    low = (stop - SETTLE_WINDOW, stop)
     out_high, out_low = window_mean(t, vout, *high), window_mean(t, vout, *low)
     in_high, in_low = window_mean(t, vin, *high), window_mean(t, vin, *low)
     if in_high - in_low <= 0:
@@ -48,7 +57,7 @@ def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
         raise MeasureError(f"DC gain {dc_gain:.4g} is not positive")
 
     # gain at 40 MHz over the last whole periods of the tone
-    final = (TONE_END - FINAL_PERIODS / TONE_HZ, TONE_END)
+    final = (tone_end - FINAL_PERIODS / TONE_HZ, tone_end)
     tone_in = abs(tone_phasor(t, vin, TONE_HZ, *final))
     if not tone_in > 0:
         raise MeasureError("the input holds no tone")
@@ -59,7 +68,7 @@ def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
     t_ready = max(t_done - t_enable, settled)
 
     # replica swing at the last comparison
-    replica = float(np.interp(strobes[5], t, vrep))
+    replica = float(np.interp(strobes[-1], t, vrep))
 
     return {
         "t_ready_us": t_ready * 1e6,
@@ -68,6 +77,7 @@ def wake_figures(t, vout, vin, vrep, cmp_clk, done, enable, vdd):
         "dc_gain": dc_gain,
         "fc_gain_db": 20 * math.log10(tone_gain / dc_gain),
         "replica_mv": replica * 1e3,
+        "strobes": float(strobes.size),
     }
 
 

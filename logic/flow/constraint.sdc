@@ -21,6 +21,14 @@ set_input_delay -clock clk -max 2.0 [get_ports {en rst_n}]
 set_input_delay -clock clk -min 0.0 [get_ports {en rst_n}]
 set_false_path -hold -from [get_ports {en rst_n}]
 
+# loaded code
+# LOAD and CODE_IN come from the receiver's controller, set before EN rises and asynchronous to clk.
+# LOAD passes a flop before the mode is taken, and CODE_IN is read once, at the edge where AEN rises,
+# which comes at least two periods after EN, so both get the budget of EN.
+set_input_delay -clock clk -max 2.0 [get_ports {load code_in[*]}]
+set_input_delay -clock clk -min 0.0 [get_ports {load code_in[*]}]
+set_false_path -hold -from [get_ports {load code_in[*]}]
+
 # comparator decision
 # The comparator is strobed by cmp_clk at the falling edge and holds its decision until the next
 # strobe, so cmp arrives half a period plus a 5 ns decision budget after the rising edge.

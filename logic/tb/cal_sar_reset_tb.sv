@@ -12,6 +12,8 @@ module cal_sar_reset_tb;
   logic cmp = 1'b0;
   logic [CASES-1:0] rst_n;
   logic [CASES-1:0] en;
+  logic [CASES-1:0] load;
+  logic [5:0] code_in[CASES];
   logic [CASES-1:0] acted = '0;
   logic [12:0] outputs[CASES];
 
@@ -29,15 +31,21 @@ module cal_sar_reset_tb;
   end
 
   // cases 0 to 7 hold EN low through the first reset, cases 8 to 15 hold it high
+  // Odd cases wake with LOAD high first and even ones with it low, and each case wakes in the other
+  // mode after the third reset. CODE_IN covers both ends of the range.
   for (genvar index = 0; index < CASES; index++) begin : dut
     localparam int PHASE = index % 8;
     localparam bit EN_HIGH = index >= 8;
+    localparam bit LOAD_FIRST = index % 2;
+    localparam logic [5:0] CODE_IN = 6'((index * 21) % 64);
 
     cal_sar core (
         .clk    (clk),
         .rst_n  (rst_n[index]),
         .en     (en[index]),
         .cmp    (cmp),
+        .load   (load[index]),
+        .code_in(code_in[index]),
         .code   (outputs[index][12:7]),
         .done   (outputs[index][6]),
         .aen    (outputs[index][5]),
@@ -52,12 +60,20 @@ module cal_sar_reset_tb;
     initial begin
       rst_n[index] = 1'bx;
       en[index] = EN_HIGH;
+      load[index] = LOAD_FIRST;
+      code_in[index] = CODE_IN;
 
       // first reset and its release, at different phases of the clock
       #(3 * PERIOD + PHASE * EIGHTH - $time) rst_n[index] = 1'b0;
       #1000 acted[index] = 1'b1;
       #(6 * PERIOD + ((3 * PHASE + 1) % 8) * EIGHTH - $time) rst_n[index] = 1'b1;
       if (!EN_HIGH) #(9 * PERIOD + PHASE * EIGHTH - $time) en[index] = 1'b1;
+
+      // LOAD and CODE_IN changed while EN is high, which the wake ignores
+      #(30 * PERIOD + PHASE * EIGHTH - $time) load[index] = !LOAD_FIRST;
+      code_in[index] = ~CODE_IN;
+      #(34 * PERIOD + PHASE * EIGHTH - $time) load[index] = LOAD_FIRST;
+      code_in[index] = CODE_IN;
 
       // reset during a search with EN high, released at another phase
       #(40 * PERIOD + PHASE * EIGHTH - $time) rst_n[index] = 1'b0;
@@ -66,6 +82,7 @@ module cal_sar_reset_tb;
       // reset with EN low after DONE, then a new search
       #(100 * PERIOD + PHASE * EIGHTH - $time) en[index] = 1'b0;
       #(101 * PERIOD - $time) rst_n[index] = 1'b0;
+      load[index] = !LOAD_FIRST;
       #(103 * PERIOD - $time) rst_n[index] = 1'b1;
       #(105 * PERIOD + ((PHASE + 2) % 8) * EIGHTH - $time) en[index] = 1'b1;
   end
