@@ -61,11 +61,11 @@ clean:
 	rm -rf build
 
 # Studies too long for CI; results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md,
-# doc/notes/level_sweep.md and doc/notes/droop_against_loss.md
+# doc/notes/level_sweep.md, doc/notes/droop_against_loss.md and doc/notes/load_mode.md
 JOBS ?= 8
 CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
 
-.PHONY: crossings matching level-sweep gain-sweep
+.PHONY: crossings matching level-sweep gain-sweep load-paths
 
 # Run the short benches and the ac bench at the crossings of the specification's ranges
 crossings: all
@@ -85,6 +85,11 @@ gain-sweep: all
 		--samples 0 -j 5 --out build/studies/gain_sweep || status=$$?; \
 	$(PYTHON) scripts/model_bench.py --gather gain_sweep build/studies/gain_sweep build/gain_sweep/gain_sweep.csv \
 		&& exit $$status
+
+# Wake from the calibrated code and the one below it at the five corners, so that both tracking steps run
+load-paths: all
+	signoff sim studies/load_paths.toml wake_load_at wake_load_below --corner typ,slow_hot,slow_cold,fast_cold,fast_hot \
+		--samples 0 -j $(JOBS) --out build/studies/load_paths
 
 # Calibrate 12 mismatch samples at the highest-code corner and at the fast corners, which bound the cutoff
 matching: all

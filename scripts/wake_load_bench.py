@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Load-wake bench: calibrate, then wake with LOAD high from the code above the one found."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -41,7 +42,10 @@ def load_figures(path, vdd):
     return wake_figures(t, *values.T, vdd, timing=(TONE_END, FLIP, STOP), strobes_allowed=(1, 2))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--offset", type=int, default=OFFSET, help="CODE_IN against the calibrated code")
+    args = parser.parse_args(argv)
     try:
         folder, header, netlist, vdd = bench_environment()
         link_built(folder, COSIM)
@@ -49,7 +53,7 @@ def main():
         # calibrate with cal_sar up to DONE, as the ac bench does
         print("wake_load_bench: calibrating", flush=True)
         _, first = calibrate(folder, header, netlist, vdd)
-        loaded = loaded_code(first)
+        loaded = loaded_code(first, args.offset)
         print(f"wake_load_bench: cal_sar found code {first}, waking from code {loaded}", flush=True)
 
         # wake again from the loaded code

@@ -181,14 +181,37 @@ def test_missing_characterisation_line_fails():
 
 def test_plan_covers_every_code_and_the_breaks():
     plan = logic_bench.build_plan(np.linspace(0.1, 0.03, 64))
-    codes = [code for code in plan.expected if code is not None]
+    codes = [code for code, _ in plan.expected if code is not None]
     assert set(codes) == set(range(64))
-    assert plan.expected.count(None) == 3
-    # EN is low for exactly 20 ns in the pulse
+    # three full searches broken off (an EN pulse, RST_N and EN falling), and five load wakes (two EN
+    # pulses and three RST_N pulses)
+    broken = [edges for code, edges in plan.expected if code is None]
+    assert sorted(broken) == [22] * 5 + [48] * 3
+    # every code loaded one below, at and one above, but for -1 and 64, three loads far from the code,
+    # the two wakes that the EN pulses start, the one ended by RST_N after DONE and the one after it
+    loaded = [edges for code, edges in plan.expected if code is not None and edges != 48]
+    assert len(loaded) == 64 * 3 - 2 + 3 + 4
+    # EN is low for exactly 20 ns in each of the three pulses
     falls = [at for (at, before), (_, after) in zip(plan.en, plan.en[1:]) if before > after]
     rises = [at for (at, before), (_, after) in zip(plan.en, plan.en[1:]) if before < after]
     widths = np.array(rises[1:len(falls) + 1]) - np.array(falls[:len(rises) - 1])
-    assert np.count_nonzero(np.isclose(widths, 20e-9, rtol=0, atol=1e-15)) == 1
+    assert np.count_nonzero(np.isclose(widths, 20e-9, rtol=0, atol=1e-15)) == 3
+
+
+@pytest.mark.parametrize("code, loaded, result, steps", [
+    (20, 21, 20, 1), (20, 20, 20, 2), (20, 19, 20, 2), (20, 25, 24, 1), (20, 10, 11, 2),
+    (0, 0, 0, 2), (-1, 0, 0, 1), (63, 63, 63, 1), (62, 63, 62, 1)])
+def test_tracking_of_a_loaded_code(code, loaded, result, steps):
+    print(f"checking a wake from code {loaded} where the replica calls for {code}")
+    assert logic_bench.tracked(code, loaded) == (result, steps)
+
+
+def test_wait_parameters_are_read_from_the_rtl():
+    text = "module m #(\n  parameter int SEARCH_WAIT = 16,\n  parameter int LOAD_WAIT   = 10\n) ();"
+    assert logic_bench.wait_edges("SEARCH_WAIT", text) == 16
+    assert logic_bench.wait_edges("LOAD_WAIT", text) == 10
+    with pytest.raises(CheckError):
+        logic_bench.wait_edges("LOAD_WAIT", "module m ();")
 
 
 def test_reset_log_pass():
