@@ -3,7 +3,7 @@
 
 module cal_sar #(
     parameter int SEARCH_WAIT = 16,
-    parameter int LOAD_WAIT   = 10
+    parameter int LOAD_WAIT   = 13
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -207,6 +207,36 @@ def draw_level_sweep(plt, sweep, path, run):
     finish(plt, figure, path, run)
 
 
+WAKE_FILES = (("wake", "wake_waveforms.txt", "full search, LOAD low"),
+              ("wake_load", "wake_load_waveforms.txt", "from the code above the calibrated one, LOAD high"))
+
+
+def read_wake(path):
+    """Time, output, replica and DONE of a wake bench's waveform file."""
+    t, values = read_wrdata(path)
+    if values.shape[1] != 6:
+        raise FigureError(f"{path}: {values.shape[1]} vectors, six are expected")
+    return t, values[:, 0], values[:, 2], values[:, 4]
+
+
+def draw_wakes(plt, spec, path, run, corner="typ"):
+    figure, panels = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    for axes, (bench, name, title) in zip(panels, WAKE_FILES):
+        t, vout, vrep, done = read_wake(spec / bench / corner / name)
+        axes.plot(t * 1e6, vout * 1e3, linewidth=0.6, color="tab:blue", label="OUTP - OUTN")
+        axes.plot(t * 1e6, vrep * 1e3, linewidth=0.6, color="tab:orange", label="replica")
+        high = done > done.max() / 2
+        if high.any():
+            axes.axvline(t[np.argmax(high)] * 1e6, color="tab:red", linewidth=0.8, linestyle="--", label="DONE")
+        axes.set_ylabel("mV")
+        axes.set_title(f"Wake at {corner}, {title}", fontsize=8)
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=6, loc="lower right")
+    panels[-1].set_xlabel("time (us)")
+    figure.suptitle("Wake modes", fontsize=10)
+    finish(plt, figure, path, run)
+
+
 def captions(run, source, sweep_run, figures):
     """Markdown of the curves, each named by the run that made it."""
     text = []
@@ -222,6 +252,11 @@ def captions(run, source, sweep_run, figures):
         text.append(f"![Calibrated cutoff of the mismatch samples]({figures['mismatch']})\n\n"
                     "Calibrated cutoff of the mismatch samples at typ against the limits of the row "
                     f"cutoff_mismatch, from the ac bench of {run} ({source}).")
+    if "wakes" in figures:
+        text.append(f"![Wake modes]({figures['wakes']})\n\n"
+                    "Output and replica voltage through a wake with the full search and a wake from the code "
+                    f"above the calibrated one at typ, with a 40 MHz tone at the input, from the wake and "
+                    f"wake_load benches of {run} ({source}).")
     if "level_sweep" in figures:
         text.append(f"![Input-level sweep]({figures['level_sweep']})\n\n"
                     f"THD and peaking shift against input level, from {sweep_run}. These results are not "
@@ -282,8 +317,9 @@ def main(argv=None):
         draw_response(plt, spec, folder / "response.png", args.run)
         draw_calibration(plt, points, folder / "calibration.png", args.run)
         draw_mismatch(plt, cutoffs, rows["cutoff_mismatch"], folder / "cutoff_mismatch.png", args.run)
+        draw_wakes(plt, spec, folder / "wakes.png", args.run)
         names = {"response": "response.png", "calibration": "calibration.png",
-                 "mismatch": "cutoff_mismatch.png"}
+                 "mismatch": "cutoff_mismatch.png", "wakes": "wakes.png"}
         sweep_run = args.level_sweep_run or f"the level sweep in {args.level_sweep}"
         stale = folder / "level_sweep.png"
         if sweep is not None:

@@ -38,7 +38,7 @@ CAL_SAR = ROOT / "logic" / "cal_sar.sv"
 
 # settling waits of the sequence, in clock periods; cal_sar's parameters must hold the same
 SEARCH_WAIT = 16
-LOAD_WAIT = 10
+LOAD_WAIT = 13
 
 
 def wait_edges(name, source=None):

@@ -43,7 +43,18 @@ def write_run(tmp_path, samples=3):
         bessel_file(folder / "ac_calibrated.txt", 40e6)
     for number in range(1, samples + 1):
         write_log(spec / "ac" / f"typ_sample_{number}", code=20, f3db_mhz=38.5 + number / 4)
+    for bench, name, _ in datasheet_figures.WAKE_FILES:
+        wake_file(spec / bench / "typ" / name)
     return tmp_path / "out"
+
+
+def wake_file(path, vectors=6):
+    """wrdata of a wake: a 40 MHz output, input, replica, strobe, DONE and EN."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    t = np.linspace(0, 1.4e-6, 2801)
+    columns = [0.03 * np.sin(2 * np.pi * 40e6 * t), 0.05 * np.sin(2 * np.pi * 40e6 * t), 0.25 * (t > 0.4e-6),
+               np.zeros_like(t), 1.2 * (t > 0.5e-6), 1.2 * (t > 5e-8)][:vectors]
+    np.savetxt(path, np.column_stack([array for column in columns for array in (t, column)]))
 
 
 def test_group_delay_of_a_pure_delay(tmp_path):
@@ -160,11 +171,12 @@ def test_main_draws_every_curve_small(tmp_path):
     code, figures, sheet = run_main(tmp_path, "--level-sweep", str(CASE))
     assert code == 0
     names = sorted(path.name for path in figures.iterdir())
-    assert names == ["calibration.png", "cutoff_mismatch.png", "level_sweep.png", "response.png"]
+    assert names == ["calibration.png", "cutoff_mismatch.png", "level_sweep.png", "response.png", "wakes.png"]
     for path in figures.iterdir():
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and path.stat().st_size < 80_000
     text = sheet.read_text()
-    assert "\nold\n" not in text and text.count("run 9") == 3 and "(datasheet/level_sweep.png)" in text
+    assert "\nold\n" not in text and text.count("run 9") == 4 and "(datasheet/level_sweep.png)" in text
+    assert "(datasheet/wakes.png)" in text
     assert "extracted gm_cell, ref_ladder and strongarm, other blocks schematic" in text
 
 
@@ -179,6 +191,21 @@ def test_main_skips_the_level_sweep_when_told(tmp_path, capsys):
     assert code == 0 and "left out" in capsys.readouterr().out
     assert not (figures / "level_sweep.png").exists()
     assert "input-level sweep is not drawn" in sheet.read_text()
+
+
+def test_wake_file_reads_output_replica_and_done(tmp_path):
+    path = tmp_path / "wake.txt"
+    wake_file(path)
+    t, vout, vrep, done = datasheet_figures.read_wake(path)
+    assert vout.max() == pytest.approx(0.03, rel=1e-2)
+    assert vrep[-1] == pytest.approx(0.25) and done[-1] == pytest.approx(1.2) and done[0] == 0
+
+
+def test_wake_file_with_a_missing_vector_fails(tmp_path):
+    path = tmp_path / "wake.txt"
+    wake_file(path, vectors=5)
+    with pytest.raises(FigureError):
+        datasheet_figures.read_wake(path)
 
 
 def test_main_fails_on_a_missing_run(tmp_path):

@@ -186,7 +186,8 @@ def test_plan_covers_every_code_and_the_breaks():
     # three full searches broken off (an EN pulse, RST_N and EN falling), and five load wakes (two EN
     # pulses and three RST_N pulses)
     broken = [edges for code, edges in plan.expected if code is None]
-    assert sorted(broken) == [22] * 5 + [48] * 3
+    two_steps = 2 + logic_bench.LOAD_WAIT + 2 * logic_bench.STEP_EDGES
+    assert sorted(broken) == [two_steps] * 5 + [48] * 3
     # every code loaded one below, at and one above, but for -1 and 64, three loads far from the code,
     # the two wakes that the EN pulses start, the one ended by RST_N after DONE and the one after it
     loaded = [edges for code, edges in plan.expected if code is not None and edges != 48]

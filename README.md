@@ -10,11 +10,11 @@ tail-current DAC so that a replica of the same cell integrates a fraction of the
 period of the 32 MHz clock. The cutoff then follows from capacitor ratios, a resistor ratio and the clock.
 
 ```
- VREF                                      CLK   EN   RST_N
-   |                                         |    |     |
- +-v-----------+  VBN VBP VBC   +------------v----v-----v-----+
+ VREF                              CLK  EN  RST_N  LOAD  CODE_IN[5:0]
+   |                                 |    |    |      |     |
+ +-v-----------+  VBN VBP VBC   +----v----v----v------v-----v-+
  | cgm_bias    |--------+------>|  cal_sar (SystemVerilog)    |--> DONE, CODE[5:0]
- | tail_dac    |<--CODE[5:0]----|  sync, settle, 6 x SAR step |
+ | tail_dac    |<--CODE[5:0]----|  sync, settle, SAR or track |
  | ref_ladder  |        |       +--+------+------+-------^----+
  +------+------+        |          |AEN   |REP_*  |CMP_* | CMP
         | VCM           v          v      v       v      |
@@ -43,6 +43,28 @@ clears the bit under test.
 | Tail current | I_u (15 + code) into the tail diode, I_u = 1 uA, code 0 to 63, a 5.2:1 range |
 | One step | five clock periods: two of reset, offset, reference, comparison |
 | Wake | 2 periods of synchroniser, 16 of settling at the first trial code 32, 30 of search, DONE 1.48 us after EN |
+
+### Wake from a loaded code
+
+A duty-cycled receiver can store CODE after each calibration and hand it back at the next wake. With
+LOAD high at the rise of EN, cal_sar applies CODE_IN with the analog enable, waits 13 periods for the
+bias lines, and runs one integrate-and-compare step at CODE_IN. Too much Gm there gives CODE_IN - 1.
+Otherwise a second step at CODE_IN + 1 gives CODE_IN where it finds too much Gm, and CODE_IN + 1
+where it does not. The result is the code of the full search whenever the cutoff has drifted by less
+than one step since the stored calibration, and a stored code that is still right comes back unchanged,
+so the code does not dither from wake to wake. The result saturates at 0 and 63. A larger drift moves
+the code by one step a wake, and a full search (LOAD low) finds it again at once.
+
+| Mode | LOAD at EN's rise | Sequence in clock periods | DONE after EN |
+|---|---|---|---|
+| Full search | low | 2 synchroniser, 16 settling at code 32, six steps of 5 | 48 periods, 1.48 us |
+| Loaded code, one step | high | 2 synchroniser, 13 settling at CODE_IN, one step | 20 periods, 0.61 us |
+| Loaded code, two steps | high | 2 synchroniser, 13 settling at CODE_IN, two steps | 25 periods, 0.76 us |
+
+The rows load_wake_time, load_wake_code and load_wake_function hold the wake from the code above the
+calibrated one at every corner: the output must be settled within 1% at 40 MHz within 0.8 us of EN, the
+code must come back to the calibrated one, and the gain at 40 MHz must meet the function row's limits.
+The benches' DONE times count from EN to the rising clock edge that sets DONE.
 
 ## Results
 
@@ -108,6 +130,8 @@ Figures from signoff run signoff/majolica.toml in .ci/run on a clean clone of co
 | CLK | digital in | 32 MHz reference clock |
 | EN | digital in | enable; low powers every analog block down at once |
 | RST_N | digital in | asynchronous reset of the calibration logic, active low |
+| LOAD | digital in | high at the rise of EN to wake from CODE_IN with one or two tracking steps, low for the full search; passes EN's synchroniser and is ignored until the next wake |
+| CODE_IN[5:0] | digital in | code of an earlier calibration, read at the clock edge where the analog blocks are enabled; hold it while EN is high |
 | DONE | digital out | calibration finished, the code is held until EN falls |
 | CODE[5:0] | digital out | calibrated DAC code |
 | VDD, VSS | supply | 1.14 to 1.32 V |
@@ -210,12 +234,14 @@ nothing and only writes "LVS not supported on this platform". Its KLayout DRC is
 
 ## Studies
 
-Four studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
+Five studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
 calibrates 12 mismatch samples at slow_hot, fast_cold and fast_hot. `make level-sweep` sweeps the model's
 input level, and `make gain-sweep` divides the model cell's gain in steps and records the cutoff that
-calibration would reach. Their results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md,
-doc/notes/level_sweep.md and doc/notes/droop_against_loss.md.
+calibration would reach. `make load-paths` wakes from the calibrated code and the one below it, so that
+both tracking steps run, at the five corners. Their results go into doc/notes/corner_crossings.md,
+doc/notes/matching_corners.md, doc/notes/level_sweep.md, doc/notes/droop_against_loss.md and
+doc/notes/load_mode.md.
 
 ## Layout of the repository
 

@@ -14,11 +14,11 @@ written by `scripts/datasheet.py` (`make datasheet`) and the curves by `scripts/
 ## Block diagram
 
 ```
- VREF                                      CLK   EN   RST_N
-   |                                         |    |     |
- +-v-----------+  VBN VBP VBC   +------------v----v-----v-----+
+ VREF                              CLK  EN  RST_N  LOAD  CODE_IN[5:0]
+   |                                 |    |    |      |     |
+ +-v-----------+  VBN VBP VBC   +----v----v----v------v-----v-+
  | cgm_bias    |--------+------>|  cal_sar (SystemVerilog)    |--> DONE, CODE[5:0]
- | tail_dac    |<--CODE[5:0]----|  sync, settle, 6 x SAR step |
+ | tail_dac    |<--CODE[5:0]----|  sync, settle, SAR or track |
  | ref_ladder  |        |       +--+------+------+-------^----+
  +------+------+        |          |AEN   |REP_*  |CMP_* | CMP
         | VCM           v          v      v       v      |
@@ -47,6 +47,8 @@ output with the threshold.
 | CLK | digital in | 32 MHz reference clock |
 | EN | digital in | enable; low powers every analog block down at once |
 | RST_N | digital in | asynchronous reset of the calibration logic, active low |
+| LOAD | digital in | high at the rise of EN to wake from CODE_IN with one or two tracking steps, low for the full search; passes EN's synchroniser and is ignored until the next wake |
+| CODE_IN[5:0] | digital in | code of an earlier calibration, read at the clock edge where the analog blocks are enabled; hold it while EN is high |
 | DONE | digital out | calibration finished, the code is held until EN falls |
 | CODE[5:0] | digital out | calibrated DAC code |
 | VDD, VSS | supply | 1.14 to 1.32 V |
@@ -75,6 +77,7 @@ the temperature or the supply changed as shown.
 | CLK | 32 MHz (31.25 ns period). The calibrated cutoff is proportional to the clock frequency. The testbenches use 100 ps edges into a kit buffer. |
 | EN | Rises to start a wake and stays high while the filter is in use. The testbenches use 100 ps edges into a kit buffer. |
 | RST_N | Released (high) before EN rises. In the testbenches it is released 30 ns before EN. |
+| LOAD, CODE_IN | Set before EN rises and held while EN is high. CODE_IN is a code that DONE reported at an earlier wake. |
 | INP, INN | Driven at a common mode of 0.70 V. The testbenches use 200 Ohm a side. |
 | OUTP, OUTN | Loaded by the input of one gm_cell, the next stage. The testbenches use a gm_cell with its damping cell and their capacitors, biased from the IP's own VCM and bias lines. |
 
@@ -93,6 +96,32 @@ measured time from EN to a settled output. DONE then rises and CODE[5:0] holds t
 until EN falls, with the replica still powered. EN low clears the synchroniser, the wait counter and the
 search register without a clock edge and powers every analog block down at once. The testbenches keep
 the clock running after DONE, and the power-down current is measured with the clock stopped.
+
+### Wake from a loaded code
+
+A receiver that wakes the filter often can store CODE after a calibration and hand it back through
+CODE_IN with LOAD high at the rise of EN. cal_sar then applies CODE_IN with the analog enable, waits 13
+clock periods for the bias lines instead of 16, and runs one step at CODE_IN. Too much Gm there gives
+CODE_IN - 1. Otherwise a second step at CODE_IN + 1 gives CODE_IN where it finds too much Gm, and
+CODE_IN + 1 where it does not. This is the code of the full search whenever the cutoff has drifted by
+less than one step since the stored calibration, and a stored code that is still right comes back
+unchanged, so the code does not dither from wake to wake. The result saturates at 0 and 63. A drift of
+more than one step moves the code by one step a wake, so run the full search (LOAD low) after a large
+change of temperature or supply. LOAD passes the same synchroniser as EN, and a change of LOAD or
+CODE_IN while EN is high takes effect at the next wake.
+
+| Mode | LOAD at EN's rise | Sequence in clock periods | DONE after EN |
+|---|---|---|---|
+| Full search | low | 2 synchroniser, 16 settling at code 32, six steps of 5 | 48 periods, 1.48 us |
+| Loaded code, one step | high | 2 synchroniser, 13 settling at CODE_IN, one step | 20 periods, 0.61 us |
+| Loaded code, two steps | high | 2 synchroniser, 13 settling at CODE_IN, two steps | 25 periods, 0.76 us |
+
+The wake_load bench calibrates with the full search, then wakes from power-down with LOAD high and
+CODE_IN one step above the code found, and reports the time to a settled output, the code and the gain
+at 40 MHz (rows load_wake_time, load_wake_code and load_wake_function). The curve "Wake modes" below
+shows both wakes at typ.
+
+### Calibration quantities
 
 | Quantity | Value |
 |---|---|

@@ -1,0 +1,42 @@
+# Wake from a loaded code
+
+With LOAD high at the rise of EN, cal_sar takes CODE_IN as its first trial code at the edge where AEN
+rises, waits LOAD_WAIT periods for the bias lines, and runs one integrate-and-compare step at CODE_IN.
+Too much Gm gives CODE_IN - 1. Otherwise a second step at CODE_IN + 1 gives CODE_IN or CODE_IN + 1. LOAD
+passes the synchroniser's first flop beside EN's and is held in a mode flop from the edge where AEN
+rises, so a change of LOAD or CODE_IN while EN is high waits for the next wake. The logic bench covers
+every code loaded one below, at and one above the code that the model replica calls for, loads far from
+it, code 0 with too much Gm, code 63, LOAD and CODE_IN changed while EN is high, EN pulses in both
+tracking steps, and RST_N in the wait, in both steps and after DONE (272 searches, no failure).
+
+## Settling wait
+
+The wait decides whether the first comparison sees the same Gm as the full search, which compares only
+after 16 periods of settling and several steps. benches/wake_load.sp starts from the supply ramp, as the
+wake bench does, so the bias lines come up from the rails as after a long power-down.
+
+The first cut waited 10 periods. `make load-paths` (studies/load_paths.toml, the five corners, extracted
+gm_cell, ref_ladder and strongarm) then gave the right code at every corner when the code above the
+calibrated one was loaded, but at slow_hot and slow_cold a load of the calibrated code itself came back
+one code low, and at slow_cold a load of the code below came back two codes low. A copy of the slow_cold
+deck that also saved the bias lines (scratch, not kept) showed the cause. When the replica integrates,
+400 ns after AEN, VBN still stands 2.1 mV above its final 0.4634 V, so every cell carries more tail
+current, and the replica's swing at code 41 read 256.99 mV against 253.77 mV after 16 periods of wait,
+with the threshold at 254.69 mV. The ladder's taps were 0.6% low at that time as well, but the threshold
+and the input fall together, so their ratio holds.
+
+| LOAD_WAIT | Code at slow_cold, calibrated code 41 loaded | Code 40 loaded | Replica at code 41, first step |
+|---|---|---|---|
+| 10 periods | 40 | 39 | 256.99 mV |
+| 13 periods | 41 | 41 | 254.25 mV |
+| 16 periods | 41 | 41 | 253.77 mV |
+
+At 13 periods the first comparison at slow_cold reads 0.5 mV above the 16-period one, about a fifth of
+one code there, and slow_hot came back right as well (scratch copies of the study's slow_cold and slow_hot
+decks with cal_sar compiled at each wait). LOAD_WAIT is 13.
+
+## Timing
+
+DONE rises at the 20th clock edge after EN for one step and at the 25th for two, 0.61 us and 0.76 us
+with EN midway between edges. A loaded code that is still right takes two steps, and the code steps from
+CODE_IN + 1 back to CODE_IN as DONE rises, so the output settles after DONE.
