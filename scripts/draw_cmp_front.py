@@ -63,10 +63,16 @@ PIN_VIAS = {
 }
 
 # vertical Metal5 spines of the nets that join rows, innermost first
-SPINE_ORDER = ["GP", "A1N", "INP", "TOPP", "SRC", "SRC2", "TAIL", "TAIL2", "PEN"]
+# The common nets lie innermost, so that the first spines of each pair are several um apart.
+# With A1N and A1P at 0.5 um either side of the axis the extracted offset rose by 0.1 mV.
+SPINE_ORDER = ["SRC", "PEN", "SRC2", "TAIL", "TAIL2", "A1N", "INP", "GP", "TOPP"]
+
+# The spines of the hold capacitors' nets pass beside the kit cells, not over them, because the
+# cells' nets differ from one side to the other.
+BESIDE_LOGIC = ["GP", "TOPP"]
 
 # rows that carry the joins of the spines of pairs that cross the axis
-JOINS = {"pair1_b": ["GP", "A1N"], "pair2_b": ["INP"]}
+JOINS = {"pair1_b": ["A1N", "GP"], "pair2_b": ["INP"]}
 
 
 # netlist
@@ -444,14 +450,15 @@ def group_of(net, mirror):
     return min(net, mirror.of(net), key=lambda name: (mirror.side(name), name))
 
 
-def assign_spines(rows, mirror):
+def assign_spines(rows, mirror, least_slot=None):
     """Metal5 spines of every net with terminals in more than one row: {net: [x]}.
 
     A pair whose nets stay on their own sides gets one spine a net, mirrored. A pair that crosses
     the axis gets two a net, placed as in strongarm: the second spines after all first ones and
     never beside the first, so that no spine runs next to its twin. Spines whose rows do not
-    overlap share a position.
+    overlap share a position. LEAST_SLOT gives the innermost slot that a group may take.
     """
+    least_slot = least_slot or {}
     extent = {}
     crossing = set()
     for index, row in enumerate(rows):
@@ -470,9 +477,9 @@ def assign_spines(rows, mirror):
     chosen = {}
     for group, turn in requests:
         low, high = extent[group]
-        slot = 0
+        slot = least_slot.get(group, 0)
         while True:
-            if slot == len(slots):
+            while slot >= len(slots):
                 slots.append([])
             free = all(high < other_low or low > other_high for other_low, other_high in slots[slot])
             if free and not (turn and abs(slot - chosen[(group, 0)]) < 2):
@@ -552,7 +559,9 @@ def build(netlist, out):
         for piece in row.pieces:
             piece.draw(gdstk.Cell("probe"), library_cells)
             row.terminals += piece.terminals
-    spines = assign_spines(drawn, mirror)
+    logic = next(row for row in drawn if row.name == "logic").pieces[0]
+    beside = int(logic.width / 2 / SPINE_PITCH + 1)
+    spines = assign_spines(drawn, mirror, {group: beside for group in BESIDE_LOGIC})
     for name, joined in JOINS.items():
         next(row for row in drawn if row.name == name).joined = [net for net in joined if net in spines]
     outermost = max(abs(x) for xs in spines.values() for x in xs)
@@ -566,7 +575,6 @@ def build(netlist, out):
     ptap_key = ("ptap1", tie_length, 0.5, 0)
     ntap_key = ("ntap1", tie_length, 1.0, 0)
     tie_shapes, tie_cells = pcells(library, {ptap_key, ntap_key})
-    logic = next(row for row in drawn if row.name == "logic").pieces[0]
     logic.add_cells(library)
     top = library.new_cell(CELL)
 
