@@ -12,8 +12,9 @@ all: cosim model layout
 include logic/Makefile.inc
 include model/Makefile.inc
 
-# Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder and strongarm
-layout: build/gds/gm_cell.gds build/merged/gm_cell.spice build/gds/ref_ladder.gds build/gds/strongarm.gds
+# Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder, strongarm and cmp_front
+layout: build/gds/gm_cell.gds build/merged/gm_cell.spice build/gds/ref_ladder.gds build/gds/strongarm.gds \
+	build/gds/cmp_front.gds
 
 build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
 	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
@@ -23,6 +24,11 @@ build/gds/ref_ladder.gds: scripts/draw_ref_ladder.py scripts/ladder_plan.py scri
 
 build/gds/strongarm.gds: scripts/draw_strongarm.py scripts/cell_netlist.py cells/strongarm.sp
 	$(LAYOUT_PYTHON) scripts/draw_strongarm.py --netlist cells/strongarm.sp --out $@
+
+# cmp_front reuses strongarm's pieces, tracks and kit cell reader
+build/gds/cmp_front.gds: scripts/draw_cmp_front.py scripts/draw_strongarm.py scripts/kit_layout.py scripts/cell_netlist.py \
+		cells/cmp_front.sp
+	$(LAYOUT_PYTHON) scripts/draw_cmp_front.py --netlist cells/cmp_front.sp --out $@
 
 # Magic writes every finger as a device, which makes the whole-circuit benches ten times slower
 build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signoff/gm_cell.toml
