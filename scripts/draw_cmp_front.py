@@ -30,7 +30,7 @@ LOCAL_WIDTH = 0.20
 
 # resistor units
 # Every rppd is drawn as an even number of equal units in series, so that both its ends lie on the
-# bottom heads and the 210 um loads fit beside the rest. LVS merges the series units. Each inner
+# top heads, next to the rows above, and the 210 um loads fit under the rest. LVS merges the series units. Each inner
 # pair of heads adds the kit's 35 ohm um end resistance over the width, 0.6% of a 27 kOhm load.
 UNIT_LENGTH = {210.0: 35.0, 77.0: 38.5, 30.0: 15.0, 20.0: 10.0}
 UNIT_GAP = 0.5
@@ -189,7 +189,7 @@ def units_of(resistor):
 
 
 class Bank:
-    """Resistor units side by side, each chain's ends on its bottom heads, dummies with both heads on VSS.
+    """Resistor units side by side, each chain's ends on its top heads, dummies with both heads on VSS.
 
     SLOTS holds (resistor, position in its chain) or (None, width, length) for a dummy.
     """
@@ -244,21 +244,21 @@ class Bank:
                     square(cell, VIA[1], middle, y, VIA_SIZE)
                     square(cell, METAL[2], middle, y, PAD)
                 rect(cell, METAL[2], middle - 0.2, bottom, middle + 0.2, top)
-                self.terminal(cell, middle, bottom, "VSS")
+                self.terminal(cell, middle, top, "VSS")
                 continue
             chains.setdefault(slot[0].name, (slot[0], {}))[1][slot[1]] = index
 
-        # each chain joined head to head, top first, so that both ends are on bottom heads
+        # each chain joined head to head, bottom first, so that both ends are on top heads
         for resistor, positions in chains.values():
             order = [positions[step] for step in range(len(positions))]
             for step, (first, second) in enumerate(zip(order, order[1:])):
-                side = 3 if step % 2 == 0 else 2
+                side = 2 if step % 2 == 0 else 3
                 low, high = sorted((first, second))
                 y = heads[first][side]
                 rect(cell, METAL[1], heads[low][0] + 0.02, y - 0.15, heads[high][1] - 0.02, y + 0.15)
             for index, net in ((order[0], resistor.ends[0]), (order[-1], resistor.ends[1])):
-                left, right_x, bottom, _ = heads[index]
-                self.terminal(cell, snap((left + right_x) / 2), bottom, net)
+                left, right_x, _, top = heads[index]
+                self.terminal(cell, snap((left + right_x) / 2), top, net)
 
     def terminal(self, cell, x, y, net):
         y = snap(y)
@@ -416,8 +416,8 @@ def floorplan(parts):
     first_tail, second_tail = parts["tails"]
     tail_bank = Bank(chain_slots(parts["tail_resistors"][0]) + chain_slots(parts["tail_resistors"][1]))
     tails = [Piece(first_tail, 1), Piece(second_tail, 1), Piece(second_tail, 1, True), Piece(first_tail, 1, True)]
-    return ([Row("ptap", tie=True), Row("loads1", [matched_bank(*parts["loads1"])]),
-             Row("loads2", [matched_bank(*parts["loads2"])]), Row("tail_resistors", [tail_bank]),
+    return ([Row("ptap", tie=True), Row("loads2", [matched_bank(*parts["loads2"])]),
+             Row("tail_resistors", [tail_bank]), Row("loads1", [matched_bank(*parts["loads1"])]),
              Row("ptap", tie=True), Row("tail", tails)]
             + quad_rows("pair1", *parts["pair1"], vss)
             + [Row("ptap", tie=True)]
@@ -621,6 +621,12 @@ def build(netlist, out):
             band = base - y + row.tallest
             if row.name == "logic":
                 logic_base = base
+        elif isinstance(row.pieces[0], Bank):
+            # tracks above the resistors' top heads, where their ends are
+            base = snap(y + 0.1)
+            place_pieces(row, base)
+            track_y = {key: snap(base + row.tallest + 0.3 + slot * TRACK_PITCH) for key, slot in index.items()}
+            band = row.tallest + 0.5 + count * TRACK_PITCH
         else:
             # The joins lie above every terminal and track of the row, so that no drop passes under
             # one join and not under its twin.
