@@ -158,7 +158,8 @@ Every filter slot and the replica simulate the drawn cell: `make layout` extract
 whole-circuit figure therefore comes from the extracted gm_cell with the schematics of the other blocks.
 ref_ladder is drawn by `scripts/draw_ref_ladder.py` (`make layout`) with its 12 tap units in common centroid, and signed off in `signoff/ref_ladder.toml`: KLayout DRC, LVS, extraction with wiring resistance, and the tap ratio under mismatch at the five corners (doc/notes/ref_ladder_layout.md). Its extracted netlist, with the wiring resistance, stands in every whole-circuit bench too.
 strongarm is drawn by `scripts/draw_strongarm.py` (`make layout`) with its pairs as cross-coupled quads and the kit's standard cells placed from the kit's GDS, and signed off in `signoff/strongarm.toml` on its decision time at the five corners (doc/notes/strongarm_layout.md, doc/strongarm_layout.png). Its extracted netlist stands in every whole-circuit bench and the comparator bench.
-signoff labels these figures "on the schematic" because cmp_front, tail_dac and cgm_bias are not drawn. The 20 fF node
+cmp_front is drawn by `scripts/draw_cmp_front.py` (`make layout`) with its pairs in quads, its loads as mirrored rppd units, its switches and hold capacitors mirrored about the axis and the kit's standard cells placed from the kit's GDS, and signed off in `signoff/cmp_front.toml` on the systematic offset and memory of the extracted comparator at the five corners (doc/notes/cmp_front_layout.md, doc/cmp_front_layout.png). Its extracted netlist stands in every whole-circuit bench and the comparator bench.
+signoff labels these figures "on the schematic" because tail_dac and cgm_bias are not drawn. The 20 fF node
 estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
 `signoff/pending` lists every row that is still missed, with its reason.
 
