@@ -165,7 +165,7 @@ def test_main_draws_every_curve_small(tmp_path):
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and path.stat().st_size < 80_000
     text = sheet.read_text()
     assert "\nold\n" not in text and text.count("run 9") == 3 and "(datasheet/level_sweep.png)" in text
-    assert "extracted gm_cell, ref_ladder and strongarm, other blocks schematic" in text
+    assert "extracted gm_cell, ref_ladder, strongarm and cmp_front, other blocks schematic" in text
 
 
 def test_main_fails_without_the_level_sweep(tmp_path, capsys):
