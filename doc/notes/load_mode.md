@@ -40,3 +40,24 @@ decks with cal_sar compiled at each wait). LOAD_WAIT is 13.
 DONE rises at the 20th clock edge after EN for one step and at the 25th for two, 0.61 us and 0.76 us
 with EN midway between edges. A loaded code that is still right takes two steps, and the code steps from
 CODE_IN + 1 back to CODE_IN as DONE rises, so the output settles after DONE.
+
+`make load-paths` with LOAD_WAIT at 13 (studies/load_paths.toml, which also runs CI's wake_load bench;
+extracted gm_cell, ref_ladder and strongarm, cmp_front schematic) gave the time from EN to the later of
+DONE and the 40 MHz output settled within 1%:
+
+| Corner | Calibrated code | Loaded code + 1 (CI's rows) | Loaded code | Loaded code - 1 |
+|---|---|---|---|---|
+| typ | 20 | 0.650 us, 20 | 0.800 us, 20 | 0.763 us, 20 |
+| slow_hot | 45 | 0.625 us, 45 | 0.775 us, 45 | 0.763 us, 45 |
+| slow_cold | 41 | 0.625 us, 41 | 0.800 us, 41 | 0.763 us, 41 |
+| fast_cold | 7 | 0.675 us, 7 | 0.825 us, 7 | 0.763 us, 7 |
+| fast_hot | 12 | 0.725 us, 12 | 0.850 us, 12 | 0.763 us, 12 |
+
+Every wake came back to the calibrated code, and the gain at 40 MHz after it lay within 0.007 dB of the
+full search's. The one-step wake meets 0.8 us with 75 ns to spare. A loaded code that is still right
+misses it at fast_cold and fast_hot, by 25 and 50 ns, because DONE rises at 0.76 us and the output then
+settles from the trial at CODE_IN + 1. Three waits were tried: 10 periods met the time on every path but
+came back one and two codes low at the slow corners, and 13 and 16 periods find the right code. The
+wait is set by VBN's approach from above after start-up at slow_cold. A faster settling of cgm_bias and
+tail_dac from the rails would shorten it, and that belongs with their drawing. The two-step time stands
+in signoff/pending as load_two_step_time.
