@@ -61,11 +61,11 @@ clean:
 	rm -rf build
 
 # Studies too long for CI; results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md,
-# doc/notes/level_sweep.md and doc/notes/droop_against_loss.md
+# doc/notes/level_sweep.md, doc/notes/droop_against_loss.md and doc/notes/vcm_source_resistance.md
 JOBS ?= 8
 CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
 
-.PHONY: crossings matching level-sweep gain-sweep
+.PHONY: crossings matching level-sweep gain-sweep vref-source
 
 # Run the short benches and the ac bench at the crossings of the specification's ranges
 crossings: all
@@ -85,6 +85,13 @@ gain-sweep: all
 		--samples 0 -j 5 --out build/studies/gain_sweep || status=$$?; \
 	$(PYTHON) scripts/model_bench.py --gather gain_sweep build/studies/gain_sweep build/gain_sweep/gain_sweep.csv \
 		&& exit $$status
+
+# Run the whole-circuit rows with 0 and 1 kOhm at VREF, the ends of the pin's source-resistance range
+VREF_SOURCE := typ_vref_0,typ_vref_1k,slow_hot_vref_0,slow_hot_vref_1k
+
+vref-source: all
+	signoff sim studies/vref_source.toml ac wake thd startup --corner $(VREF_SOURCE) \
+		--samples 0 -j $(JOBS) --out build/studies/vref_source
 
 # Calibrate 12 mismatch samples at the highest-code corner and at the fast corners, which bound the cutoff
 matching: all

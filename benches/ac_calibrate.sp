@@ -1,4 +1,6 @@
 ac bench, calibration: wake and search with cal_sar, up to DONE
+* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
+.param rvref=1k
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/biquad.sp
@@ -13,9 +15,9 @@ ac bench, calibration: wake and search with cal_sar, up to DONE
 VDD vdd 0 pwl(0 0 20n {vdd})
 VDDB vddb 0 pwl(0 0 20n {vdd})
 
-* reference through 1 kOhm
+* reference through its source resistance, rvref
 VREFS vrefs 0 pwl(0 0 20n 1.0)
-RREF vrefs vref 1k
+RREF vrefs vref {rvref}
 
 * input held at the previous stage's common mode, 200 Ohm a side
 VCMO cmo 0 pwl(0 0 20n 0.70)

@@ -1,4 +1,6 @@
 ac bench, response: AC at the code of code.inc, and noise where it is the calibrated one
+* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
+.param rvref=1k
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/biquad.sp
@@ -20,7 +22,7 @@ ac bench, response: AC at the code of code.inc, and noise where it is the calibr
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VREFS vrefs 0 1.0
-RREF vrefs vref 1k
+RREF vrefs vref {rvref}
 
 * differential input at the previous stage's common mode, 200 Ohm a side
 VCMO cmo 0 0.70

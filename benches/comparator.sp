@@ -3,11 +3,13 @@
 * supply, reference and ladder
 VDD vdd 0 {vdd}
 VREF ref 0 1.0
-RREF ref vref 1k
+.param rvref=1k
+RREF ref vref {rvref}
 VEN en_src 0 {vdd}
 XBEN en en_src vdd 0 sg13g2_buf_1
 XIEN enb en vdd 0 sg13g2_inv_1
-XLAD vref vcm vtp vtn vip vin en enb vdd 0 ref_ladder
+XRBUF vref vlad vlad en enb vdd 0 ref_buffer
+XLAD vlad vcm vtp vtn vip vin en enb vdd 0 ref_ladder
 
 * replica stand-in: C_R and its common-mode caps, charged from bench sources through a kit
 * transmission gate like the replica's crossing switches

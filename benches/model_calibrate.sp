@@ -1,4 +1,6 @@
 model bench, calibration of the model with cal_sar, up to DONE
+* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
+.param rvref=1k
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/model/replica.sp
@@ -8,12 +10,13 @@ model bench, calibration of the model with cal_sar, up to DONE
 
 VDD vdd 0 {vdd}
 
-* ladder from the reference through 1 kOhm, as in the IP, so that the replica loads its taps
+* buffer and ladder from the reference through rvref, as in the IP, so that the replica loads its taps
 VREFS vrefs 0 1.0
-RREF vrefs vref 1k
+RREF vrefs vref {rvref}
 VENA ena 0 {vdd}
 VENB enb 0 0
-XLAD vref vcm vtp vtn vip vin ena enb vdd 0 ref_ladder
+XRBUF vref vlad vlad ena enb vdd 0 ref_buffer
+XLAD vlad vcm vtp vtn vip vin ena enb vdd 0 ref_ladder
 
 * clock, reset and enable with 100 ps edges, as the IP sees them behind its buffers
 VCLK clk 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})

@@ -1,4 +1,6 @@
 model bench, cell: transfer at codes 4 to 59 on both sides of every bit-3 step, conductances, capacitances, ladder taps
+* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
+.param rvref=1k
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .csparam vsup={vdd}
@@ -8,10 +10,11 @@ model bench, cell: transfer at codes 4 to 59 on both sides of every bit-3 step, 
 
 VDD vdd 0 {vdd}
 
-* ladder from the reference through 1 kOhm, as in the IP
+* buffer and ladder from the reference through rvref, as in the IP
 VREFS vrefs 0 1.0
-RREF vrefs vref 1k
-XLAD vref vcm vtp vtn vip vin en enb vdd 0 ref_ladder
+RREF vrefs vref {rvref}
+XRBUF vref vlad vlad en enb vdd 0 ref_buffer
+XLAD vlad vcm vtp vtn vip vin en enb vdd 0 ref_ladder
 
 * bias current from the constant-gm reference and the DAC
 XBIAS iref en enb vdd 0 cgm_bias

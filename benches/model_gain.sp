@@ -1,4 +1,6 @@
 model bench, replica integration of the model at the code of code.inc
+* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
+.param rvref=1k
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/model/replica.sp
@@ -9,12 +11,13 @@ model bench, replica integration of the model at the code of code.inc
 
 VDD vdd 0 {vdd}
 
-* ladder from the reference through 1 kOhm, as in the IP, so that the replica loads its taps
+* buffer and ladder from the reference through rvref, as in the IP, so that the replica loads its taps
 VREFS vrefs 0 1.0
-RREF vrefs vref 1k
+RREF vrefs vref {rvref}
 VENA ena 0 {vdd}
 VENB enb 0 0
-XLAD vref vcm vtp vtn vip vin ena enb vdd 0 ref_ladder
+XRBUF vref vlad vlad ena enb vdd 0 ref_buffer
+XLAD vlad vcm vtp vtn vip vin ena enb vdd 0 ref_ladder
 
 * one search step as cal_sar times it: reset in p0 and p1, offset in p2, reference in p3, hold in p4
 VRST rst 0 pwl(0 {vdd} {2*tclk} {vdd} {2*tclk+tedge} 0)

@@ -15,9 +15,10 @@
 VDD vdd 0 pwl(0 0 20n {vdd})
 VDDB vddb 0 pwl(0 0 20n {vdd})
 
-* reference through 1 kOhm
+* reference through its source resistance, rvref
 VREFS vrefs 0 pwl(0 0 20n 1.0)
-RREF vrefs vref 1k
+.param rvref=1k
+RREF vrefs vref {rvref}
 
 * input at rest, 200 Ohm a side
 VCMO cmo 0 pwl(0 0 20n 0.70)
@@ -69,6 +70,14 @@ meas tran idd_early avg idd from=$&early_start to=$&late_start
 meas tran idd_late avg idd from=$&late_start to=$&tstop
 let idd_ua = idd_late*1e6
 let drift_ua = (idd_late - idd_early)*1e6
+
+* the two pins apart, since a leak from VDD into VREF cancels in their sum
+let ivdd = -i(vdd)
+meas tran ivdd_late avg ivdd from=$&late_start to=$&tstop
+let ivdd_ua = ivdd_late*1e6
+let ivref_ua = idd_ua - ivdd_ua
+echo "ivdd_ua = $&ivdd_ua"
+echo "ivref_ua = $&ivref_ua"
 
 * print the figure only once the two windows agree
 if abs(drift_ua) <= 0.05*abs(idd_ua) + 1e-3 & tdone < toff

@@ -1,9 +1,10 @@
 * ref_ladder tap voltages and threshold ratio
 
-* reference through the source resistance that the top segment is trimmed for
+* reference through its source resistance
+.param rvref=1k
 VDD vdd 0 {vdd}
 VREF ref 0 1.0
-RREF ref vref 1k
+RREF ref vref {rvref}
 
 * enable as the core drives it
 VEN en 0 {vdd}

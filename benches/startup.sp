@@ -28,7 +28,8 @@ VC5 code5 0 {vdd}
 
 * copy started from VDD at code 32
 XBEN_HI aen_hi en_src vddb 0 sg13g2_buf_1
-RREF_HI vrefs vref_hi 1k
+.param rvref=1k
+RREF_HI vrefs vref_hi {rvref}
 RINP_HI cmo inp_hi 200
 RINN_HI cmo inn_hi 200
 XCORE_HI vref_hi inp_hi inn_hi outp_hi outn_hi aen_hi code5 low low low low low
@@ -44,7 +45,7 @@ XLCN_HI ln_hi 0 cap_cmim w=15u l=15u
 
 * copy started from VSS at code 32
 XBEN_LO aen_lo en_src vddb 0 sg13g2_buf_1
-RREF_LO vrefs vref_lo 1k
+RREF_LO vrefs vref_lo {rvref}
 RINP_LO cmo inp_lo 200
 RINN_LO cmo inn_lo 200
 XCORE_LO vref_lo inp_lo inn_lo outp_lo outn_lo aen_lo code5 low low low low low

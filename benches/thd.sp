@@ -15,9 +15,10 @@
 VDD vdd 0 pwl(0 0 20n {vdd})
 VDDB vddb 0 pwl(0 0 20n {vdd})
 
-* reference through 1 kOhm
+* reference through its source resistance, rvref
 VREFS vrefs 0 pwl(0 0 20n 1.0)
-RREF vrefs vref 1k
+.param rvref=1k
+RREF vrefs vref {rvref}
 
 * 200 mVpp differential tone at 0.70 V, 200 Ohm a side
 VINP inps 0 sin(0.70 0.05 {ftone})

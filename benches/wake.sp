@@ -13,9 +13,10 @@ wake bench: enable and calibrate with a 40 MHz tone applied, then a DC step
 VDD vdd 0 pwl(0 0 20n {vdd})
 VDDB vddb 0 pwl(0 0 20n {vdd})
 
-* reference through 1 kOhm
+* reference through its source resistance, rvref
 VREFS vrefs 0 pwl(0 0 20n 1.0)
-RREF vrefs vref 1k
+.param rvref=1k
+RREF vrefs vref {rvref}
 
 * input: a 40 MHz tone of 50 mV peak from the start, so that every code step shows at the output,
 * then +50 mV and -50 mV DC, 200 Ohm a side at 0.70 V

@@ -34,9 +34,12 @@ XKI CLKCB CMP_CLK VDD VSS sg13g2_inv_1
 XKA CLKC CLKCB VDD VSS sg13g2_inv_2
 
 * bias, DAC and ladder
+* The ladder draws its current from VDD through ref_buffer, so the VREF pin carries no DC
+* current and the taps do not depend on the reference's source resistance.
 XBIAS IREF ENA ENB VDD VSS cgm_bias
 XDAC IREF C5 C4 C3 C2 C1 C0 VBN VBP VBC ENA ENB VDD VSS tail_dac
-XLAD VREF VCM VTP VTN VIP VIN ENA ENB VDD VSS ref_ladder
+XRBUF VREF VLAD VLAD ENA ENB VDD VSS ref_buffer
+XLAD VLAD VCM VTP VTN VIP VIN ENA ENB VDD VSS ref_ladder
 
 * filter
 XFLT INP INN OUTP OUTN VCM VBN VBP VBC ENA ENB VDD VSS filter
@@ -51,4 +54,5 @@ XWBN VBN VSS cparasitic c=50f
 XWBP VBP VSS cparasitic c=50f
 XWBC VBC VSS cparasitic c=50f
 XWCM VCM VSS cparasitic c=50f
+XWLD VLAD VSS cparasitic c=20f
 .ends core

@@ -2,15 +2,15 @@
 
 .subckt ref_ladder VREF VCM VTP VTN VIP VIN EN ENB VDD VSS
 
-* top segment, trims VCM to 0.70 V with the bench's 1 kOhm at VREF
-* Units are 2 um wide, so the string draws about 70 uA from VREF and VCM settles from either
-* rail in about half the time of 1 um units. The 1 kOhm then drops twice as much, which
-* the shorter top segment takes up.
-XRTOP VREF NT0 VSS rppd w=2u l=2u b=0
-XRT1 NT0 NT1 VSS rppd w=2u l=2u b=0
-XRT2 NT1 NT2 VSS rppd w=2u l=2u b=0
-XRT3 NT2 NT3 VSS rppd w=2u l=2u b=0
-XRT4 NT3 VTP VSS rppd w=2u l=1.75u b=0
+* top segment, trims VCM to 0.70 V with VREF driven by ref_buffer
+* Units are 2 um wide, so the string draws about 70 uA and VCM settles from either rail in
+* about half the time of 1 um units. ref_buffer supplies that current from VDD, so no source
+* resistance drops it and the top segment is trimmed for none.
+XRTOP VREF NT0 VSS rppd w=2u l=3.45u b=0
+XRT1 NT0 NT1 VSS rppd w=2u l=3.45u b=0
+XRT2 NT1 NT2 VSS rppd w=2u l=3.45u b=0
+XRT3 NT2 NT3 VSS rppd w=2u l=3.45u b=0
+XRT4 NT3 VTP VSS rppd w=2u l=3.45u b=0
 
 * threshold and input taps, 4:2:2:4 units so VTP-VTN = 3 (VIP-VIN)
 * At a ratio of 3 the replica's droop through the cell's finite gain is half of what it was at 6,

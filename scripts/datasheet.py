@@ -23,9 +23,10 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Benches by what they simulate
 WHOLE_CIRCUIT = {"ac", "wake", "thd", "thd_low_code", "powerdown", "startup", "cmfb"}
-CELLS = ("gm_cell", "ref_ladder", "strongarm", "cmp_front", "tail_dac", "cgm_bias")
-BLOCKS = {"comparator": ("ref_ladder", "cmp_front", "strongarm"), "bias_startup": ("cgm_bias",),
-          "reset_residue": ("gm_cell", "ref_ladder", "tail_dac")}
+CELLS = ("gm_cell", "ref_ladder", "strongarm", "cmp_front", "tail_dac", "cgm_bias", "ref_buffer")
+BLOCKS = {"comparator": ("ref_ladder", "cmp_front", "strongarm", "ref_buffer"), "bias_startup": ("cgm_bias",),
+          "reset_residue": ("gm_cell", "ref_ladder", "tail_dac", "ref_buffer"),
+          "ref_buffer_loop": ("ref_ladder", "ref_buffer")}
 OTHER_SOURCES = {
     "model": "Verilog-A model",
     "logic": "RTL in Icarus, and ngspice with the model",

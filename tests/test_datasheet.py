@@ -186,6 +186,7 @@ def test_sources_name_every_extracted_cell():
     assert datasheet.source("comparator", drawn) == "extracted ref_ladder and strongarm, other blocks schematic"
     assert datasheet.source("bias_startup", drawn) == "schematic"
     assert datasheet.source("reset_residue", {"gm_cell"}) == "extracted gm_cell, other blocks schematic"
+    assert datasheet.source("ref_buffer_loop", drawn) == "extracted ref_ladder, other blocks schematic"
 
 
 
