@@ -5,7 +5,8 @@ The plan was reviewed before design work. Concrete cases were worked through it 
 and only faults that a failing case showed were kept. Entries 1 to 11 come from the first review and
 entry 12 from a second one. Entries 13 to 17 come from a review of the work that followed the first
 transistor run, entries 18 to 27 from the findings of that run itself, entry 28 from a later mismatch run, and
-entries 29 to 33 from a review of the landed design after the drawn cell. The table keeps each fault with its
+entries 29 to 33 from a review of the landed design after the drawn cell, and entry 34 from a reading of the
+ladder's trim. The table keeps each fault with its
 failing case, its severity, the fix that the design carries, and the signoff row or bench that covers it.
 Rows are named as in ``signoff/majolica.toml`` and ``signoff/majolica.limits.toml``. A row that is still
 open stands in ``signoff/pending``.
@@ -250,3 +251,12 @@ open stands in ``signoff/pending``.
        not modelled, and THD is not compared at the same code (doc/notes/model_agreement.md).
      - ``model_agreement``, ``model_filter_agreement`` and ``model_replica_agreement`` (open), open item
        ``model_thd_same_code``
+   * - 34
+     - ref_ladder's top segment was trimmed with the benches' 1 kOhm in series with VREF, and the string
+       drew about 70 uA through it. From an ideal source VCM rose from 0.700 V to 0.753 V, and the wake
+       bench at slow_hot calibrated higher and read a gain at 40 MHz above the ``function`` row's limit.
+     - serious
+     - ref_buffer copies VREF onto the top of the string and supplies its current from VDD, and the top
+       segment is trimmed for no source resistance. VREF is specified from 0 to 1 kOhm
+       (doc/notes/vcm_source_resistance.md).
+     - ``ref_buffer_phase_margin``, ``make vref-source`` (whole-circuit rows at 0 and 1 kOhm)

@@ -15,7 +15,8 @@ period of the 32 MHz clock. The cutoff then follows from capacitor ratios, a res
  +-v-----------+  VBN VBP VBC   +------------v----v-----v-----+
  | cgm_bias    |--------+------>|  cal_sar (SystemVerilog)    |--> DONE, CODE[5:0]
  | tail_dac    |<--CODE[5:0]----|  sync, settle, 6 x SAR step |
- | ref_ladder  |        |       +--+------+------+-------^----+
+ | ref_buffer  |        |       +--+------+------+-------^----+
+ | ref_ladder  |        |          |      |       |      |
  +------+------+        |          |AEN   |REP_*  |CMP_* | CMP
         | VCM           v          v      v       v      |
  INP -->[ biquad 1 ]-->[ biquad 2 ]--> OUTP/OUTN  +-------+----+
@@ -103,7 +104,7 @@ Figures from signoff run signoff/majolica.toml in .ci/run on a clean clone of co
 |---|---|---|
 | INP, INN | analog in | differential input, common mode 0.70 V |
 | OUTP, OUTN | analog out | differential output, common mode 0.70 V, drives one gm_cell input |
-| VREF | analog in | 1.0 V reference |
+| VREF | analog in | 1.0 V reference, source resistance 0 to 1 kOhm; ref_buffer draws no DC current from it while EN is high |
 | CLK | digital in | 32 MHz reference clock |
 | EN | digital in | enable; low powers every analog block down at once |
 | RST_N | digital in | asynchronous reset of the calibration logic, active low |

@@ -19,7 +19,8 @@ written by `scripts/datasheet.py` (`make datasheet`) and the curves by `scripts/
  +-v-----------+  VBN VBP VBC   +------------v----v-----v-----+
  | cgm_bias    |--------+------>|  cal_sar (SystemVerilog)    |--> DONE, CODE[5:0]
  | tail_dac    |<--CODE[5:0]----|  sync, settle, 6 x SAR step |
- | ref_ladder  |        |       +--+------+------+-------^----+
+ | ref_buffer  |        |       +--+------+------+-------^----+
+ | ref_ladder  |        |          |      |       |      |
  +------+------+        |          |AEN   |REP_*  |CMP_* | CMP
         | VCM           v          v      v       v      |
  INP -->[ biquad 1 ]-->[ biquad 2 ]--> OUTP/OUTN  +-------+----+
@@ -32,8 +33,9 @@ written by `scripts/datasheet.py` (`make datasheet`) and the curves by `scripts/
 ```
 
 cgm_bias is a constant-gm bias, so the cell's Gm follows 1/R at a fixed code. tail_dac is a cascoded
-binary 6-bit DAC that sets the tail current of every cell, and ref_ladder is an rppd string from VREF
-that gives the common mode VCM and the calibration's threshold and input taps. The replica is one more
+binary 6-bit DAC that sets the tail current of every cell, and ref_ladder is an rppd string that gives
+the common mode VCM and the calibration's threshold and input taps. ref_buffer copies VREF onto the top
+of the string and supplies the string's current from VDD. The replica is one more
 gm_cell that integrates onto C_R during calibration, and cmp_front with a StrongARM latch compares its
 output with the threshold.
 
@@ -43,7 +45,7 @@ output with the threshold.
 |---|---|---|
 | INP, INN | analog in | differential input, common mode 0.70 V |
 | OUTP, OUTN | analog out | differential output, common mode 0.70 V, drives one gm_cell input |
-| VREF | analog in | 1.0 V reference |
+| VREF | analog in | 1.0 V reference, source resistance 0 to 1 kOhm; ref_buffer draws no DC current from it while EN is high |
 | CLK | digital in | 32 MHz reference clock |
 | EN | digital in | enable; low powers every analog block down at once |
 | RST_N | digital in | asynchronous reset of the calibration logic, active low |
@@ -71,7 +73,7 @@ the temperature or the supply changed as shown.
 
 | Signal | Requirement |
 |---|---|
-| VREF | 1.0 V. ref_ladder draws about 70 uA from it. The testbenches drive it through 1 kOhm, and the ladder's top segment is trimmed for that source resistance to place VCM at 0.70 V. |
+| VREF | 1.0 V from a source resistance of 0 to 1 kOhm. While EN is high only the gate of ref_buffer's input pair loads it (under 0.1 nA), so VCM and the taps do not move with the source resistance. While EN is low it charges the ladder's tap capacitors through the power-down switch and carries about 0.1 uA of leakage. The testbenches drive it through 1 kOhm, and `make vref-source` runs the whole-circuit rows at 0 and 1 kOhm. |
 | CLK | 32 MHz (31.25 ns period). The calibrated cutoff is proportional to the clock frequency. The testbenches use 100 ps edges into a kit buffer. |
 | EN | Rises to start a wake and stays high while the filter is in use. The testbenches use 100 ps edges into a kit buffer. |
 | RST_N | Released (high) before EN rises. In the testbenches it is released 30 ns before EN. |
