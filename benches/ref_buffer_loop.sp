@@ -21,10 +21,14 @@ set num_threads=1
 op
 let vlad_v = v(vlad)
 let vcm_v = v(vcm)
+let vthr_mv = 1000*(v(vtp) - v(vtn))
 let idd_ua = -1e6*i(vdd)
+let iref_na = -1e9*i(vrefs)
 echo "vlad_v = $&vlad_v"
 echo "vcm_v = $&vcm_v"
+echo "vthr_mv = $&vthr_mv"
 echo "idd_ua = $&idd_ua"
+echo "iref_na = $&iref_na"
 
 * loop gain, unity-gain frequency and phase margin
 ac dec 40 1k 1g
