@@ -40,8 +40,11 @@ it is the 7684 um2 of MIM of the five capacitors.
 ## Sign-off
 
 signoff/ref_ladder.toml holds the five corners of the specification and one row on the block alone.
-benches/ref_ladder_taps.sp feeds VREF = 1.0 V through 1 kOhm, enables the foot switch and prints V_thr,
-V_in, VCM and the error of V_thr/V_in against 3. The [[cell]] asks for `parasitics = "rc"`, so the
+benches/ref_ladder_taps.sp feeds VREF = 1.0 V through rvref (1 kOhm unless a corner or `--at` sets it),
+enables the foot switch and prints V_thr, V_in, VCM and the error of V_thr/V_in against 3. In the IP
+ref_buffer drives the top of the string with no source resistance (doc/notes/vcm_source_resistance.md),
+so `--at rvref=0` gives the IP's tap voltages, and the default 1 kOhm places VCM near 0.655 V. The ratio
+does not depend on it. The [[cell]] asks for `parasitics = "rc"`, so the
 extracted netlist holds the wiring resistance that the string current flows through.
 
 | Row | Limit | Statistic |
@@ -53,24 +56,28 @@ of it (a cell sigma of 0.5%, 2.3 times in the cutoff), and the comparator offset
 against 252 mV). The MIM ratios of C_R against the filter's capacitors add well under 0.1%. That leaves
 1.64% in quadrature, of which the ladder is held to 1.2%.
 
-`signoff run -j 2 signoff/ref_ladder.toml` ended in SIGNOFF PASS (build/signoff/ref_ladder):
+`signoff run -j 1 signoff/ref_ladder.toml` ended in SIGNOFF PASS (build/signoff/ref_ladder):
 
 | Check | Result |
 |---|---|
 | drc | no violation of the kit's KLayout deck |
 | lvs | 50 devices and 10 ports match (the four dummies are dropped as shorted) |
-| pex | 164 fF and 272 resistors of wiring |
-| tap_ratio | 3 sigma values from -0.82% to 1.05%, worst 1.05% at slow_hot |
+| pex | 168 fF and 272 resistors of wiring |
+| tap_ratio | 3 sigma values from -1.04% to 0.95%, worst -1.04% at slow_hot |
 
-The sigma of the ratio is 0.30% to 0.31% over the corners on the extracted netlist (`signoff sim
-signoff/ref_ladder.toml taps --samples 30`, run folder build/signoff/ref_ladder.sim.taps). On the
-schematic it is 0.36% at typ, 3 sigma from -1.08% to 1.05% (`signoff sim signoff/ref_ladder.toml taps
---schematic --corner typ --samples 30`). The two draw different samples, because the extracted netlist
-numbers its devices in another order. Almost all of it is the kit's rppd mismatch of 2 um by 2 um units,
-which the layout can not reduce. Without mismatch the ratio is exact on the schematic and 0.04% high on
-the extracted netlist at every corner (`signoff sim signoff/ref_ladder.toml taps --samples 0`), which is
-the difference in track length between the segments. The same run puts V_thr at 253.4 mV at typ
-against 252.2 mV on the schematic, because each matched unit carries its two Via1 arrays and stubs.
+That run is of the top segment of five 3.45 um units, trimmed for ref_buffer. With the earlier top
+segment, trimmed for 1 kOhm at VREF, the same run read 164 fF of wiring and 3 sigma values from -0.82%
+to 1.05%. The extracted netlist numbers its devices anew after such a change, so the 30 samples are
+other draws. Their sigma is now 0.32% to 0.33% over the corners (a sixth of the distance between the two 3 sigma values).
+
+On the schematic the sigma was 0.36% at typ, 3 sigma from -1.08% to 1.05% (`signoff sim
+signoff/ref_ladder.toml taps --schematic --corner typ --samples 30`, earlier top segment), and the
+schematic and the extracted netlist draw different samples too. Almost all of it is the kit's rppd
+mismatch of 2 um by 2 um units, which the layout can not reduce. Without mismatch the ratio is exact on
+the schematic and 0.036% to 0.043% high on the extracted netlist over the corners (`signoff sim
+signoff/ref_ladder.toml taps --samples 0 --at rvref=0`), which is the difference in track length between
+the segments. The same run puts V_thr at 253.9 mV at typ against 252.8 mV on the schematic, because each
+matched unit carries its two Via1 arrays and stubs, and VCM at 0.7012 V against 0.7011 V.
 
 ## The salicide blocks of neighbouring units were too close
 
