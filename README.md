@@ -159,7 +159,7 @@ Every filter slot and the replica simulate the drawn cell: `make layout` extract
 whole-circuit figure therefore comes from the extracted gm_cell with the schematics of the other blocks.
 ref_ladder is drawn by `scripts/draw_ref_ladder.py` (`make layout`) with its 12 tap units in common centroid, and signed off in `signoff/ref_ladder.toml`: KLayout DRC, LVS, extraction with wiring resistance, and the tap ratio under mismatch at the five corners (doc/notes/ref_ladder_layout.md). Its extracted netlist, with the wiring resistance, stands in every whole-circuit bench too.
 strongarm is drawn by `scripts/draw_strongarm.py` (`make layout`) with its pairs as cross-coupled quads and the kit's standard cells placed from the kit's GDS, and signed off in `signoff/strongarm.toml` on its decision time at the five corners (doc/notes/strongarm_layout.md, doc/strongarm_layout.png). Its extracted netlist stands in every whole-circuit bench and the comparator bench.
-signoff labels these figures "on the schematic" because cmp_front, tail_dac and cgm_bias are not drawn. The 20 fF node
+signoff labels these figures "on the schematic" because cmp_front, tail_dac, cgm_bias and ref_buffer are not drawn. The 20 fF node
 estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
 `signoff/pending` lists every row that is still missed, with its reason.
 
@@ -210,12 +210,14 @@ nothing and only writes "LVS not supported on this platform". Its KLayout DRC is
 
 ## Studies
 
-Four studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
+Five studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
 calibrates 12 mismatch samples at slow_hot, fast_cold and fast_hot. `make level-sweep` sweeps the model's
 input level, and `make gain-sweep` divides the model cell's gain in steps and records the cutoff that
-calibration would reach. Their results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md,
-doc/notes/level_sweep.md and doc/notes/droop_against_loss.md.
+calibration would reach. `make vref-source` runs the ac, wake, thd and startup benches at typ and
+slow_hot with 0 and 1 kOhm at VREF (studies/vref_source.toml). Their results go into
+doc/notes/corner_crossings.md, doc/notes/matching_corners.md, doc/notes/level_sweep.md,
+doc/notes/droop_against_loss.md and doc/notes/vcm_source_resistance.md.
 
 ## Layout of the repository
 
