@@ -14,6 +14,7 @@ VDDB vddb 0 {vdd}
 
 * reference and input at rest, one set of resistors a copy
 VREFS vrefs 0 1.0
+.param rvref=1k
 VCMO cmo 0 0.70
 
 * enable through kit buffers, 100 ps edges
@@ -28,7 +29,6 @@ VC5 code5 0 {vdd}
 
 * copy started from VDD at code 32
 XBEN_HI aen_hi en_src vddb 0 sg13g2_buf_1
-.param rvref=1k
 RREF_HI vrefs vref_hi {rvref}
 RINP_HI cmo inp_hi 200
 RINN_HI cmo inn_hi 200
