@@ -93,14 +93,22 @@ the slow_hot corners of the study as well.
 
 ## Sign-off runs
 
-| Run | Result | Before the buffer (README results, or the ladder's sign-off note) |
+The runs below used the default 1 kOhm at VREF. The column before the buffer is the same command on
+commit caf58b3 with the source-resistance parameter added to its benches, except for the ladder's
+sign-off, which is quoted from doc/notes/ref_ladder_layout.md.
+
+| Run | With ref_buffer | Before the buffer |
 |---|---|---|
 | `signoff run signoff/ref_ladder.toml` | SIGNOFF PASS, tap_ratio 3 sigma from -1.04% to 0.95%, worst at slow_hot | SIGNOFF PASS, -0.82% to 1.05% |
-| `signoff sim signoff/majolica.toml ac --corner typ --samples 0` | code 20, 38.382 MHz | code 20, 38.38 MHz |
-| `signoff sim signoff/majolica.toml startup --corner fast_hot,slow_cold --samples 0` | 0.302 us at fast_hot, 0.327 us at slow_cold | 0.302 us at fast_hot |
-| `signoff sim signoff/majolica.toml powerdown --samples 0` | 1.324 uA at fast_cold, 85 C, of which 1.230 uA from VDD and 0.094 uA from VREF | 1.319 uA |
-| `signoff sim signoff/majolica.toml ref_buffer_loop --samples 0` | phase margin 77.7 to 82.2 degrees | |
+| `signoff sim signoff/majolica.toml ac --corner typ --samples 0` | code 20, 38.382 MHz | code 20, 38.376 MHz |
+| `signoff sim signoff/majolica.toml startup --corner fast_hot,slow_cold --samples 0` | 0.302 us at fast_hot, 0.327 us at slow_cold | 0.302 us, 0.329 us |
+| `signoff sim signoff/majolica.toml powerdown --samples 0` (fast_cold at 85 C) | 1.324 uA, of which 1.230 uA from VDD and 0.094 uA from VREF | 1.319 uA, 1.040 uA from VDD and 0.280 uA from VREF |
+| `signoff sim signoff/majolica.toml model --corner typ --samples 0` | model_agreement 1.22%, replica 1.99%, filter 0.62% | 1.23%, 1.99%, 0.61% |
 | `signoff sim signoff/majolica.toml comparator reset_residue --corner typ --samples 0` | offset 0.065 mV, memory 0.01 mV, residue 0.0001 mV | |
+| `signoff sim signoff/majolica.toml ref_buffer_loop --samples 0` | phase margin 77.7 to 82.2 degrees | |
+
+The active current at typ (wake bench) rises from 2.488 to 2.580 mA against the 3 mA row: 72 uA is the
+string's current, which VDD now supplies in place of VREF, and 21 uA is the amplifier's.
 
 The drawn ladder keeps its size (127.2 um by 101.4 um), because the longer top units fit in the lower
 row's height. The 30-sample draws differ from those before the change, since the extracted netlist numbers
