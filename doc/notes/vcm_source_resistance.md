@@ -45,7 +45,7 @@ rvref=...`, schematic blocks with the extracted cell, ladder and latch).
 
 | Fix | What it costs | Outcome |
 |---|---|---|
-| A string of higher resistance, trimmed at 500 Ohm | VCM moves by about 0.7 V times the string current times the source resistance. To stay within +-5 mV over 0 to 1 kOhm the string may draw about 14 uA, five times its present resistance. A deck of the ladder alone with units of twice the present resistance settled VCM to 1% in 351 ns at slow_hot, against 176 ns with the present units and a startup row of 0.4 us for the whole circuit (doc/notes/startup_code32.md). VTP sees about 2 kOhm and 3.5 pF during cmp_front's reset, 7 ns, so two periods leave nothing of the charge kick; five times the resistance leaves about a sixth of it (estimate, not simulated). Larger tap capacitors would slow the start-up further. | rejected |
+| A string of higher resistance, trimmed at 500 Ohm | VCM moves by about 0.7 V times the string current times the source resistance. To stay within +-5 mV over 0 to 1 kOhm the string may draw about 14 uA, five times its present resistance. A deck of the ladder alone with units of twice the present resistance settled VCM to 1% in 351 ns at slow_hot, against 176 ns with the present units and a startup row of 0.4 us for the whole circuit (doc/notes/startup_code32.md). VTP sees about 2 kOhm and 3.5 pF during cmp_front's reset, 7 ns, so the two periods of reset leave well under 0.1% of the charge kick; five times the resistance leaves about a sixth of it (estimate, not simulated). Larger tap capacitors would slow the start-up further. | rejected |
 | A buffer on VCM alone | Holds VCM against the replica's reset charge and at wake, but the string still draws its current through the source resistance, so V_thr, V_in and the common modes of the replica's input and of cmp_front's threshold still move by 7.7% over 0 to 1 kOhm. Combined with a string of higher resistance it leaves the four calibration taps with the kick recovery above. | rejected |
 | A fixed source resistance in the pin table | Nothing on the chip, but VCM then depends on a resistor outside the IP that does not track rppd, and the top segment stays trimmed for one value. | rejected |
 | A buffer on VREF (ref_buffer) | The string's current moves from VREF to VDD and the amplifier adds about 20 uA, so the active current at typ rises by 0.09 mA. A feedback loop with its own phase-margin row. 1 pF of MIM and a 128 um pass device. The buffer's offset and loop gain scale every tap alike, which moves VCM by a few millivolts over the corners but not V_thr/V_in. VREF must stay about 0.14 V below VDD. | chosen |
@@ -84,7 +84,8 @@ the buffer, with the source-resistance parameter added to its benches.
 | slow_hot | buffer | 0 | 44 | 40.250 MHz | 2.08% | 21.85 nV/rtHz | -54.35 dB | 1.500 us | -2.970 dB | 252.3 mV | 4.047 mA | 0.334 us |
 | slow_hot | buffer | 1 kOhm | 44 | 40.250 MHz | 2.08% | 21.85 nV/rtHz | -54.35 dB | 1.500 us | -2.970 dB | 252.3 mV | 4.047 mA | 0.334 us |
 
-With the buffer every figure but the start-up is the same at both ends. The start-up differs by under
+With the buffer every figure but the start-up is the same at both ends, and the wake bench at slow_hot with
+500 Ohm (`--at rvref=500`) gave the same code 44, -2.970 dB and 4.047 mA. The start-up differs by under
 1 ns, because in power-down the taps charge to VREF through the source resistance and the power-down
 switch. Before the buffer, 0 Ohm at slow_hot missed the cutoff row (43.26 MHz against 42.4 MHz) and the
 function row. The target ends in an error, because signoff also judges the open rows cutoff_centre and
@@ -107,8 +108,8 @@ sign-off, which is quoted from doc/notes/ref_ladder_layout.md.
 | `signoff sim signoff/majolica.toml comparator reset_residue --corner typ --samples 0` | offset 0.065 mV, memory 0.01 mV, residue 0.0001 mV | |
 | `signoff sim signoff/majolica.toml ref_buffer_loop --samples 0` | phase margin 77.7 to 82.2 degrees | |
 
-The active current at typ (wake bench) rises from 2.488 to 2.580 mA against the 3 mA row: 72 uA is the
-string's current, which VDD now supplies in place of VREF, and 21 uA is the amplifier's.
+The active current at typ (wake bench) rises from 2.488 to 2.580 mA against the 3 mA row: about 72 uA is the
+string's current, which VDD now supplies in place of VREF, and about 20 uA is the amplifier's.
 
 The drawn ladder keeps its size (127.2 um by 101.4 um), because the longer top units fit in the lower
 row's height. The 30-sample draws differ from those before the change, since the extracted netlist numbers
