@@ -106,6 +106,7 @@ sign-off, which is quoted from doc/notes/ref_ladder_layout.md.
 | `signoff sim signoff/majolica.toml powerdown --samples 0` (fast_cold at 85 C) | 1.324 uA, of which 1.230 uA from VDD and 0.094 uA from VREF | 1.319 uA, 1.040 uA from VDD and 0.280 uA from VREF |
 | `signoff sim signoff/majolica.toml model --corner typ --samples 0` | model_agreement 1.22%, replica 1.99%, filter 0.62% | 1.23%, 1.99%, 0.61% |
 | `signoff sim signoff/majolica.toml comparator reset_residue --corner typ --samples 0` | offset 0.065 mV, memory 0.01 mV, residue 0.0001 mV | |
+| `signoff sim signoff/majolica.toml comparator --corner slow_hot,slow_cold --samples 0` | offset 0.259 and 0.157 mV, memory 0.042 and 0.045 mV | 0.275 mV at slow_hot (README results) |
 | `signoff sim signoff/majolica.toml ref_buffer_loop --samples 0` | phase margin 77.7 to 82.2 degrees | |
 
 The active current at typ (wake bench) rises from 2.488 to 2.580 mA against the 3 mA row: about 72 uA is the
