@@ -67,11 +67,12 @@ clean:
 	rm -rf build
 
 # Studies too long for CI; results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md,
-# doc/notes/level_sweep.md, doc/notes/droop_against_loss.md and doc/notes/load_mode.md
+# doc/notes/level_sweep.md, doc/notes/droop_against_loss.md, doc/notes/load_mode.md and
+# doc/notes/vcm_source_resistance.md
 JOBS ?= 8
 CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
 
-.PHONY: crossings matching level-sweep gain-sweep load-paths
+.PHONY: crossings matching level-sweep gain-sweep load-paths vref-source
 
 # Run the short benches and the ac bench at the crossings of the specification's ranges
 crossings: all
@@ -96,6 +97,13 @@ gain-sweep: all
 load-paths: all
 	signoff sim studies/load_paths.toml wake_load_at wake_load_below --corner typ,slow_hot,slow_cold,fast_cold,fast_hot \
 		--samples 0 -j $(JOBS) --out build/studies/load_paths
+
+# Run the whole-circuit rows with 0 and 1 kOhm at VREF, the ends of the pin's source-resistance range
+VREF_SOURCE := typ_vref_0,typ_vref_1k,slow_hot_vref_0,slow_hot_vref_1k
+
+vref-source: all
+	signoff sim studies/vref_source.toml ac wake thd startup --corner $(VREF_SOURCE) \
+		--samples 0 -j $(JOBS) --out build/studies/vref_source
 
 # Calibrate 12 mismatch samples at the highest-code corner and at the fast corners, which bound the cutoff
 matching: all

@@ -1,4 +1,6 @@
 thd bench: a 4 MHz tone through the filter after a wake from the calibrated code
+* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
+.param rvref=1k
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/biquad.sp
@@ -18,9 +20,9 @@ thd bench: a 4 MHz tone through the filter after a wake from the calibrated code
 VDD vdd 0 pwl(0 0 20n {vdd})
 VDDB vddb 0 pwl(0 0 20n {vdd})
 
-* reference through 1 kOhm
+* reference through its source resistance, rvref
 VREFS vrefs 0 pwl(0 0 20n 1.0)
-RREF vrefs vref 1k
+RREF vrefs vref {rvref}
 
 * 200 mVpp differential tone at 0.70 V, 200 Ohm a side
 VINP inps 0 sin(0.70 0.05 {ftone})

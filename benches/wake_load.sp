@@ -1,4 +1,6 @@
 wake from a loaded code: enable with LOAD high and CODE_IN from the calibration, with a 40 MHz tone
+* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
+.param rvref=1k
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/biquad.sp
@@ -16,9 +18,9 @@ wake from a loaded code: enable with LOAD high and CODE_IN from the calibration,
 VDD vdd 0 pwl(0 0 20n {vdd})
 VDDB vddb 0 pwl(0 0 20n {vdd})
 
-* reference through 1 kOhm
+* reference through its source resistance, rvref
 VREFS vrefs 0 pwl(0 0 20n 1.0)
-RREF vrefs vref 1k
+RREF vrefs vref {rvref}
 
 * input: the wake bench's 40 MHz tone of 50 mV peak from the start, then +50 mV and -50 mV DC,
 * 200 Ohm a side at 0.70 V

@@ -251,12 +251,14 @@ open stands in ``signoff/pending``.
      - ``model_agreement``, ``model_filter_agreement`` and ``model_replica_agreement`` (open), open item
        ``model_thd_same_code``
    * - 34
-     - ref_ladder's top segment set VCM to 0.70 V with the benches' 1 kOhm in series with VREF. From an
-       ideal source VCM rose to 0.754 V, and slow_hot then calibrated to code 52 and read -2.30 dB at
-       40 MHz, above the function row's -2.65 dB.
+     - ref_ladder's top segment was trimmed with the benches' 1 kOhm in series with VREF, and the string
+       drew about 70 uA through it. From an ideal source VCM rose from 0.700 V to 0.753 V, and the wake
+       bench at slow_hot calibrated higher and read a gain at 40 MHz above the ``function`` row's limit.
      - serious
-     - Open (vcm_source_resistance in ``signoff/pending``).
-     - open item ``vcm_source_resistance``
+     - ref_buffer copies VREF onto the top of the string and supplies its current from VDD, and the top
+       segment is trimmed for no source resistance. VREF is specified from 0 to 1 kOhm
+       (doc/notes/vcm_source_resistance.md).
+     - ``ref_buffer_phase_margin``, ``make vref-source`` (whole-circuit rows at 0 and 1 kOhm)
    * - 35
      - Statements that the files did not support: an open item tied the fast, hot failure to VBC at
        0.77 V, a note called slow_cold the highest-code corner, the README's table called figures of the

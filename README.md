@@ -15,7 +15,8 @@ period of the 32 MHz clock. The cutoff then follows from capacitor ratios, a res
  +-v-----------+  VBN VBP VBC   +----v----v----v------v-----v-+
  | cgm_bias    |--------+------>|  cal_sar (SystemVerilog)    |--> DONE, CODE[5:0]
  | tail_dac    |<--CODE[5:0]----|  sync, settle, SAR or track |
- | ref_ladder  |        |       +--+------+------+-------^----+
+ | ref_buffer  |        |       +--+------+------+-------^----+
+ | ref_ladder  |        |          |      |       |      |
  +------+------+        |          |AEN   |REP_*  |CMP_* | CMP
         | VCM           v          v      v       v      |
  INP -->[ biquad 1 ]-->[ biquad 2 ]--> OUTP/OUTN  +-------+----+
@@ -126,7 +127,7 @@ Figures from signoff run signoff/majolica.toml in .ci/run on a clean clone of co
 |---|---|---|
 | INP, INN | analog in | differential input, common mode 0.70 V |
 | OUTP, OUTN | analog out | differential output, common mode 0.70 V, drives one gm_cell input |
-| VREF | analog in | 1.0 V reference |
+| VREF | analog in | 1.0 V reference, source resistance 0 to 1 kOhm; ref_buffer draws no DC current from it while EN is high |
 | CLK | digital in | 32 MHz reference clock |
 | EN | digital in | enable; low powers every analog block down at once |
 | RST_N | digital in | asynchronous reset of the calibration logic, active low |
@@ -184,7 +185,7 @@ whole-circuit figure therefore comes from the extracted gm_cell with the schemat
 ref_ladder is drawn by `scripts/draw_ref_ladder.py` (`make layout`) with its 12 tap units in common centroid, and signed off in `signoff/ref_ladder.toml`: KLayout DRC, LVS, extraction with wiring resistance, and the tap ratio under mismatch at the five corners (doc/notes/ref_ladder_layout.md). Its extracted netlist, with the wiring resistance, stands in every whole-circuit bench too.
 strongarm is drawn by `scripts/draw_strongarm.py` (`make layout`) with its pairs as cross-coupled quads and the kit's standard cells placed from the kit's GDS, and signed off in `signoff/strongarm.toml` on its decision time at the five corners (doc/notes/strongarm_layout.md, doc/strongarm_layout.png). Its extracted netlist stands in every whole-circuit bench and the comparator bench.
 cmp_front is drawn by `scripts/draw_cmp_front.py` (`make layout`) with its pairs in quads, its loads as mirrored rppd units, its switches and hold capacitors mirrored about the axis and the kit's standard cells placed from the kit's GDS, and signed off in `signoff/cmp_front.toml` on the systematic offset and memory of the extracted comparator at the five corners (doc/notes/cmp_front_layout.md, doc/cmp_front_layout.png). Its extracted netlist stands in every whole-circuit bench and the comparator bench.
-signoff labels these figures "on the schematic" because tail_dac and cgm_bias are not drawn. The 20 fF node
+signoff labels these figures "on the schematic" because tail_dac, cgm_bias and ref_buffer are not drawn. The 20 fF node
 estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
 `signoff/pending` lists every row that is still missed, with its reason.
 
@@ -235,14 +236,15 @@ nothing and only writes "LVS not supported on this platform". Its KLayout DRC is
 
 ## Studies
 
-Five studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
+Six studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
 calibrates 12 mismatch samples at slow_hot, fast_cold and fast_hot. `make level-sweep` sweeps the model's
 input level, and `make gain-sweep` divides the model cell's gain in steps and records the cutoff that
 calibration would reach. `make load-paths` wakes from the calibrated code and the one below it, so that
-both tracking steps run, at the five corners. Their results go into doc/notes/corner_crossings.md,
-doc/notes/matching_corners.md, doc/notes/level_sweep.md, doc/notes/droop_against_loss.md and
-doc/notes/load_mode.md.
+both tracking steps run, at the five corners, and `make vref-source` runs the ac, wake, thd and startup
+benches at typ and slow_hot with 0 and 1 kOhm at VREF (studies/vref_source.toml). Their results go into
+doc/notes/corner_crossings.md, doc/notes/matching_corners.md, doc/notes/level_sweep.md,
+doc/notes/droop_against_loss.md, doc/notes/load_mode.md and doc/notes/vcm_source_resistance.md.
 
 ## Layout of the repository
 
