@@ -72,7 +72,7 @@ clean:
 JOBS ?= 8
 CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
 
-.PHONY: crossings matching level-sweep gain-sweep load-paths vref-source
+.PHONY: crossings matching level-sweep gain-sweep load-paths vref-source thd-same-code
 
 # Run the short benches and the ac bench at the crossings of the specification's ranges
 crossings: all
@@ -92,6 +92,11 @@ gain-sweep: all
 		--samples 0 -j 5 --out build/studies/gain_sweep || status=$$?; \
 	$(PYTHON) scripts/model_bench.py --gather gain_sweep build/studies/gain_sweep build/gain_sweep/gain_sweep.csv \
 		&& exit $$status
+
+# THD of the model filter at the transistors' code beside the thd bench's; results go into doc/notes/level_sweep.md
+thd-same-code: all
+	signoff sim studies/thd_same_code.toml model_same_code thd --corner typ,slow_hot,slow_cold,fast_cold,fast_hot \
+		--samples 0 -j $(JOBS) --out build/studies/thd_same_code
 
 # Wake from the calibrated code and the one below it at the five corners, so that both tracking steps run
 load-paths: all

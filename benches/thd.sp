@@ -1,16 +1,11 @@
-thd bench: a 4 MHz tone through the filter after a wake from the calibrated code
-* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
-.param rvref=1k
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+* thd bench
 .include $ROOT/cells/biquad.sp
 .include $ROOT/cells/filter.sp
 .include $ROOT/cells/replica.sp
 .include $ROOT/cells/core.sp
-.include code_in.inc
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
-.param tclk=31.25n ftone=4meg twindow={2/ftone} tstop=1.40u
+.param tclk=31.25n ftone=4meg twindow={2/ftone} tstop=2.20u
 .csparam twindow={twindow}
 .csparam tstop={tstop}
 
@@ -22,6 +17,7 @@ VDDB vddb 0 pwl(0 0 20n {vdd})
 
 * reference through its source resistance, rvref
 VREFS vrefs 0 pwl(0 0 20n 1.0)
+.param rvref=1k
 RREF vrefs vref {rvref}
 
 * 200 mVpp differential tone at 0.70 V, 200 Ohm a side
@@ -38,26 +34,9 @@ XBCLK clk clk_src vddb 0 sg13g2_buf_2
 XBRST rst_n rst_src vddb 0 sg13g2_buf_1
 XBEN en en_src vddb 0 sg13g2_buf_1
 
-* the calibrated code from the ac bench's calibration, loaded one step above with LOAD high
-* The wake then takes one tracking step and comes back to the calibrated code (rows load_wake_code),
-* and the window starts 0.7 us earlier than after a full search.
-VLOADS loads 0 {vdd}
-VCODEIN5S code_in5s 0 {cin5*vdd}
-VCODEIN4S code_in4s 0 {cin4*vdd}
-VCODEIN3S code_in3s 0 {cin3*vdd}
-VCODEIN2S code_in2s 0 {cin2*vdd}
-VCODEIN1S code_in1s 0 {cin1*vdd}
-VCODEIN0S code_in0s 0 {cin0*vdd}
-XBLOAD load loads vddb 0 sg13g2_buf_1
-XBCODEIN5 code_in5 code_in5s vddb 0 sg13g2_buf_1
-XBCODEIN4 code_in4 code_in4s vddb 0 sg13g2_buf_1
-XBCODEIN3 code_in3 code_in3s vddb 0 sg13g2_buf_1
-XBCODEIN2 code_in2 code_in2s vddb 0 sg13g2_buf_1
-XBCODEIN1 code_in1 code_in1s vddb 0 sg13g2_buf_1
-XBCODEIN0 code_in0 code_in0s vddb 0 sg13g2_buf_1
-
 * cal_sar in d_cosim
 .include $ROOT/benches/cal_sar_cosim.inc
+.include $ROOT/benches/cal_sar_search.inc
 
 * device under test
 XCORE vref inp inn outp outn aen code5 code4 code3 code2 code1 code0

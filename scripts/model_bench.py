@@ -460,6 +460,9 @@ def main(argv=None):
                         help="fit and calibrate the model, then sweep its input level, without the transistors")
     parser.add_argument("--gain-sweep", action="store_true",
                         help="fit and calibrate the model, then divide its cell's gain in steps, without the transistors")
+    parser.add_argument("--same-code", action="store_true",
+                        help="fit the model, calibrate the transistors, then sweep the model's input level at "
+                             "their code")
     parser.add_argument("--gather", nargs=3, metavar=("BENCH", "RUN_ROOT", "CSV"),
                         help="join the CSVs of a sweep bench (level_sweep or gain_sweep) of a signoff sim folder")
     args = parser.parse_args(argv)
@@ -489,7 +492,7 @@ def main(argv=None):
         # stop a model that misses its fit limit before the calibrations, since its agreement would mean
         # nothing; the agreement rows then fail as not measured
         fit_limit = row_limit("model_fit")
-        if errors[worst] > fit_limit and not (args.level_sweep or args.gain_sweep):
+        if errors[worst] > fit_limit and not (args.level_sweep or args.gain_sweep or args.same_code):
             print(f"model_bench: the fit misses the model_fit row's {fit_limit}%, so the model is neither "
                   "calibrated nor compared", flush=True)
             print(f"fit_error_pct = {errors[worst]:.6g}")
@@ -514,6 +517,14 @@ def main(argv=None):
         if args.level_sweep:
             print(f"model_code = {model_code}")
             print(f"model_f3db_mhz = {model_cutoff / 1e6:.6g}")
+            level_sweep(folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+            return 0
+        if args.same_code:
+            print("model_bench: calibrating the transistors", flush=True)
+            _, code = calibrate(folder, header, netlist, vdd)
+            (folder / "code.inc").write_text(code_params(code, calibrated=True))
+            print(f"model_code = {model_code}")
+            print(f"code = {code}")
             level_sweep(folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "unnamed"))
             return 0
         if args.gain_sweep:

@@ -213,3 +213,14 @@ def test_startup_enable_that_never_rises_fails(tmp_path):
     t = np.linspace(0.0, STOP, 101)
     np.savetxt(tmp_path / "startup_hi_aen.txt", np.column_stack((t, np.zeros_like(t))))
     assert run_script("startup_figures.py", tmp_path).returncode != 0
+
+
+# THD bench's code parameter
+
+def test_thd_bench_code_parameter():
+    import thd_bench
+    print("checking the code parameter of the THD deck")
+    assert thd_bench.code_param(37) == ".param code=37\n"
+    for code in (64, -1, 3.5):
+        with pytest.raises(MeasureError):
+            thd_bench.code_param(code)

@@ -1,22 +1,25 @@
-* thd bench at the lowest calibrated code
+thd bench: a 4 MHz tone through the filter held at a code from bench sources
+* source resistance at VREF, ahead of the header so that a corner that sets rvref wins
+.param rvref=1k
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/cells/biquad.sp
 .include $ROOT/cells/filter.sp
 .include $ROOT/cells/replica.sp
 .include $ROOT/cells/core.sp
+.include code.inc
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
 .param tclk=31.25n ftone=4meg twindow={2/ftone} tstop=1.10u
-.param code=4
 .csparam twindow={twindow}
 .csparam tstop={tstop}
 
-* supplies ramp up from zero and the run starts from that state (uic), as in the thd bench
+* supplies ramp up from zero and the run starts from that state (uic), as in the wake bench
 VDD vdd 0 pwl(0 0 20n {vdd})
 VDDB vddb 0 pwl(0 0 20n {vdd})
 
 * reference through its source resistance, rvref
 VREFS vrefs 0 pwl(0 0 20n 1.0)
-.param rvref=1k
 RREF vrefs vref {rvref}
 
 * 200 mVpp differential tone at 0.70 V, 200 Ohm a side
@@ -25,8 +28,8 @@ VINN inns 0 sin(0.70 -0.05 {ftone})
 RINP inps inp 200
 RINN inns inn 200
 
-* code held at the lowest that the calibrated_code row allows, and the replica held in reset, as
-* cal_sar leaves them after DONE, through kit buffers
+* code held from code.inc, and the replica held in reset, as cal_sar leaves them after DONE, through
+* kit buffers
 * The code bits are bench sources, so the filter runs at this code whatever the replica would find.
 VAEN aen_src 0 pwl(0 0 50n 0 50.1n {vdd})
 VC5 c5_src 0 pwl(0 0 50n 0 50.1n {vdd*floor(code/32)})

@@ -65,6 +65,37 @@ varies by about 20% from run to run here. A third run, of commit 716d364 (one sh
 model bench, with the same fits bit for bit), took 1,600 s and 11,092 core-seconds. The budget is therefore not held with margin, and the item
 stands in signoff/pending as ci_time.
 
+**Third round.** Each change below was checked against the figures of the run before at the corner
+named, with `signoff sim` of the bench alone:
+
+- The THD window is two periods of 4 MHz instead of four. In the typical run's waveform, two periods from
+  the same start gave -51.364 dB against -51.365 dB over four, so thd ends at 2.2 us and thd_low_code at
+  1.1 us.
+- The wake bench's tone ends at 1.90 us instead of 2.00 us and its DC steps last 120 ns instead of
+  150 ns. At fast_hot the gain at 40 MHz read -2.676 dB against -2.679 dB and wake_time stayed 1.600 us.
+- The comparator's transients take steps of 2 ns at most. At typ, slow_hot and fast_hot every figure
+  stayed within the 0.02 mV resolution (the memory at slow_hot moved from 0.021 to 0.040 mV, one step),
+  and a run took 52 s instead of 57 s.
+- The model bench runs its comparator search only once the fit has met the model_fit row, so the planted
+  DAC fault no longer runs it at five corners.
+- The ac, model, thd and wake_load benches calibrate the same netlist at the same corner with the same
+  deck, so the first of them runs it and the others read its log (scripts/shared_run.py). The run is
+  keyed by the deck, the header, the netlist without its comment lines, every included file, the
+  compiled logic and ngspice's start-up lines, and it is shared only inside one signoff output folder.
+  At fast_hot the model bench then read exactly the figures of the run before.
+- Two cheaper thd benches were tried and dropped. One woke from the code above the calibrated one with
+  LOAD high, which read within 0.04 dB of the full search, but at fast_hot, once cmp_front was drawn, the
+  load wake came back one code higher (Wake from a loaded code), and the bench would then have measured
+  another code. The other held the calibrated code from bench sources without cal_sar and its clock,
+  and read -44.57 dB at fast_hot against -44.28 dB after the full search, so it left something out. The
+  thd bench keeps the full search. thd_low_code runs its deck through scripts/thd_bench.py.
+- The comparator's rows at the five corners are judged in signoff/cmp_front.toml only, on the same
+  extracted blocks, and no longer a second time in signoff/majolica.toml.
+
+Work was added in the same round: the wake_load bench (a 1.39 us transient at five corners), a logic
+bench of 272 searches instead of 70, the extracted cmp_front in every comparator run (about 20% slower),
+and the configuration of cmp_front with its two planted faults.
+
 ## Cost of one run
 
 `signoff sim` of one bench at one corner in the first round, with other runs on the machine at the same time:
