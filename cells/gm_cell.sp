@@ -31,9 +31,12 @@ XT3A XB VBN T3 VSS sg13_lv_nmos w=19.2u l=0.5u ng=20
 XT3B T3 VBN VSS VSS sg13_lv_nmos w=19.2u l=0.5u ng=20
 
 * cascodes
-* gm/ID 17, fT 4 GHz; wide for a low VDSAT, so the pair drains sit higher
-XC1 OUTN VBC DN VSS sg13_lv_nmos w=39u l=0.3u ng=13
-XC2 OUTP VBC DP VSS sg13_lv_nmos w=39u l=0.3u ng=13
+* gm/ID 22 at typ. They are three times the width that gain alone needs, so their VGS is about
+* 45 mV lower and the pair drains sit higher. The outer pairs then keep their drain voltage at
+* fast_hot, where the cell's excess phase follows their margin and not the cascodes' (note The
+* fast_hot corner, Attempts at the group delay).
+XC1 OUTN VBC DN VSS sg13_lv_nmos w=117u l=0.3u ng=39
+XC2 OUTP VBC DP VSS sg13_lv_nmos w=117u l=0.3u ng=39
 
 * code-tracking loads, about 75% of the side current
 * gm/ID 10; L 2 um gives about 5 uS a side at typ

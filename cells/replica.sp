@@ -10,7 +10,7 @@ XCELL GIP GIN CELLP CELLN CMSP CMSN VCM VBN VBP VBC EN ENB VDD VSS gm_cell
 * across the uncrossing. The cell outputs see equal caps on a dummy load in every phase where
 * neither crossing is closed (reset, comparison, after DONE), so the common-mode loop always has
 * its dominant pole.
-XCR OUTP OUTN cap_cmim w=56.87u l=56.87u ; 4.85 pF, 5.2 pF with the caps to VSS, the 58 fF cell output and the switches (scripts/filter_caps.py)
+XCR OUTP OUTN cap_cmim w=56.67u l=56.67u ; 4.82 pF, 5.2 pF with the caps to VSS, the 93 fF cell output and the switches (scripts/filter_caps.py)
 XCMP OUTP VSS cap_cmim w=18u l=18u ; 0.5 pF a side, the ratio of a filter node
 XCMN OUTN VSS cap_cmim w=18u l=18u
 XCDP DUMP VSS cap_cmim w=18u l=18u ; dummy load equal to the common-mode caps

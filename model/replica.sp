@@ -8,7 +8,7 @@
 NCELL GIP GIN CELLP CELLN VCM C5 C4 C3 C2 C1 C0 gm_fit
 
 * integrating capacitor and common-mode caps, as drawn in the replica
-XCR OUTP OUTN cap_cmim w=56.87u l=56.87u
+XCR OUTP OUTN cap_cmim w=56.67u l=56.67u
 XCMP OUTP VSS cap_cmim w=18u l=18u
 XCMN OUTN VSS cap_cmim w=18u l=18u
 XCDP DUMP VSS cap_cmim w=18u l=18u

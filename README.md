@@ -39,7 +39,7 @@ clears the bit under test.
 |---|---|
 | V_thr = VTP - VTN | 253 mV at VREF = 1.0 V, from identical rppd units |
 | V_in = VIP - VIN | V_thr / 3 |
-| C_R | 4.85 pF drawn, 5.2 pF with the caps to VSS, the cell and the switches |
+| C_R | 4.82 pF drawn, 5.2 pF with the caps to VSS, the cell and the switches |
 | Tail current | I_u (15 + code) into the tail diode, I_u = 1 uA, code 0 to 63, a 5.2:1 range |
 | One step | five clock periods: two of reset, offset, reference, comparison |
 | Wake | 2 periods of synchroniser, 16 of settling at the first trial code 32, 30 of search, DONE 1.48 us after EN |
