@@ -224,5 +224,30 @@ alone. With the extracted cell in every filter slot and the replica
 
 Against the drawn cell of the previous section (Results table of the README) fast_hot falls from 8.77%
 and 41.67 MHz, and slow_cold moves from -3.43% to -4.20%, which is now the corner nearest the limit.
-The cutoff_centre and cutoff_corner_spread rows are still missed, with typ at 38.66 MHz. fast_hot now
-calibrates 5% above typ instead of 8.6%, so a later retrim can move the window. That was not tried here.
+The 12 mismatch samples at typ (`signoff sim signoff/majolica.toml ac --corner typ --samples 12 -j 2`)
+calibrate to 38.21 to 39.81 MHz (codes 19 to 22), against 37.73 MHz at the lowest before, and read 1.49%
+to 2.60% of group-delay deviation. The cutoff_centre and cutoff_corner_spread rows are still missed,
+with typ at 38.66 MHz.
+
+The cell bench on the extracted cell (`signoff sim signoff/majolica.toml cell --corner
+typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0`) gives the same gains as the schematic and phase
+deviations of -1.19, -1.55, -3.30, -0.96 and -1.16 degrees in that order, so cell_phase_spread is now
+worst at slow_cold (3.30 degrees, against 6.06 degrees at fast_hot before). The bench's typical profile
+was not taken again from the new cell.
+
+### The crossing at ff, 1.32 V, 85 C
+
+The crossing fast_hot_high of `make crossings` was run alone with the extracted cell (`signoff sim
+studies/crossings.toml ac --corner fast_hot_high --samples 0`), for the cell of the previous section
+and for the new one.
+
+| Cell | Group delay | Code | Cutoff |
+|---|---|---|---|
+| previous section | +5.71% | 7 | 37.92 MHz |
+| wider cascodes | +3.37% | 7 | 36.42 MHz |
+
+The group delay there is now met, but the cutoff falls below 37.6 MHz at the same code, since the
+filter no longer peaks. The drawn cell reaches 27.7 dB there (cell bench, same configuration). A trim
+of about 1.045 instead of 1.0845 would raise every cutoff by 3.8% and put this crossing at about
+37.8 MHz and fast_hot and slow_hot at about 42.1 MHz. That retrim was not run, because it also moves
+the function row at fast_hot and the mismatch samples, and it leaves little room at either end.
