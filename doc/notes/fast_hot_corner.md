@@ -247,7 +247,23 @@ and for the new one.
 | wider cascodes | +3.37% | 7 | 36.42 MHz |
 
 The group delay there is now met, but the cutoff falls below 37.6 MHz at the same code, since the
-filter no longer peaks. The drawn cell reaches 27.7 dB there (cell bench, same configuration). A trim
-of about 1.045 instead of 1.0845 would raise every cutoff by 3.8% and put this crossing at about
-37.8 MHz and fast_hot and slow_hot at about 42.1 MHz. That retrim was not run, because it also moves
-the function row at fast_hot and the mismatch samples, and it leaves little room at either end.
+filter no longer peaks. The drawn cell reaches 27.7 dB there (cell bench, same configuration).
+
+A lower trim raises every cutoff. A copy of the project with the capacitors recomputed at a trim of
+1.045 instead of 1.0845 was run with the extracted cell (`signoff sim signoff/majolica.toml ac --corner
+CORNER --samples 0`, the crossing as above, and `signoff sim signoff/majolica.toml wake --corner
+fast_hot,slow_hot --samples 0 -j 2`):
+
+| Corner | Group delay | Code | Cutoff | Gain at 40 MHz |
+|---|---|---|---|---|
+| typ | +1.17% | 20 | 40.15 MHz | |
+| slow_hot | -2.70% | 44 | 42.15 MHz | -2.692 dB |
+| slow_cold | -3.76% | 40 | 40.12 MHz | |
+| fast_cold | +3.94% | 7 | 40.45 MHz | |
+| fast_hot | +4.13% | 12 | 42.14 MHz | -2.649 dB |
+| fast_hot_high | +3.51% | 7 | 37.77 MHz | |
+
+That trim puts typ inside the cutoff_centre window and the crossing above 37.6 MHz, but the gain at
+40 MHz at fast_hot then misses the function row (at most -2.65 dB) by less than 0.001 dB. The crossing's
+cutoff and the function row at fast_hot leave no trim with room at both ends, so the trim stays at
+1.0845.
