@@ -247,7 +247,7 @@ and for the new one.
 | wider cascodes | +3.37% | 7 | 36.42 MHz |
 
 The group delay there is now met, but the cutoff falls below 37.6 MHz at the same code, since the
-filter no longer peaks. The drawn cell reaches 27.7 dB there (cell bench, same configuration).
+filter peaks less. The drawn cell reaches 27.7 dB there (cell bench, same configuration).
 
 A lower trim raises every cutoff. A copy of the project with the capacitors recomputed at a trim of
 1.045 instead of 1.0845 was run with the extracted cell (`signoff sim signoff/majolica.toml ac --corner
