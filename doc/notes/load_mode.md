@@ -61,3 +61,15 @@ came back one and two codes low at the slow corners, and 13 and 16 periods find 
 wait is set by VBN's approach from above after start-up at slow_cold. A faster settling of cgm_bias and
 tail_dac from the rails would shorten it, and that belongs with their drawing. The two-step time stands
 in signoff/pending as load_two_step_time.
+
+## A code at the boundary
+
+Once cmp_front was drawn, a wake at fast_hot from code 13, the one above the calibrated 12, came back to
+13 (thd bench trial, `signoff sim studies/thd_same_code.toml thd --corner fast_hot`, extracted gm_cell,
+ref_ladder, strongarm and cmp_front). A copy of that deck that also saved the ladder, VBN and the replica
+read the replica at code 13 0.12 mV below the threshold of 253.80 mV, with a wait of 13 periods and of
+16 alike, where one code there is about 9 mV. The full search had compared code 13 right after code 14
+and found too much Gm. The first comparison of a load wake follows a code that has settled since AEN,
+while each step of the full search follows a code change three periods earlier, so the two can differ by
+a fraction of a millivolt, and a calibration that lands within that of a boundary can come back one code
+apart. The load_wake_code row holds the code at every corner of the drawn design.
