@@ -67,7 +67,7 @@ clean:
 	rm -rf build
 
 # Studies too long for CI; results go into doc/notes/corner_crossings.md, doc/notes/matching_corners.md,
-# doc/notes/level_sweep.md, doc/notes/droop_against_loss.md, doc/notes/load_mode.md and
+# doc/notes/level_sweep.md (also thd-same-code), doc/notes/droop_against_loss.md, doc/notes/load_mode.md and
 # doc/notes/vcm_source_resistance.md
 JOBS ?= 8
 CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs

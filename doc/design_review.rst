@@ -222,10 +222,12 @@ open stands in ``signoff/pending``.
        to 23.2 dB, its excess phase leaves the typical profile by 6.1 degrees, the filter calibrates to
        44.4 MHz and its group delay rises by 9.4%. No locked corner held it.
      - serious
-     - The corner fast_hot is locked, and every row now runs there. The cell's gain at the hot corners is
-       not raised yet (doc/notes/fast_hot_corner.md).
-     - every row at ``fast_hot``; ``cutoff``, ``group_delay``, ``function``, ``cell_gain`` and
-       ``cell_phase_spread`` are open
+     - The corner fast_hot is locked, and every row now runs there. The cascodes are three times as wide
+       (117 um), so the outer pairs keep most of their drain voltage at fast_hot and the cascodes, in weak
+       inversion, take the shortfall. The group delay there fell from 9.05% to 3.97% with the drawn cell;
+       denser outer devices and a larger outer share of the tail were tried and fell short
+       (doc/notes/fast_hot_corner.md, Attempts at the group delay).
+     - every row at ``fast_hot``; ``cell_gain`` and ``cell_phase_spread`` are open
    * - 31
      - slow_hot sits 0.44 MHz below 42.4 MHz with a mismatch sigma near 0.5 MHz, and Q is predistorted for
        one gain, so 5 of 12 fast_cold samples exceed 5% of group delay.

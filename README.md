@@ -236,12 +236,13 @@ nothing and only writes "LVS not supported on this platform". Its KLayout DRC is
 
 ## Studies
 
-Six studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
+Seven studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
 calibrates 12 mismatch samples at slow_hot, fast_cold and fast_hot. `make level-sweep` sweeps the model's
 input level, and `make gain-sweep` divides the model cell's gain in steps and records the cutoff that
 calibration would reach. `make load-paths` wakes from the calibrated code and the one below it, so that
-both tracking steps run, at the five corners, and `make vref-source` runs the ac, wake, thd and startup
+both tracking steps run, at the five corners, `make thd-same-code` sweeps the model's input level at
+the code that the transistors calibrate to, beside the thd bench, and `make vref-source` runs the ac, wake, thd and startup
 benches at typ and slow_hot with 0 and 1 kOhm at VREF (studies/vref_source.toml). Their results go into
 doc/notes/corner_crossings.md, doc/notes/matching_corners.md, doc/notes/level_sweep.md,
 doc/notes/droop_against_loss.md, doc/notes/load_mode.md and doc/notes/vcm_source_resistance.md.

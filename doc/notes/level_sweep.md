@@ -47,3 +47,26 @@ The model at fast_cold and code 6 still reads -37.0 dB at 200 mVpp, where the tr
 at code 4 (thd_low_code bench), a lower code with less tail current. The model's THD at fast_cold is
 therefore at least 3.5 dB pessimistic there, which fits the fit error described above.
 
+
+## Model and transistors at the same code
+
+`make thd-same-code` (studies/thd_same_code.toml) fits the model at each corner as the model bench does,
+calibrates the transistors, and sweeps the model's input level at the transistors' code; the thd bench
+gives the transistors' THD at the code that their own calibration finds, which is the same code. It was
+run at commit 4e723a5, before the cascodes were widened (extracted gm_cell, ref_ladder, strongarm and
+cmp_front), and the transistors' figure at fast_hot is that of the thd bench at commit 716d364, because
+the study's own thd run there tried a wake from a loaded code that came back one code higher (Wake from a
+loaded code, A code at the boundary):
+
+| Corner | Code | Model, 200 mVpp at 4 MHz | Transistors (thd bench) | Model minus transistors |
+|---|---|---|---|---|
+| typ | 20 | -51.14 dB | -51.40 dB | +0.26 dB |
+| slow_hot | 45 | -56.02 dB | -54.45 dB | -1.57 dB |
+| slow_cold | 41 | -46.38 dB | -51.02 dB | +4.64 dB |
+| fast_cold | 7 | -37.95 dB | -43.19 dB | +5.24 dB |
+| fast_hot | 12 | -50.37 dB | -44.26 dB | -6.11 dB |
+
+At the same code the model agrees at typ and misses by up to 6 dB elsewhere, pessimistic at the cold
+corners and optimistic at fast_hot, where the transistors' outer pairs then ran out of saturation, which
+the seventh-order fit of the transfer around the operating point does not carry into the filter. The
+model's THD is therefore not used for any row, and the thd row is judged on the transistors.
