@@ -1,7 +1,9 @@
 """Drawing on IHP SG13G2"""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -43,7 +45,16 @@ def make_pcells(keys, path, prefix, first=0):
 
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     sys.path += [str(pdk), str(pdk / "pycell4klayout-api" / "source" / "python")]
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # Load the PCell library with a temporary folder of this process's own.
+    # The library writes each preprocessed module under a fixed name in the temporary folder and
+    # deletes it again, so two layout scripts at once (parallel fault builds) remove each other's file.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="kit_pcells_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = None
 
     layout = db.Layout()
     layout.dbu = 0.001

@@ -7,7 +7,9 @@ its own differential-difference common-mode feedback. The unbalanced pairs' comm
 places a pole-zero pair on the cascode pole, so the integrator's excess phase stays small and tracks
 process, temperature and code. At every wake a successive-approximation search sets a shared 6-bit
 tail-current DAC so that a replica of the same cell integrates a fraction of the reference for exactly one
-period of the 32 MHz clock. The cutoff then follows from capacitor ratios, a resistor ratio and the clock.
+period of the 32 MHz clock. A receiver that stores the code can hand it back at the next wake, and the
+IP then only tracks it by one step, in about 0.6 us. The cutoff follows from capacitor ratios, a resistor
+ratio and the clock.
 
 ```
  VREF                              CLK  EN  RST_N  LOAD  CODE_IN[5:0]

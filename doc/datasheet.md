@@ -4,8 +4,9 @@ majolica-biquad is a 40 MHz fourth-order Bessel gm-C lowpass on IHP SG13G2 at 1.
 a duty-cycled wideband receiver. Two cascaded biquads are built from one integrator cell (gm_cell), a
 current-addition triplet of sg13_lv NMOS pairs with NMOS cascodes, long-channel PMOS loads and its own
 common-mode feedback. Every time EN rises, the IP trims its own cutoff against the 32 MHz clock and
-reports DONE when the code is set. The cutoff then follows from capacitor ratios, a resistor ratio and
-the clock period.
+reports DONE when the code is set, either by a full search or, from a code that the receiver stored at
+an earlier wake, by one or two tracking steps. The cutoff then follows from capacitor ratios, a resistor
+ratio and the clock period.
 
 The corner table, the specification table and the block of curves below are generated. The tables are
 written by `scripts/datasheet.py` (`make datasheet`) and the curves by `scripts/datasheet_figures.py`
