@@ -73,3 +73,30 @@ fast_cold against the 1% of model_fit, with quadratic laws and with cubic ones a
 form cannot hold both there. The replica's part is not from the transfer, which lies within 0.7% at
 84 mV at these codes. The replica's large-signal output loss at 125 mV a side is the likely rest, and it
 is not modelled yet.
+
+## After the cascodes were widened
+
+The cascodes of gm_cell were widened to 117 um for the group delay at fast_hot (The fast_hot corner,
+Attempts at the group delay). In the clean-clone CI run that followed, the model bench fitted the
+model from the new cell at every corner, but:
+
+| Corner | Fit | Whole | Filter, same code | Replica, same code |
+|---|---|---|---|---|
+| typ | 0.41% | 1.52% | 0.35% | 1.94% |
+| slow_hot | 0.28% | not measured | not measured | not measured |
+| slow_cold | 1.004% | not measured | not measured | not measured |
+| fast_cold | 0.88% | 0.92% | 3.99% | 2.23% |
+| fast_hot | 0.43% | not measured | not measured | not measured |
+
+At slow_cold the fit misses the model_fit row's 1% by 0.004%, so the bench stops before calibrating. At
+slow_hot and fast_hot the model replica's deck (benches/model_gain.sp, at the transistors' replica
+code 45 and 13) stops with a time step too small on vdd#branch 0.1 ns after the reset opens, and the
+bench exits with an error, which voids the fit figures of those runs as well. The transistor decks and
+the model's calibration deck run at the same corners. Copies of the deck in the run folders were tried:
+an edge of 50 or 300 ps instead of 100 ps, the offset switch delayed by one edge, steps of 0.1 ns at
+most, trapezoidal integration and a gmin of 1e-10 all stopped in the same place at slow_hot. A 1 pF
+ideal capacitor on the ladder's top node, or an ideal copy of VREF there in place of ref_buffer, ran at
+slow_hot (258.8 mV, against 257.6 mV with the buffer at typ) but not at fast_hot, and a kit capacitor
+of 1 pF there did not help at either. The fault therefore lies in the model cell fitted to the widened
+cell at those codes, most likely its output polynomial, whose conductance can turn negative away from
+the fitted range (Droop against loss, Gain sweep). The rows stand in signoff/pending.
