@@ -450,13 +450,14 @@ def group_of(net, mirror):
     return min(net, mirror.of(net), key=lambda name: (mirror.side(name), name))
 
 
-def assign_spines(rows, mirror, least_slot=None):
+def assign_spines(rows, mirror, least_slot=None, order=SPINE_ORDER):
     """Metal5 spines of every net with terminals in more than one row: {net: [x]}.
 
     A pair whose nets stay on their own sides gets one spine a net, mirrored. A pair that crosses
     the axis gets two a net, placed as in strongarm: the second spines after all first ones and
     never beside the first, so that no spine runs next to its twin. Spines whose rows do not
-    overlap share a position. LEAST_SLOT gives the innermost slot that a group may take.
+    overlap share a position. LEAST_SLOT gives the innermost slot that a group may take, and ORDER
+    the groups that go innermost.
     """
     least_slot = least_slot or {}
     extent = {}
@@ -471,7 +472,7 @@ def assign_spines(rows, mirror, least_slot=None):
             if mirror.side(net) and (x < 0) != (mirror.side(net) < 0):
                 crossing.add(group)
     groups = [group for group, (low, high) in extent.items() if high > low]
-    groups.sort(key=lambda group: (SPINE_ORDER.index(group) if group in SPINE_ORDER else len(SPINE_ORDER), group))
+    groups.sort(key=lambda group: (order.index(group) if group in order else len(order), group))
     requests = [(group, 0) for group in groups] + [(group, 1) for group in groups if group in crossing]
     slots = []
     chosen = {}
@@ -519,11 +520,11 @@ def segment_spans(terminals, spines, mirror, extra=(), mirrored=True):
     return spans
 
 
-def pcells(library, keys):
+def pcells(library, keys, prefix=CELL):
     """PCells of KEYS added to LIBRARY: (their shapes, their cells by key)."""
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "devices.gds"
-        shapes, names = make_pcells(keys, path, CELL, len(library.cells))
+        shapes, names = make_pcells(keys, path, prefix, len(library.cells))
         imported = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
     for cell in imported.values():
         library.add(cell)
@@ -535,7 +536,16 @@ def build(netlist, out):
     print(f"read {len(devices)} devices, {len(passives)} passives and {len(instances)} kit cells of {CELL} from {netlist}",
           flush=True)
     parts, mirror = plan(ports, devices, passives, instances)
-    rows = floorplan(parts)
+    draw(floorplan(parts), ports, mirror, out, CELL)
+
+
+def draw(rows, ports, mirror, out, name, spine_order=SPINE_ORDER, joins=JOINS, beside_logic=BESIDE_LOGIC):
+    """Draw ROWS bottom up into cell NAME, route them on tracks and spines, and write OUT.
+
+    A row named logic holds kit cells with its tracks below them, and a well row of MOS pieces gets
+    pSD. JOINS names the rows that carry the joins of crossing pairs, and BESIDE_LOGIC the groups
+    whose spines keep clear of the logic row.
+    """
     drawn = [row for row in rows if not row.tie]
 
     # every distinct device from the kit's PCells
@@ -546,8 +556,8 @@ def build(netlist, out):
                 keys |= piece.keys
             elif not isinstance(piece, Logic):
                 keys.add(piece.key)
-    library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
-    shapes, library_cells = pcells(library, keys)
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    shapes, library_cells = pcells(library, keys, name)
     for row in drawn:
         for piece in row.pieces:
             if hasattr(piece, "measure"):
@@ -559,11 +569,14 @@ def build(netlist, out):
         for piece in row.pieces:
             piece.draw(gdstk.Cell("probe"), library_cells)
             row.terminals += piece.terminals
-    logic = next(row for row in drawn if row.name == "logic").pieces[0]
-    beside = int(logic.width / 2 / SPINE_PITCH + 1)
-    spines = assign_spines(drawn, mirror, {group: beside for group in BESIDE_LOGIC})
-    for name, joined in JOINS.items():
-        next(row for row in drawn if row.name == name).joined = [net for net in joined if net in spines]
+    logic = next((row.pieces[0] for row in drawn if row.name == "logic"), None)
+    least_slot = {}
+    if logic:
+        beside = int(logic.width / 2 / SPINE_PITCH + 1)
+        least_slot = {group: beside for group in beside_logic}
+    spines = assign_spines(drawn, mirror, least_slot, spine_order)
+    for row_name, joined in joins.items():
+        next(row for row in drawn if row.name == row_name).joined = [net for net in joined if net in spines]
     outermost = max(abs(x) for xs in spines.values() for x in xs)
     half_width = snap(max(max(row_width(row) for row in drawn) / 2, outermost + 0.5) + 0.5)
     spines["VSS"] = [-(half_width + 1.0), half_width + 1.0]
@@ -574,9 +587,10 @@ def build(netlist, out):
     tie_length = snap(2 * (half_width + 2.0) + 1.2)
     ptap_key = ("ptap1", tie_length, 0.5, 0)
     ntap_key = ("ntap1", tie_length, 1.0, 0)
-    tie_shapes, tie_cells = pcells(library, {ptap_key, ntap_key})
-    logic.add_cells(library)
-    top = library.new_cell(CELL)
+    tie_shapes, tie_cells = pcells(library, {ptap_key, ntap_key}, name)
+    if logic:
+        logic.add_cells(library)
+    top = library.new_cell(name)
 
     # rows from the bottom up, each band as tall as its tracks need
     y = 0.0
@@ -659,7 +673,7 @@ def build(netlist, out):
 
     # supply rails of the logic row out to the supply spines
     rail_end = half_width + 2.0 + PAD
-    for net, level in (("VDD", logic_base), ("VSS", logic_base + STDCELL_HEIGHT)):
+    for net, level in (("VDD", logic_base), ("VSS", logic_base + STDCELL_HEIGHT)) if logic else ():
         rect(top, METAL[1], -rail_end, level - 0.22, rail_end, level + 0.22)
         ties.append((net, level))
     for net, level in ties:
@@ -685,10 +699,11 @@ def build(netlist, out):
         for x in xs:
             rect(top, METAL[5], x - SPINE_WIDTH / 2, min(levels) - PAD / 2, x + SPINE_WIDTH / 2, max(levels) + PAD / 2)
 
-    # one well over the PMOS switches, joined to the logic row's well
+    # one well over the PMOS rows, joined to the logic row's well
     low = min(box[0] for box in well_boxes) - 0.3
+    high = logic_base + 1.0 if logic else max(box[1] for box in well_boxes) + 0.3
     edge = half_width + 2.0 + 0.9
-    rect(top, NWELL, -edge, low, edge, logic_base + 1.0)
+    rect(top, NWELL, -edge, low, edge, high)
 
     # port labels on the lowest Metal4 track of each port
     for port in ports:

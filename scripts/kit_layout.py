@@ -57,6 +57,9 @@ def make_pcells(keys, path, prefix, first=0):
             params = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}
         else:
             params = {"w": f"{width:g}u", "l": f"{length:g}u"}
+            # a resistor's last key field is its number of bends
+            if kind == "rppd" and fingers:
+                params["b"] = fingers
         print(f"PCell {kind} {params}", flush=True)
         cell = layout.create_cell(kind, "SG13_dev", params)
         if cell is None:
