@@ -14,6 +14,7 @@ PSD = (14, 0)
 SALBLOCK = (28, 0)
 NWELL = (31, 0)
 EXTBLOCK = (111, 0)
+POLY_RESISTOR = (128, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOP_METAL = (126, 0)
@@ -69,6 +70,9 @@ def make_pcells(keys, path, prefix, first=0):
         cell.name = name
         names[key] = name
         area = db.Region(cell.begin_shapes_rec(active)).merged().bbox()
+        # a resistor has no active area, so its body gives the size
+        if kind == "rppd":
+            area = db.Region(cell.begin_shapes_rec(layout.layer(*POLY_RESISTOR))).merged().bbox()
         stripes = sorted((box.left * 0.001, box.right * 0.001)
                          for box in (polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(metal1)).merged().each()))
         if kind in ("nmos", "pmos"):
