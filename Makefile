@@ -12,9 +12,10 @@ all: cosim model layout
 include logic/Makefile.inc
 include model/Makefile.inc
 
-# Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder, strongarm and cmp_front
+# Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder, strongarm, cmp_front,
+# tail_dac and cgm_bias
 layout: build/gds/gm_cell.gds build/merged/gm_cell.spice build/gds/ref_ladder.gds build/gds/strongarm.gds \
-	build/gds/cmp_front.gds
+	build/gds/cmp_front.gds build/gds/tail_dac.gds build/gds/cgm_bias.gds
 
 build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
 	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
@@ -29,6 +30,15 @@ build/gds/strongarm.gds: scripts/draw_strongarm.py scripts/cell_netlist.py cells
 build/gds/cmp_front.gds: scripts/draw_cmp_front.py scripts/draw_strongarm.py scripts/kit_layout.py scripts/cell_netlist.py \
 		cells/cmp_front.sp
 	$(LAYOUT_PYTHON) scripts/draw_cmp_front.py --netlist cells/cmp_front.sp --out $@
+
+# tail_dac and cgm_bias route through cmp_front's rows, tracks and spines
+build/gds/tail_dac.gds: scripts/draw_tail_dac.py scripts/draw_cmp_front.py scripts/draw_strongarm.py scripts/kit_layout.py \
+		scripts/cell_netlist.py cells/tail_dac.sp
+	$(LAYOUT_PYTHON) scripts/draw_tail_dac.py --netlist cells/tail_dac.sp --out $@
+
+build/gds/cgm_bias.gds: scripts/draw_cgm_bias.py scripts/draw_tail_dac.py scripts/draw_cmp_front.py scripts/draw_strongarm.py \
+		scripts/kit_layout.py scripts/cell_netlist.py cells/cgm_bias.sp
+	$(LAYOUT_PYTHON) scripts/draw_cgm_bias.py --netlist cells/cgm_bias.sp --out $@
 
 # Magic writes every finger as a device, which makes the whole-circuit benches ten times slower
 build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signoff/gm_cell.toml

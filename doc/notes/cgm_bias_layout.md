@@ -1,0 +1,72 @@
+# Drawn cgm_bias
+
+scripts/draw_cgm_bias.py reads cells/cgm_bias.sp, finds the core pair as the NMOS diode on VSS and the
+device that it mirrors into the rppd, checks that the second has four fingers of the first's size, and
+draws the block with the kit's PCells. `make layout` writes build/gds/cgm_bias.gds. The rows are drawn,
+routed and labelled by the code of cmp_front (scripts/draw_cmp_front.py), and the other devices are
+packed into rows by the row packer of scripts/draw_tail_dac.py, so the routing follows
+doc/notes/strongarm_layout.md with no mirrored nets. The floorplan runs from VSS upwards:
+
+| Rows | Contents |
+|---|---|
+| ptap | substrate ties over the full width |
+| pair | a dummy, two fingers of XM2, XM1, two fingers of XM2, a dummy, then XR1 beside them |
+| ptap | ties |
+| nmos_0 | XMN1, XMN3, XMN2, XMN4 |
+| ptap, ntap | ties below the well |
+| pmos_0 | XM3, XM4 and XM5, four fingers each |
+| ntap | ties |
+| pmos_1 | XMP1, XMP2 |
+| ntap | ties |
+
+The pair row holds five one-finger pieces of 4 um by 4 um, XM1 in the middle and two of XM2's fingers
+on either side, so both devices have their centroid on XM1 and every finger of the pair has a neighbour
+of the same size. The dummies have every terminal on VSS, and LVS leaves them out as shorted devices.
+XR1 is the kit's rppd PCell drawn with the schematic's one bend (1 um by 23 um a leg), so both of its
+heads lie at the bottom and the drawn resistor is the one that the schematic simulates. To draw it, the
+PCell reader of scripts/kit_layout.py passes a resistor's bends to the PCell and sizes a resistor from
+its body, since it has no active area. cells/cgm_bias.sp was not changed.
+
+doc/cgm_bias_layout.png is drawn by `scripts/layout_png.py --gds build/gds/cgm_bias.gds --out
+doc/cgm_bias_layout.png --width 700 --height 600`.
+
+## Sign-off
+
+`signoff run -j 2 signoff/cgm_bias.toml` runs KLayout's DRC, Magic's extraction (capacitance only),
+netgen's LVS and the start-up row on the extracted block at the five corners of the specification. The
+bench is benches/bias_startup.sp, the deck of the whole-circuit row bias_startup, which already holds
+three copies of the block alone (started dead, from VSS and from VDD). It ended in SIGNOFF PASS after
+12 s on two cores, with 22 s of user and 1 s of system time.
+
+| Check | Result |
+|---|---|
+| DRC | no violation |
+| LVS | match, 11 devices and the rppd of the schematic |
+| Size | 63.1 um by 53.3 um, 3,362 um2 |
+| Wiring | 160.0 fF in 41 capacitors |
+
+| Corner | t_bias_us | t_bias_us, schematic |
+|---|---|---|
+| typ | 0.0295 | 0.0219 |
+| slow_hot | 0.0144 | 0.0131 |
+| slow_cold | 0.0681 | 0.0518 |
+| fast_cold | 0.0493 | 0.0396 |
+| fast_hot | 0.0110 | 0.0101 |
+
+The row holds the start-up to 0.4 us. The schematic column is `signoff sim signoff/cgm_bias.toml
+bias_startup --schematic --samples 0 -j 2`. The wiring adds about a third to the start-up time at typ
+and slow_cold, where the kick has the least margin, and leaves it a sixth of the limit.
+
+The totals below were read from the run's netlist (build/signoff/cgm_bias/netlists/cgm_bias.spice)
+with net_totals of scripts/wiring_caps.py:
+
+| Net | Wiring |
+|---|---|
+| VBP | 76.7 fF |
+| VBN | 54.2 fF |
+| NR | 15.6 fF |
+| IREF | 13.4 fF |
+| KICK | 11.5 fF |
+| EN | 8.3 fF |
+| NS | 2.4 fF |
+| ENB | 2.5 fF |
