@@ -12,6 +12,9 @@ from cell_netlist import NetlistError, logical_lines, parse_value  # noqa: E402
 
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
+# kit resistors, and Magic's ties of floating nets, are copied as they are
+PASSED = ("rppd",)
+
 
 def format_value(value):
     return f"{value:.6g}"
@@ -98,9 +101,14 @@ def merge_netlist(text, name):
     header, body = read_subcircuit(text, name)
     devices = []
     capacitors = []
+    kept = []
     for words in body:
         kind = words[0][0].lower()
-        if kind in ("x", "m"):
+        if kind == "x" and len(words) > 4 and words[4].lower() in PASSED:
+            kept.append(words)
+        elif kind == "r" and words[0].lower().startswith("rfloat"):
+            kept.append(words)
+        elif kind in ("x", "m"):
             devices.append(words)
         elif kind == "c":
             capacitors.append(words)
@@ -125,6 +133,7 @@ def merge_netlist(text, name):
         words += [f"{k}={format_value(values[k])}" for k in ("ad", "as", "pd", "ps")]
         words += [f"{k}={v}" for k, v in group["extra"].items()]
         out.append(" ".join(words))
+    out += [" ".join(words) for words in kept]
     for index, ((first, second), value) in enumerate(merged_caps.items()):
         out.append(f"CW{index} {first} {second} {format_value(value)}")
     out.append(f".ends {name}")
