@@ -15,7 +15,8 @@ include model/Makefile.inc
 # Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder, strongarm, cmp_front,
 # tail_dac and cgm_bias
 layout: build/gds/gm_cell.gds build/merged/gm_cell.spice build/gds/ref_ladder.gds build/gds/strongarm.gds \
-	build/gds/cmp_front.gds build/gds/tail_dac.gds build/gds/cgm_bias.gds build/merged/cgm_bias.spice
+	build/gds/cmp_front.gds build/gds/tail_dac.gds build/merged/tail_dac.spice build/gds/cgm_bias.gds \
+	build/merged/cgm_bias.spice
 
 build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
 	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
@@ -46,8 +47,13 @@ build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signo
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/gm_cell.spice gm_cell --out $@
 
-# With cgm_bias's fingers as Magic writes them, the operating point of the ac bench's response deck
-# failed at typ; merged as in the schematic it converges
+# With the fingers of tail_dac or cgm_bias as Magic writes them, the operating point of the ac bench's
+# response deck failed at typ; merged as in the schematics it converges
+build/merged/tail_dac.spice: build/gds/tail_dac.gds scripts/merge_fingers.py signoff/tail_dac.toml
+	signoff extract signoff/tail_dac.toml tail_dac
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/tail_dac.spice tail_dac --out $@
+
 build/merged/cgm_bias.spice: build/gds/cgm_bias.gds scripts/merge_fingers.py signoff/cgm_bias.toml
 	signoff extract signoff/cgm_bias.toml cgm_bias
 	mkdir -p build/merged
