@@ -187,7 +187,7 @@ strongarm is drawn by `scripts/draw_strongarm.py` (`make layout`) with its pairs
 cmp_front is drawn by `scripts/draw_cmp_front.py` (`make layout`) with its pairs in quads, its loads as mirrored rppd units, its switches and hold capacitors mirrored about the axis and the kit's standard cells placed from the kit's GDS, and signed off in `signoff/cmp_front.toml` on the systematic offset and memory of the extracted comparator at the five corners (doc/notes/cmp_front_layout.md, doc/cmp_front_layout.png). Its extracted netlist stands in every whole-circuit bench and the comparator bench.
 tail_dac is drawn by `scripts/draw_tail_dac.py` (`make layout`) with the 78 unit sources of the offset and the six bits in one common-centroid array inside a ring of dummies, each unit's cascode beside it, and signed off in `signoff/tail_dac.toml` on its worst differential nonlinearity over the 64 codes at the five corners (doc/notes/tail_dac_layout.md, doc/tail_dac_layout.png).
 cgm_bias is drawn by `scripts/draw_cgm_bias.py` (`make layout`) with its 1:4 pair in common centroid between dummies and its bent rppd beside it, and signed off in `signoff/cgm_bias.toml` on its start-up time from the dead state and from either rail at the five corners (doc/notes/cgm_bias_layout.md, doc/cgm_bias_layout.png).
-The extracted netlists of both stand in every whole-circuit bench.
+The extracted netlists of both, with their parallel fingers merged (`scripts/merge_fingers.py`), stand in every whole-circuit bench.
 signoff labels these figures "on the schematic" because ref_buffer is not drawn. The 20 fF node
 estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
 `signoff/pending` lists every row that is still missed, with its reason.

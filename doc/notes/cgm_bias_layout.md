@@ -70,3 +70,34 @@ with net_totals of scripts/wiring_caps.py:
 | EN | 8.3 fF |
 | NS | 2.4 fF |
 | ENB | 2.5 fF |
+
+## In the whole circuit
+
+signoff/majolica.toml gives cgm_bias its layout, and every whole-circuit bench simulates Magic's
+extraction with its parallel fingers merged by scripts/merge_fingers.py (build/merged/cgm_bias.spice,
+written by `make layout`), as for gm_cell and tail_dac. The merger copies the rppd and Magic's tie of the
+floating net unchanged.
+
+## The operating point of the ac bench failed with the fingers apart
+
+With Magic's extraction of cgm_bias as it is (every finger a device), the operating point of the ac
+bench's response deck at typ and the calibrated code 20 failed. Dynamic gmin stepping, true gmin stepping
+and source stepping all failed, the transient operating point ended with a timestep too small, and
+every node was left at NaN. The calibration before it, a transient from initial conditions, found code
+20 as before, and the block alone gave the schematic's operating point to six digits. The cause was
+narrowed down on copies of the response deck at typ (outside the project), changing one block at a time:
+
+| cgm_bias in the deck | tail_dac in the deck | Operating point at code 20 |
+|---|---|---|
+| schematic | extraction, fingers apart | converged after dynamic gmin stepping |
+| extraction, fingers apart | extraction, fingers apart | failed |
+| extraction, fingers apart, dummies removed | extraction, fingers apart | failed |
+| extracted devices only, no capacitors, no area parameters | extraction, fingers apart | failed |
+| schematic, rppd ends exchanged as Magic writes them | extraction, fingers apart | converged |
+| extraction, fingers merged | extraction, fingers apart | converged |
+
+So the failure follows only the split of XM2 to XM5 into one-finger devices, which does not change the
+circuit but changes the path of the solver. The whole circuit's operating point is marginal in this
+deck, since even the converged cases needed gmin stepping. With cgm_bias merged, the mid-code response
+deck (code 32) failed the same way with tail_dac's fingers apart and converged with them merged
+(doc/notes/tail_dac_layout.md), so both blocks are simulated merged.

@@ -90,3 +90,21 @@ The totals below were read from the run's netlist (build/signoff/tail_dac/netlis
 net_totals of scripts/wiring_caps.py. The largest totals, to every other net, are
 VPR 383.9 fF, VBN 267.4 fF, VPC 264.5 fF, S5 216.2 fF and K5 187.1 fF, and the offset's SO carries
 147.9 fF.
+
+## In the whole circuit
+
+signoff/majolica.toml gives tail_dac its layout, and every whole-circuit bench simulates Magic's
+extraction with its parallel fingers merged by scripts/merge_fingers.py, 526 fingers into 59 devices
+(build/merged/tail_dac.spice, written by `make layout`). With the fingers apart, the operating point of
+the ac bench's response deck at code 32 (the uncalibrated cutoff) failed in every stepping method, with
+the schematic tail_dac it converged, and with the merged extraction it converged at codes 20 and 32. The
+same failure with cgm_bias is described in doc/notes/cgm_bias_layout.md.
+
+With both blocks merged, `signoff sim signoff/majolica.toml ac wake_load --corner typ --samples 0 -j 2`
+calibrated to code 20 with a cutoff of 38.382 MHz, 1.786% of group-delay deviation, 20.49 nV/rtHz and
+46.24 MHz uncalibrated, and the wake from the code above the calibrated one was ready after 0.65 us and
+came back to code 20 (code_shift 0), the same as with the schematics. It took 307 s of user time for the
+two benches, on a machine that was also running other simulations. `signoff sim
+signoff/majolica.toml bias_startup --corner slow_cold --samples 0 -j 1` read 0.0675 us against 0.0518 us
+with the schematic, and `signoff sim signoff/majolica.toml startup --corner slow_hot --samples 0 -j 1`
+read STARTUP_SLOW_HOT. The other corners, the mismatch samples and the other benches were not run.
