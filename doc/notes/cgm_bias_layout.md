@@ -32,11 +32,11 @@ doc/cgm_bias_layout.png --width 700 --height 600`.
 
 ## Sign-off
 
-`signoff run -j 2 signoff/cgm_bias.toml` runs KLayout's DRC, Magic's extraction (capacitance only),
+`signoff run -j 1 signoff/cgm_bias.toml` runs KLayout's DRC, Magic's extraction (capacitance only),
 netgen's LVS and the start-up row on the extracted block at the five corners of the specification. The
 bench is benches/bias_startup.sp, the deck of the whole-circuit row bias_startup, which already holds
 three copies of the block alone (started dead, from VSS and from VDD). It ended in SIGNOFF PASS after
-12 s on two cores, with 22 s of user and 1 s of system time.
+24 s on one core, with 22 s of user and 1.4 s of system time.
 
 | Check | Result |
 |---|---|
@@ -77,6 +77,9 @@ signoff/majolica.toml gives cgm_bias its layout, and every whole-circuit bench s
 extraction with its parallel fingers merged by scripts/merge_fingers.py (build/merged/cgm_bias.spice,
 written by `make layout`), as for gm_cell and tail_dac. The merger copies the rppd and Magic's tie of the
 floating net unchanged.
+
+The whole-circuit figures with both blocks drawn are in doc/notes/tail_dac_layout.md. Among them,
+`signoff sim signoff/majolica.toml bias_startup --corner slow_cold --samples 0 -j 1` read 0.0675 us.
 
 ## The operating point of the ac bench failed with the fingers apart
 

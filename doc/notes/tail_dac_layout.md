@@ -54,7 +54,7 @@ doc/tail_dac_layout.png --width 580 --height 1000`.
 
 `signoff run -j 2 signoff/tail_dac.toml` runs KLayout's DRC, Magic's extraction (capacitance only),
 netgen's LVS and the DNL row on the extracted block at the five corners of the specification. It ended
-in SIGNOFF PASS after 38 s on two cores, with 73 s of user and 2 s of system time.
+in SIGNOFF PASS after 39 s on two cores, with 71 s of user and 1.5 s of system time.
 
 | Check | Result |
 |---|---|
@@ -107,4 +107,6 @@ came back to code 20 (code_shift 0), the same as with the schematics. It took 30
 two benches, on a machine that was also running other simulations. `signoff sim
 signoff/majolica.toml bias_startup --corner slow_cold --samples 0 -j 1` read 0.0675 us against 0.0518 us
 with the schematic, and `signoff sim signoff/majolica.toml startup --corner slow_hot --samples 0 -j 1`
-read STARTUP_SLOW_HOT. The other corners, the mismatch samples and the other benches were not run.
+read 0.3547 us, against 0.3338 us from the same command on the configuration with both blocks as
+schematics. Both rows stay within 0.4 us. The other corners, the mismatch samples and the other benches
+were not run.
