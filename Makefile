@@ -12,9 +12,11 @@ all: cosim model layout
 include logic/Makefile.inc
 include model/Makefile.inc
 
-# Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder, strongarm and cmp_front
+# Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder, strongarm, cmp_front,
+# tail_dac and cgm_bias
 layout: build/gds/gm_cell.gds build/merged/gm_cell.spice build/gds/ref_ladder.gds build/gds/strongarm.gds \
-	build/gds/cmp_front.gds
+	build/gds/cmp_front.gds build/gds/tail_dac.gds build/merged/tail_dac.spice build/gds/cgm_bias.gds \
+	build/merged/cgm_bias.spice
 
 build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
 	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
@@ -30,11 +32,32 @@ build/gds/cmp_front.gds: scripts/draw_cmp_front.py scripts/draw_strongarm.py scr
 		cells/cmp_front.sp
 	$(LAYOUT_PYTHON) scripts/draw_cmp_front.py --netlist cells/cmp_front.sp --out $@
 
+# tail_dac and cgm_bias route through cmp_front's rows, tracks and spines
+build/gds/tail_dac.gds: scripts/draw_tail_dac.py scripts/draw_cmp_front.py scripts/draw_strongarm.py scripts/kit_layout.py \
+		scripts/cell_netlist.py cells/tail_dac.sp
+	$(LAYOUT_PYTHON) scripts/draw_tail_dac.py --netlist cells/tail_dac.sp --out $@
+
+build/gds/cgm_bias.gds: scripts/draw_cgm_bias.py scripts/draw_tail_dac.py scripts/draw_cmp_front.py scripts/draw_strongarm.py \
+		scripts/kit_layout.py scripts/cell_netlist.py cells/cgm_bias.sp
+	$(LAYOUT_PYTHON) scripts/draw_cgm_bias.py --netlist cells/cgm_bias.sp --out $@
+
 # Magic writes every finger as a device, which makes the whole-circuit benches ten times slower
 build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signoff/gm_cell.toml
 	signoff extract signoff/gm_cell.toml gm_cell
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/gm_cell.spice gm_cell --out $@
+
+# With the fingers of tail_dac or cgm_bias as Magic writes them, the operating point of the ac bench's
+# response deck failed at typ; merged as in the schematics it converges
+build/merged/tail_dac.spice: build/gds/tail_dac.gds scripts/merge_fingers.py signoff/tail_dac.toml
+	signoff extract signoff/tail_dac.toml tail_dac
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/tail_dac.spice tail_dac --out $@
+
+build/merged/cgm_bias.spice: build/gds/cgm_bias.gds scripts/merge_fingers.py signoff/cgm_bias.toml
+	signoff extract signoff/cgm_bias.toml cgm_bias
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/cgm_bias.spice cgm_bias --out $@
 
 # Run the unit tests of the measurement code
 test: setup

@@ -16,6 +16,7 @@ PSD = (14, 0)
 SALBLOCK = (28, 0)
 NWELL = (31, 0)
 EXTBLOCK = (111, 0)
+POLY_RESISTOR = (128, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOP_METAL = (126, 0)
@@ -68,6 +69,9 @@ def make_pcells(keys, path, prefix, first=0):
             params = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}
         else:
             params = {"w": f"{width:g}u", "l": f"{length:g}u"}
+            # a resistor's last key field is its number of bends
+            if kind == "rppd" and fingers:
+                params["b"] = fingers
         print(f"PCell {kind} {params}", flush=True)
         cell = layout.create_cell(kind, "SG13_dev", params)
         if cell is None:
@@ -77,6 +81,9 @@ def make_pcells(keys, path, prefix, first=0):
         cell.name = name
         names[key] = name
         area = db.Region(cell.begin_shapes_rec(active)).merged().bbox()
+        # a resistor has no active area, so its body gives the size
+        if kind == "rppd":
+            area = db.Region(cell.begin_shapes_rec(layout.layer(*POLY_RESISTOR))).merged().bbox()
         stripes = sorted((box.left * 0.001, box.right * 0.001)
                          for box in (polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(metal1)).merged().each()))
         if kind in ("nmos", "pmos"):
