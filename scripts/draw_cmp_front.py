@@ -14,11 +14,11 @@ import draw_strongarm as latch  # noqa: E402
 from draw_strongarm import (PAD, PIECE_GAP, ROW_GAP, STDCELL_HEIGHT, TRACK_PITCH, TRACK_WIDTH, VIA_SIZE,  # noqa: E402
                             WELL_GAP, Mirror, Piece, Placed, Row, join_tracks, pack_tracks, reached, segment,
                             track_order, twin, via_stack)
-from kit_layout import EXTBLOCK, METAL, NWELL, PIN, PSD, SALBLOCK, TOP_METAL, TOP_VIA, VIA, make_pcells, rect, snap, square  # noqa: E402
+from kit_layout import (EXTBLOCK, METAL, NWELL, PSD, SALBLOCK, TOP_METAL, TOP_VIA, VIA, label_port,  # noqa: E402
+                        make_pcells, rect, snap, square, write_layout)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "cmp_front"
-PIN4 = PIN[4]
 SUPPLIES = ("VDD", "VSS")
 
 # drawing rules in um
@@ -711,13 +711,9 @@ def draw(rows, ports, mirror, out, name, spine_order=SPINE_ORDER, joins=JOINS, b
         if not found:
             raise RuntimeError(f"port {port} has no metal")
         _, level, x0, _ = min(found, key=lambda item: item[1])
-        square(top, PIN4, x0 + PAD / 2, level, PAD)
-        top.add(gdstk.Label(port, (snap(x0 + PAD / 2), level), layer=PIN4[0], texttype=PIN4[1]))
+        label_port(top, port, x0 + PAD / 2, level, PAD)
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    box = top.bounding_box()
-    print(f"wrote {out}: {box[1][0] - box[0][0]:.1f} um by {box[1][1] - box[0][1]:.1f} um", flush=True)
+    write_layout(library, top, out)
 
 
 def main():

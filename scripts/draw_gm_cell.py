@@ -9,11 +9,11 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cell_netlist  # noqa: E402
-from kit_layout import CONT, GATPOLY, METAL, NWELL, PIN, PSD, VIA, make_pcells, rect, snap, square  # noqa: E402
+from kit_layout import (CONT, GATPOLY, METAL, NWELL, PSD, VIA, label_port, make_pcells, rect, snap,  # noqa: E402
+                        square, write_layout)
 
 ROOT = Path(__file__).resolve().parents[1]
 
-PIN4 = PIN[4]
 
 # drawing rules in um
 VIA_SIZE = 0.19
@@ -634,13 +634,9 @@ def build(netlist, out):
         if not found:
             raise RuntimeError(f"port {port} has no metal")
         net, level, x0, x1 = min(found, key=lambda item: item[1])
-        square(top, PIN4, x0 + PAD / 2, level, PAD)
-        top.add(gdstk.Label(port, (snap(x0 + PAD / 2), level), layer=PIN4[0], texttype=PIN4[1]))
+        label_port(top, port, x0 + PAD / 2, level, PAD)
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    box = top.bounding_box()
-    print(f"wrote {out}: {box[1][0] - box[0][0]:.1f} um by {box[1][1] - box[0][1]:.1f} um", flush=True)
+    write_layout(library, top, out)
 
 
 def main():

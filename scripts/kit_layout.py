@@ -106,3 +106,17 @@ def make_pcells(keys, path, prefix, first=0):
     options.write_context_info = False
     layout.write(str(path), options)
     return shapes, names
+
+
+def label_port(cell, port, x, y, pad):
+    """Label a port on Metal4 with a pin square of side pad centred at (x, y)."""
+    square(cell, PIN[4], x, y, pad)
+    cell.add(gdstk.Label(port, (snap(x), y), layer=PIN[4][0], texttype=PIN[4][1]))
+
+
+def write_layout(library, top, out):
+    """Write the library to out and report the top cell's size."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    box = top.bounding_box()
+    print(f"wrote {out}: {box[1][0] - box[0][0]:.1f} um by {box[1][1] - box[0][1]:.1f} um", flush=True)
