@@ -62,16 +62,20 @@ def figures_of(log):
     return figures
 
 
+def six_bit(code):
+    """A code as an int, or fail if it is not a 6-bit code."""
+    if code != int(code) or not 0 <= code <= 63:
+        raise MeasureError(f"code {code} is not a 6-bit code")
+    return int(code)
+
+
 def calibrated_code(figures, vdd):
     """Return the code that cal_sar found, or fail if the search did not finish."""
     if "code" not in figures or "done_level" not in figures:
         raise MeasureError("the calibration deck printed no code or DONE level")
     if figures["done_level"] < vdd / 2:
         raise MeasureError("DONE is low at the end of the calibration")
-    code = figures["code"]
-    if code != int(code) or not 0 <= code <= 63:
-        raise MeasureError(f"code {code} is not a 6-bit code")
-    return int(code)
+    return six_bit(figures["code"])
 
 
 MID_CODE = 32

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ac_bench import ROOT, bench_environment, render, run_deck  # noqa: E402
+from ac_bench import ROOT, bench_environment, render, run_deck, six_bit  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from thd_figures import WINDOW_FILE, window_thd  # noqa: E402
 
@@ -17,9 +17,7 @@ DECK = ROOT / "benches" / "thd_code.sp"
 
 def code_param(code):
     """The deck's code parameter, for a 6-bit code."""
-    if code != int(code) or not 0 <= code <= 63:
-        raise MeasureError(f"code {code} is not a 6-bit code")
-    return f".param code={int(code)}\n"
+    return f".param code={six_bit(code)}\n"
 
 
 def main(argv=None):

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ac_bench import COSIM, ROOT, bench_environment, calibrate, figures_of, link_built, render, run_deck  # noqa: E402
+from ac_bench import (COSIM, ROOT, bench_environment, calibrate, figures_of, link_built, render, run_deck,  # noqa: E402
+                      six_bit)
 from measure import MeasureError, read_wrdata  # noqa: E402
 from wake_figures import wake_figures  # noqa: E402
 
@@ -24,9 +25,7 @@ OFFSET = 1
 
 def loaded_code(first, offset=OFFSET):
     """CODE_IN for a wake after a calibration that found first, held inside the 6-bit range."""
-    if first != int(first) or not 0 <= first <= 63:
-        raise MeasureError(f"code {first} is not a 6-bit code")
-    return min(max(int(first) + offset, 0), 63)
+    return min(max(six_bit(first) + offset, 0), 63)
 
 
 def code_in_params(code):
