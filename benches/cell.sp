@@ -57,13 +57,13 @@ set gain_low = 1000
 set worst_dev = 0
 set worst_excess = 0
 
-* excess phase at typ, code 32 (this bench at typ on the extracted gm_cell)
+* excess phase at typ, code 32 (this bench at typ on the extracted gm_cell, cascodes at 117 um)
 let typical = vector(5)
-let typical[0] = 0.9682
-let typical[1] = 1.1441
-let typical[2] = 1.3490
-let typical[3] = 1.5031
-let typical[4] = 1.5761
+let typical[0] = 1.0398
+let typical[1] = 1.1946
+let typical[2] = 1.3930
+let typical[3] = 1.5451
+let typical[4] = 1.6180
 compose freqs values 30e6 50e6 70e6 90e6 110e6
 
 * sweep codes 0, 32 and 63

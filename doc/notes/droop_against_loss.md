@@ -91,3 +91,24 @@ filter's loss. The droop is about twice the linear estimate w_R T/(2A), because 
 falls faster than linearly at the 125 mV a side of the comparison (Model against transistors, Replica).
 First-order cancellation would need a ratio near 1.8, where the run at a ratio of 2 already showed the
 triplet's compression. The remaining dependence is listed as droop_against_loss in signoff/pending.
+
+## Retrim after the cascodes were widened
+
+With the cell's cascodes widened to 117 um (The fast_hot corner) the trim of 1.0845 left typ at 38.67 MHz,
+and a clean-clone CI run drew the lowest of the 12 samples at typ at 37.23 MHz (sample 6), below the
+37.6 MHz of cutoff_mismatch, while the gain at 40 MHz at fast_hot read -2.837 dB, far inside the function
+row. Between the two trims that were run (1.0845 and 1.045) the lowest sample moves by about 0.37 MHz
+and the fast_hot gain by about 0.048 dB for each 0.01 of trim, and a trim of 1.06 splits the room between
+them. The whole configuration was run at 1.06 (`signoff run signoff/majolica.toml` in a copy of the
+project, extracted gm_cell, tail_dac, cgm_bias, ref_ladder, cmp_front and strongarm):
+
+| Figure | Value | Limit |
+|---|---|---|
+| lowest of 12 samples at typ | 38.09 MHz (sample 6) | at least 37.6 MHz |
+| gain at 40 MHz at fast_hot, wake | -2.681 dB | at most -2.65 dB |
+| gain at 40 MHz at fast_hot, load wake | -2.684 dB | at most -2.65 dB |
+| THD at code 4, fast_cold | -40.87 dB | at most -40 dB |
+| calibrated cutoff, typ to fast_hot | 39.60 to 41.90 MHz | 37.6 to 42.4 MHz |
+| group delay, slow_cold to fast_hot | -3.72% to +4.29% | within 5% |
+
+The codes did not move (typ 20, slow_hot 44, slow_cold 41, fast_cold 7, fast_hot 12).
