@@ -58,7 +58,10 @@ option method=gear reltol=1e-4
 tran 0.1n 100n
 let swing = v(rep_outp) - v(rep_outn)
 meas tran swing_v find swing at=25n
-meas tran residue_v find swing at=96n
+let preset = v(vin) - v(vip)
+meas tran preset_v find preset at=96n
+meas tran swing_end_v find swing at=96n
+let residue_v = swing_end_v - preset_v
 let swing_mv = 1000 * swing_v
 * the row bounds the size of the residue, either sign
 let residue_mv = 1000 * abs(residue_v)

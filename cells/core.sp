@@ -22,8 +22,8 @@ XCI0 C0B CODE0 VDD VSS sg13g2_inv_1
 XCA0 C0 C0B VDD VSS sg13g2_inv_1
 
 * replica and comparator phase drivers
-XRI RSTB REP_RST VDD VSS sg13g2_inv_2
-XRA RST RSTB VDD VSS sg13g2_inv_2
+XRI RSTB REP_RST VDD VSS sg13g2_inv_4
+XRA RST RSTB VDD VSS sg13g2_inv_4
 XOI OFSB REP_OFS VDD VSS sg13g2_inv_2
 XOA OFS OFSB VDD VSS sg13g2_inv_2
 XII INTB REP_INT VDD VSS sg13g2_inv_2

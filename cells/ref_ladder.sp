@@ -13,8 +13,8 @@ XRT3 NT2 NT3 VSS rppd w=2u l=3.45u b=0
 XRT4 NT3 VTP VSS rppd w=2u l=3.45u b=0
 
 * threshold and input taps, 4:2:2:4 units so VTP-VTN = 3 (VIP-VIN)
-* At a ratio of 3 the replica's droop through the cell's finite gain is half of what it was at 6,
-* and the larger input has not yet compressed the triplet's Gm (doc/notes/droop_against_loss.md).
+* The replica ramps from its preset -(VIP-VIN) to VTP-VTN. At this ratio the larger input has not
+* yet compressed the triplet's Gm (doc/notes/droop_against_loss.md).
 XRA1 VTP NA1 VSS rppd w=2u l=2u b=0
 XRA2 NA1 NA2 VSS rppd w=2u l=2u b=0
 XRA3 NA2 NA3 VSS rppd w=2u l=2u b=0

@@ -10,7 +10,7 @@ XCELL GIP GIN CELLP CELLN CMSP CMSN VCM VBN VBP VBC EN ENB VDD VSS gm_cell
 * across the uncrossing. The cell outputs see equal caps on a dummy load in every phase where
 * neither crossing is closed (reset, comparison, after DONE), so the common-mode loop always has
 * its dominant pole.
-XCR OUTP OUTN cap_cmim w=56.67u l=56.67u ; 4.82 pF, 5.2 pF with the caps to VSS, the 93 fF cell output and the switches (scripts/filter_caps.py)
+XCR OUTP OUTN cap_cmim w=49.04u l=49.04u ; 3.61 pF, 4.07 pF with the caps to VSS, the 93 fF cell output, the switches and their dummies (scripts/filter_caps.py)
 XCMP OUTP VSS cap_cmim w=18u l=18u ; 0.5 pF a side, the ratio of a filter node
 XCMN OUTN VSS cap_cmim w=18u l=18u
 XCDP DUMP VSS cap_cmim w=18u l=18u ; dummy load equal to the common-mode caps
@@ -50,13 +50,22 @@ XPDP CELLP HOLDB DUMP VDD sg13_lv_pmos w=8u l=0.3u ng=2
 XNDN CELLN HOLD DUMN VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XPDN CELLN HOLDB DUMN VDD sg13_lv_pmos w=8u l=0.3u ng=2
 
-* reset of C_R: both sides to VCM and a short across
-XNRP OUTP RST VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XPRP OUTP RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
-XNRN OUTN RST VCM VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XPRN OUTN RSTB VCM VDD sg13_lv_pmos w=8u l=0.3u ng=2
-XNRS OUTP RST OUTN VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XPRS OUTP RSTB OUTN VDD sg13_lv_pmos w=8u l=0.3u ng=2
+* preset of C_R to -(VIP-VIN), crossed onto the input taps
+* The swing then runs from -V_in to V_thr. The cell's output conductance lets the preset decay
+* during the offset period by as much as it takes from the ramp during the reference period, so
+* the calibration no longer follows the cell's gain (doc/notes/droop_against_loss.md).
+XNRP OUTP RST VIN VSS sg13_lv_nmos w=32u l=0.5u ng=8 ; 4 times a signal switch, since 8 um left 15 mV of the preset unsettled at slow_cold
+XPRP OUTP RSTB VIN VDD sg13_lv_pmos w=32u l=0.3u ng=8
+XNRN OUTN RST VIP VSS sg13_lv_nmos w=32u l=0.5u ng=8
+XPRN OUTN RSTB VIP VDD sg13_lv_pmos w=32u l=0.3u ng=8
+
+* half-size dummies on C_R, which take up the preset switches' channel charge at the release
+* The charge released depends on the tap voltage, VIN on one side and VIP on the other, so it
+* would not cancel differentially (1.4 mV at fast_cold without them).
+XNDRP OUTP RSTB OUTP VSS sg13_lv_nmos w=16u l=0.5u ng=4
+XPDRP OUTP RST OUTP VDD sg13_lv_pmos w=16u l=0.3u ng=4
+XNDRN OUTN RSTB OUTN VSS sg13_lv_nmos w=16u l=0.5u ng=4
+XPDRN OUTN RST OUTN VDD sg13_lv_pmos w=16u l=0.3u ng=4
 
 * reset of the cell outputs on the dummy load, a short across them
 * The cell's own offset current flows in this switch during reset, so it never touches C_R. The

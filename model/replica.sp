@@ -8,7 +8,7 @@
 NCELL GIP GIN CELLP CELLN VCM C5 C4 C3 C2 C1 C0 gm_fit
 
 * integrating capacitor and common-mode caps, as drawn in the replica
-XCR OUTP OUTN cap_cmim w=56.67u l=56.67u
+XCR OUTP OUTN cap_cmim w=49.04u l=49.04u
 XCMP OUTP VSS cap_cmim w=18u l=18u
 XCMN OUTN VSS cap_cmim w=18u l=18u
 XCDP DUMP VSS cap_cmim w=18u l=18u
@@ -39,14 +39,13 @@ CJIP GIP VSS {2*cswitch}
 CJIN GIN VSS {2*cswitch}
 CJCP CELLP VSS {4*cswitch}
 CJCN CELLN VSS {4*cswitch}
-CJOP OUTP VSS {4*cswitch}
-CJON OUTN VSS {4*cswitch}
+CJOP OUTP VSS {3*cswitch}
+CJON OUTN VSS {3*cswitch}
 CJDP DUMP VSS {cswitch}
 CJDN DUMN VSS {cswitch}
 
-* reset of C_R to VCM with a short across, and of the cell outputs
-SRP OUTP VCM RST VSS replica_switch
-SRN OUTN VCM RST VSS replica_switch
-SRS OUTP OUTN RST VSS replica_switch
+* preset of C_R to -(VIP-VIN), and reset of the cell outputs
+SRP OUTP VIN RST VSS replica_switch
+SRN OUTN VIP RST VSS replica_switch
 SCS CELLP CELLN RST VSS replica_switch
 .ends replica_model

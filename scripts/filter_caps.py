@@ -30,7 +30,9 @@ GROUND_SHARE = 0.3
 MIN_GROUND = {"node 1": 0.9e-12, "node 2": 0.0}
 
 # integrating capacitance of the replica, parasitics included
-REPLICA_TOTAL = 5.2e-12
+# The preset makes the ramp span V_thr + V_in, 4 V_in against 3 before, so C_R was scaled by about
+# 3/4 and set from the ac bench's codes at the five corners (doc/notes/droop_against_loss.md).
+REPLICA_TOTAL = 4.07e-12
 REPLICA_GROUND = 0.5e-12
 
 
@@ -83,7 +85,8 @@ def main(argv=None):
     parser.add_argument("--input-cap", type=float, required=True, help="cell differential input capacitance, F")
     parser.add_argument("--output-cap", type=float, required=True, help="cell differential output capacitance, F")
     parser.add_argument("--wire-cap", type=float, default=10e-15, help="differential wire load of a node, F")
-    parser.add_argument("--switch-cap", type=float, default=40e-15, help="differential switch load on C_R, F")
+    parser.add_argument("--switch-cap", type=float, default=120e-15,
+                        help="differential switch load on C_R with the preset dummies, F")
     parser.add_argument("--gain", type=float, default=math.inf, help="cell DC gain at a node, V/V")
     parser.add_argument("--trim", type=float, default=1.0, help="scale of every node's total capacitance")
     args = parser.parse_args(argv)

@@ -32,8 +32,11 @@ ratio and the clock.
 
 ## Calibration
 
-The replica integrates its own offset for one period with its outputs crossed onto C_R, then the
-reference V_in for exactly one period with its outputs straight, so the offset cancels. cmp_front holds
+During reset the replica's C_R is preset to -V_in from the input taps. The replica then integrates its
+own offset for one period with its outputs crossed onto C_R, and the reference V_in for exactly one
+period with its outputs straight, so the offset cancels. The cell's output conductance lets the preset
+decay in the first period by about as much as it takes from the ramp in the second, so the calibrated
+Gm does not follow the cell's gain to first order. cmp_front holds
 V_thr on capacitors during reset and compares the replica's output with it through a gated preamplifier
 and a StrongARM latch. The search starts at code 100000, and a comparator decision of 1 (too much Gm)
 clears the bit under test.
@@ -42,7 +45,8 @@ clears the bit under test.
 |---|---|
 | V_thr = VTP - VTN | 253 mV at VREF = 1.0 V, from identical rppd units |
 | V_in = VIP - VIN | V_thr / 3 |
-| C_R | 4.82 pF drawn, 5.2 pF with the caps to VSS, the cell and the switches |
+| Preset | C_R at -V_in during reset, so the ramp spans V_thr + V_in |
+| C_R | 3.61 pF drawn, 4.07 pF with the caps to VSS, the cell, the switches and their dummies |
 | Tail current | I_u (15 + code) into the tail diode, I_u = 1 uA, code 0 to 63, a 5.2:1 range |
 | One step | five clock periods: two of reset, offset, reference, comparison |
 | Wake | 2 periods of synchroniser, 16 of settling at the first trial code 32, 30 of search, DONE 1.48 us after EN |

@@ -88,10 +88,13 @@ the temperature or the supply changed as shown.
 
 When EN rises, cal_sar passes it through a two-flop synchroniser and then waits 16 clock periods at the
 first trial code 32 while the bias lines and the common-mode loops settle. It then runs six
-successive-approximation steps of five periods each, starting at code 100000. In each step the replica
-is reset for two periods, integrates its own offset for one period with its outputs crossed onto C_R,
+successive-approximation steps of five periods each, starting at code 100000. In each step C_R is
+preset to -V_in from the input taps for two periods, the replica integrates its own offset for one
+period with its outputs crossed onto C_R,
 and integrates the reference input V_in for exactly one period with its outputs straight, so the offset
-cancels. In the fifth period cmp_front compares the replica's output with the threshold V_thr, which it
+cancels. The preset decays through the cell's output conductance in the offset period by about as
+much as the ramp loses in the reference period, so the calibrated cutoff does not follow the cell's
+gain to first order. In the fifth period cmp_front compares the replica's output with the threshold V_thr, which it
 held on capacitors during the reset. A decision of 1 (too much Gm) clears the bit under test.
 
 The sequence takes about 48 clock periods, 1.5 us at 32 MHz, and the wake_time row gives the

@@ -112,3 +112,49 @@ project, extracted gm_cell, tail_dac, cgm_bias, ref_ladder, cmp_front and strong
 | group delay, slow_cold to fast_hot | -3.72% to +4.29% | within 5% |
 
 The codes did not move (typ 20, slow_hot 44, slow_cold 41, fast_cold 7, fast_hot 12).
+
+## Preset of C_R
+
+A smaller ratio was the only lever that the sections above tried, and compression of the triplet
+stopped it at 3. The droop can also be cancelled in time. During the offset period the cell's outputs
+are crossed onto C_R, so whatever C_R holds then decays towards zero through the output conductance,
+and during the reference period the ramp loses in proportion to its mean. With C_R preset to v0 and the
+comparison at V_thr, the first-order loss over both periods is
+
+    g_o T/C_R (3 v0 + V_thr)/2
+
+which vanishes for v0 = -V_thr/3 = -V_in. The reset switches therefore drive C_R onto the input taps
+crossed (OUTP to VIN, OUTN to VIP) instead of onto VCM with a short across, and no new tap is needed. The
+ramp then spans V_thr + V_in, a third more than before, so C_R was scaled by about 3/4. The swing at the
+comparison stays at V_thr, 250 mV, inside the replica_swing row.
+
+The steps were run with the ac bench at the five corners in copies of the project (`signoff sim
+signoff/majolica.toml ac --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0`, extracted
+gm_cell, tail_dac, cgm_bias, ref_ladder, cmp_front and strongarm, trim 1.06 unless named):
+
+| Replica | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| reset to VCM, C_R 5.2 pF | 39.60 MHz (20) | 41.32 MHz (44) | 39.93 MHz (41) | 39.98 MHz (7) | 41.90 MHz (12) |
+| preset, C_R 3.9 pF | 38.10 MHz (18) | 37.94 MHz (36) | 37.09 MHz (35) | 38.74 MHz (6) | 37.89 MHz (8) |
+| preset, C_R 4.07 pF | 39.60 MHz (20) | 39.24 MHz (39) | 38.51 MHz (38) | 39.98 MHz (7) | 39.95 MHz (10) |
+| preset with 32 um switches, C_R 4.07 pF, trim 1.05 | 40.69 MHz (21) | 41.31 MHz (43) | 40.76 MHz (42) | 40.36 MHz (7) | 40.31 MHz (10) |
+
+The hot corners, which calibrated 4 to 6% above typ, now sit with the others, and what is left of the
+spread is of the order of one code step (1.8% near code 40, 4.5% near code 7). With 3.9 pF every code
+came out lower and slow_cold's group delay read -5.21%, so C_R was raised to 4.07 pF, which returns the
+codes to about where they were before.
+
+The reset_residue bench then showed that the preset had not settled: 15.6 mV of the -82 mV target was
+left after the two reset periods at slow_cold (`signoff sim signoff/majolica.toml reset_residue --corner
+slow_cold`), because the preset has to move C_R by V_thr + V_in through two 8 um switches in series,
+where the former reset had the short across C_R as well. The preset switches are 32 um, which leaves
+0.019 mV, and their drivers are sg13g2_inv_4. The runs before that change calibrated one code low at
+some corners, which is why the last row differs from the one above it.
+
+The whole configuration with 32 um preset switches then read a reset residue of 0.99 mV at typ, 1.45 mV
+at fast_cold and 1.34 mV at fast_hot against the 1 mV of reset_residue (0.02 mV at slow_cold). The
+residue is no longer settling but the switches' channel charge at the release, which depends on the
+tap voltage and so differs between the VIN and VIP sides. Half-size dummy switches on each side of C_R,
+driven by the opposite phase, take it up: 0.08 to 0.33 mV at the five corners (`signoff sim
+signoff/majolica.toml reset_residue --corner CORNER`). Their gate capacitance adds about 80 fF to C_R,
+so the switch load in scripts/filter_caps.py is now 120 fF and C_R is drawn at 3.61 pF.
