@@ -41,9 +41,25 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
   parameter real tk_0 = 1e-10, tk_1 = 0, tk_2 = 0;
   parameter real cout_0 = 0, cout_1 = 0;
 
+  // spans of the fitted sweeps, beyond which each polynomial runs on along its tangent
+  parameter real in_span = 0.3 from (0:inf);
+  parameter real out_span = 0.3 from (0:inf);
+
   // logic threshold of the code inputs
   parameter real vbit = 0.6;
   parameter real vbit_width = 0.02 from (0:inf);
+
+  // odd polynomial c1 x + c3 x^3 + c5 x^5 + c7 x^7 inside +-span and its tangent beyond
+  // A fitted polynomial can turn back outside its sweep, which gives the cell false operating points.
+  analog function real odd_tangent;
+    input x, c1, c3, c5, c7, span;
+    real x, c1, c3, c5, c7, span, inside;
+    begin
+      inside = min(max(x, -span), span);
+      odd_tangent = c1 * inside + c3 * pow(inside, 3) + c5 * pow(inside, 5) + c7 * pow(inside, 7)
+        + (c1 + 3 * c3 * pow(inside, 2) + 5 * c5 * pow(inside, 4) + 7 * c7 * pow(inside, 6)) * (x - inside);
+    end
+  endfunction
 
   real code, s, g1, g3, g5, g7, go1, go3, go5, gcm, ta, tb2, tp, cin, kin, tk, cout, vd, id, vod, vocm, io;
 
@@ -78,12 +94,12 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
 
     // differential output current, an odd polynomial of the input
     vd = V(inp, inn);
-    id = g1 * vd + g3 * pow(vd, 3) + g5 * pow(vd, 5) + g7 * pow(vd, 7);
+    id = odd_tangent(vd, g1, g3, g5, g7, in_span);
 
     // output conductance, an odd polynomial of the output, and the common-mode loop
     vod = V(outp, outn);
     vocm = (V(outp) + V(outn)) / 2;
-    io = go1 * vod + go3 * pow(vod, 3) + go5 * pow(vod, 5);
+    io = odd_tangent(vod, go1, go3, go5, 0, out_span);
     I(outp) <+ -id + io + gcm * (vocm - V(vcm));
     I(outn) <+ id - io + gcm * (vocm - V(vcm));
 

@@ -37,6 +37,11 @@ OUTPUT_ORDERS = (1, 3, 5)
 # each coefficient is a quadratic in the tail current
 LAW_DEGREE = 2
 SWEEP_SPAN = 0.3
+# codes and points of the sweep where a fitted slope must keep its sign
+SLOPE_CODES = range(64)
+SLOPE_POINTS = 31
+# knees of the transfer to choose from, inside the sweep
+TRANSFER_KNEES = tuple(np.round(np.arange(0.2, SWEEP_SPAN + 1e-6, 0.01), 3))
 # small-signal figures of the cell deck at each code, and the degree of each one's law in the tail current
 LAWS = {"gcm": 1, "cout": 1, "ta": 2, "tb2": 2, "tp": 2, "cin": 2, "kin": 2, "tk": 2}
 # shortest time constant of a fitted pole, ten times above the 200 MHz top of the sweep; a pole beyond
@@ -75,18 +80,39 @@ def read_sweep(path):
     return v, current
 
 
-def _law_columns(code, v, orders):
+def odd_tangent(v, order, knee):
+    """v to the odd power order inside +-knee, continued along its tangent beyond."""
+    v = np.asarray(v, dtype=float)
+    inside = np.clip(v, -knee, knee)
+    return inside**order + order * inside**(order - 1) * (v - inside)
+
+
+def _law_columns(code, v, orders, knee):
     scale = tail_scale(code)
-    return np.stack([scale**power * v**order for order in orders for power in range(LAW_DEGREE + 1)], axis=1)
+    return np.stack([scale**power * odd_tangent(v, order, knee) for order in orders for power in range(LAW_DEGREE + 1)],
+                    axis=1)
 
 
-def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
+def _slope_columns(code, v, orders):
+    scale = tail_scale(code)
+    return np.stack([scale**power * order * v**(order - 1) for order in orders for power in range(LAW_DEGREE + 1)],
+                    axis=1)
+
+
+def fit_polynomial(sweeps, orders=TRANSFER_ORDERS, direction=1, knee=SWEEP_SPAN):
     """Fit odd coefficients, each a quadratic in the tail current, to sweeps {code: (v, i)}.
 
     Return (coefficients[order] = (c0, c1, c2), errors[code] in percent of that run's full scale).
+    The polynomial holds inside +-knee and runs on along its tangent beyond, as in the model.
     The fit is minimax: it makes the largest error over every run, each in its own full scale (the
     largest current of its sweep), as small as it can be, since the limit bounds that largest error.
+    The slope is held to the sign of direction up to the knee at every code from 0 to 63, so the
+    polynomial never turns back.
     """
+    if direction not in (1, -1):
+        raise MeasureError(f"direction {direction}, not 1 or -1")
+    if not 0 < knee <= SWEEP_SPAN:
+        raise MeasureError(f"knee {knee} V, not inside the sweep's +-{SWEEP_SPAN} V")
     if len(sweeps) < LAW_DEGREE + 2:
         raise MeasureError(f"{len(sweeps)} runs, at least {LAW_DEGREE + 2} are needed")
     rows, targets = [], []
@@ -94,7 +120,7 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
         full_scale = np.max(np.abs(current))
         if not full_scale > 0:
             raise MeasureError(f"code {code}: no output current")
-        rows.append(_law_columns(code, v, orders) / full_scale)
+        rows.append(_law_columns(code, v, orders, knee) / full_scale)
         targets.append(current / full_scale)
     matrix, target = np.vstack(rows), np.concatenate(targets)
 
@@ -103,9 +129,17 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
     scaled = matrix / column_scale
     ones = np.ones((len(target), 1))
     bounds = np.vstack([np.hstack([scaled, -ones]), np.hstack([-scaled, -ones])])
+
+    # keep the slope's sign at every code up to the knee
+    grid = np.linspace(0, knee, SLOPE_POINTS)
+    slopes = -direction * np.vstack([_slope_columns(code, grid, orders) for code in SLOPE_CODES]) / column_scale
+    slopes /= np.max(np.abs(slopes), axis=1, keepdims=True)
+    bounds = np.vstack([bounds, np.hstack([slopes, np.zeros((len(slopes), 1))])])
+    limits = np.concatenate([target, -target, np.zeros(len(slopes))])
+
     cost = np.zeros(scaled.shape[1] + 1)
     cost[-1] = 1
-    result = linprog(cost, A_ub=bounds, b_ub=np.concatenate([target, -target]),
+    result = linprog(cost, A_ub=bounds, b_ub=limits,
                      bounds=[(None, None)] * scaled.shape[1] + [(0, None)], method="highs")
     if result.status != 0:
         raise MeasureError(f"the minimax fit did not finish: {result.message}")
@@ -113,17 +147,27 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
 
     width = LAW_DEGREE + 1
     coefficients = {order: tuple(solution[width * k:width * (k + 1)]) for k, order in enumerate(orders)}
-    errors = {code: float(100 * np.max(np.abs(polynomial_model(coefficients, code, v) - current))
+    errors = {code: float(100 * np.max(np.abs(polynomial_model(coefficients, code, v, knee) - current))
                           / np.max(np.abs(current)))
               for code, (v, current) in sweeps.items()}
     return coefficients, errors
 
 
-def polynomial_model(coefficients, code, v):
-    """The odd polynomial of v with its coefficients at this code's tail current."""
+def fit_transfer(sweeps):
+    """Fit the transfer at every knee of TRANSFER_KNEES; return (coefficients, knee, errors) of the best.
+
+    Where the pairs steer their whole current inside the sweep (slow_cold), the transfer flattens
+    faster than a seventh-order polynomial can, and a knee below the sweep's end follows it closer.
+    """
+    fits = [(fit_polynomial(sweeps, TRANSFER_ORDERS, 1, knee), knee) for knee in TRANSFER_KNEES]
+    (coefficients, errors), knee = min(fits, key=lambda fit: max(fit[0][1].values()))
+    return coefficients, knee, errors
+
+
+def polynomial_model(coefficients, code, v, knee=SWEEP_SPAN):
+    """The odd polynomial of v with its coefficients at this code's tail current, along its tangent beyond the knee."""
     scale = tail_scale(code)
-    v = np.asarray(v, dtype=float)
-    return sum(sum(c * scale**power for power, c in enumerate(coefficients[order])) * v**order
+    return sum(sum(c * scale**power for power, c in enumerate(coefficients[order])) * odd_tangent(v, order, knee)
                for order in coefficients)
 
 
@@ -191,7 +235,7 @@ def fit_law(values, degree=1):
     return tuple(float(c) for c in np.polyfit(tail_scale(codes), [values[code] for code in codes], degree)[::-1])
 
 
-def model_lines(transfer, output, laws, cell_figures, offset_v, vdd):
+def model_lines(transfer, output, laws, cell_figures, offset_v, vdd, knee=SWEEP_SPAN):
     """Return model_params.inc: the .model cards, the switches and VCM."""
     cell = [f"units0={UNITS0}"]
     for order in TRANSFER_ORDERS:
@@ -202,6 +246,8 @@ def model_lines(transfer, output, laws, cell_figures, offset_v, vdd):
     for name in laws:
         cell += [f"{name}_{power}={value:.8g}" for power, value in enumerate(laws[name])]
     cell.append(f"pole_min={POLE_FLOOR:.6g}")
+    cell.append(f"in_span={knee:.6g}")
+    cell.append(f"out_span={SWEEP_SPAN:.6g}")
     cell.append(f"vbit={vdd / 2:.6g}")
     lines = ["* model parameters fitted by scripts/model_bench.py from this corner's block runs",
              ".model gm_fit gm_cell_model"]
@@ -256,15 +302,16 @@ def comparator_deck(header, netlist):
 def characterise(folder, header, netlist):
     """Run the cell deck and fit it.
 
-    Return the fitted transfer, output characteristic and small-signal laws, the cell bench's
+    Return the fitted transfer and its knee, the output characteristic and small-signal laws, the cell bench's
     switch and ladder figures, the transfer's fit errors by code and the output characteristic's
     worst fit error.
     """
     print("model_bench: characterising the cell", flush=True)
     cell = figures_of(run_deck(render(CELL_DECK.read_text(), folder, header, netlist), folder, "cell.sp"))
-    transfer, errors = fit_polynomial({code: read_sweep(folder / f"transfer_{code}") for code in CODES})
+    transfer, knee, errors = fit_transfer({code: read_sweep(folder / f"transfer_{code}") for code in CODES})
+    print(f"model_bench: transfer polynomial up to {1e3 * knee:.0f} mV, tangent beyond", flush=True)
     output, output_errors = fit_polynomial({code: read_sweep(folder / f"output_{code}") for code in CODES},
-                                           OUTPUT_ORDERS)
+                                           OUTPUT_ORDERS, direction=-1)
     small_signal = {code: {"gcm": figure(cell, f"gcm_{code}"), "cout": figure(cell, f"cout_{code}")}
                     for code in CODES}
     admittance_errors = {}
@@ -279,7 +326,7 @@ def characterise(folder, header, netlist):
     laws = {name: fit_law({code: small_signal[code][name] for code in CODES}, degree)
             for name, degree in LAWS.items()}
     cell_figures = {name: figure(cell, name) for name in ("switch_ron", "cswitch", "ladder_vcm")}
-    return transfer, output, laws, cell_figures, errors, max(output_errors.values())
+    return transfer, knee, output, laws, cell_figures, errors, max(output_errors.values())
 
 
 def comparator_offset(folder, header, netlist):
@@ -485,7 +532,7 @@ def main(argv=None):
             link_built(folder, source)
 
         # block runs and fit
-        transfer, output, laws, cell_figures, errors, output_error = characterise(folder, header, netlist)
+        transfer, knee, output, laws, cell_figures, errors, output_error = characterise(folder, header, netlist)
         worst = max(errors, key=errors.get)
         print(f"model_bench: fit error {errors[worst]:.3f}% at code {worst}", flush=True)
 
@@ -502,7 +549,7 @@ def main(argv=None):
 
         # the comparator's offset completes the model
         offset_v = comparator_offset(folder, header, netlist)
-        params = model_lines(transfer, output, laws, cell_figures, offset_v, vdd)
+        params = model_lines(transfer, output, laws, cell_figures, offset_v, vdd, knee)
         (folder / "model_params.inc").write_text(params)
 
         # model: calibrate through cal_sar, then AC at its code

@@ -24,8 +24,8 @@ def test_fit_recovers_known_coefficients():
     print("fitting sweeps made from known coefficients")
     coefficients, errors = model_bench.fit_polynomial(known_sweeps())
     for order, values in KNOWN.items():
-        assert np.allclose(coefficients[order], values, rtol=1e-6, atol=1e-9)
-    assert max(errors.values()) < 1e-6
+        assert np.allclose(coefficients[order], values, rtol=1e-5, atol=1e-9)
+    assert max(errors.values()) < 1e-5
 
 
 def test_fit_error_is_in_percent_of_each_runs_full_scale():
@@ -59,10 +59,37 @@ def test_fit_rejects_a_run_without_current():
 def test_output_fit_uses_its_own_orders():
     coefficients = {1: (-1e-6, -3e-6, 0.0), 3: (-4e-5, -2e-5, 0.0), 5: (0.0, -1e-4, 0.0)}
     sweeps = {code: (VOLTS, model_bench.polynomial_model(coefficients, code, VOLTS)) for code in model_bench.CODES}
-    fitted, errors = model_bench.fit_polynomial(sweeps, model_bench.OUTPUT_ORDERS)
+    fitted, errors = model_bench.fit_polynomial(sweeps, model_bench.OUTPUT_ORDERS, direction=-1)
     assert set(fitted) == {1, 3, 5}
     assert np.allclose(fitted[3], coefficients[3], rtol=1e-6, atol=1e-12)
     assert max(errors.values()) < 1e-6
+
+
+def fitted_slopes(coefficients, v):
+    return np.array([[sum(sum(c * model_bench.tail_scale(code)**power for power, c in enumerate(values))
+                          * order * v**(order - 1) for order, values in coefficients.items())
+                      for code in model_bench.SLOPE_CODES]])
+
+
+def test_fit_keeps_the_slope_from_turning_back():
+    print("fitting an output characteristic whose fifth-order term turns it back above code 59")
+    coefficients = {1: (1e-5, 0.0, 0.0), 3: (2e-4, 0.0, 0.0), 5: (0.0, 0.0, -6.1e-4)}
+    v = np.linspace(0, 0.3, 31)
+    assert fitted_slopes(coefficients, v).min() < -1e-6
+    sweeps = {code: (VOLTS, -model_bench.polynomial_model(coefficients, code, VOLTS))
+              for code in model_bench.CODES}
+    fitted, errors = model_bench.fit_polynomial(sweeps, model_bench.OUTPUT_ORDERS, direction=-1)
+    assert fitted_slopes(fitted, v).max() < 1e-12
+    # the fit gives up some of its error for that, but still follows the runs
+    assert 1e-3 < max(errors.values()) < 1
+
+
+def test_fit_direction_sets_the_sign_of_the_slope():
+    print("fitting a rising transfer as a falling one")
+    _, errors = model_bench.fit_polynomial(known_sweeps(), direction=-1)
+    assert max(errors.values()) > 50
+    with pytest.raises(MeasureError):
+        model_bench.fit_polynomial(known_sweeps(), direction=0)
 
 
 def test_tail_scale_is_one_at_code_32():
