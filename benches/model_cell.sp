@@ -78,6 +78,7 @@ echo "ladder_vin = $&ladder_vin"
 echo "ladder_vthr = $&ladder_vthr"
 let switch_ron = (v(tgc) - v(tgs)) / 1u
 echo "switch_ron = $&switch_ron"
+set vin_level = "$&ladder_vin"
 
 * transfer, output characteristic, common-mode conductance and admittances at each code
 foreach code 4 7 8 15 16 23 24 31 32 39 40 47 48 55 56 59
@@ -103,6 +104,14 @@ foreach code 4 7 8 15 16 23 24 31 32 39 40 47 48 55 56 59
   let id = (i(vmop) - i(vmon)) / 2
   wrdata output_$code id
   destroy all
+
+  * output characteristic again with the reference's V_in at the input, for the cross term
+  alter vd dc = $vin_level
+  dc vod -0.3 0.3 0.025
+  let id = (i(vmop) - i(vmon)) / 2
+  wrdata cross_$code id
+  destroy all
+  alter vd dc = 0
 
   dc voc -0.01 0.01 0.02
   let icm = (i(vmop) + i(vmon)) / 2

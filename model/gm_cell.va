@@ -22,6 +22,12 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
   parameter real go3_0 = 0, go3_1 = 0, go3_2 = 0;
   parameter real go5_0 = 0, go5_1 = 0, go5_2 = 0;
 
+  // cross terms of input and output swing, x{m}{n} of vd^m vod^n, each a quadratic in the tail current
+  parameter real x12_0 = 0, x12_1 = 0, x12_2 = 0;
+  parameter real x14_0 = 0, x14_1 = 0, x14_2 = 0;
+  parameter real x21_0 = 0, x21_1 = 0, x21_2 = 0;
+  parameter real x23_0 = 0, x23_1 = 0, x23_2 = 0;
+
   // common-mode loop conductance, linear in the tail current
   parameter real gcm_0 = 0, gcm_1 = 250e-6;
 
@@ -49,19 +55,23 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
   parameter real vbit = 0.6;
   parameter real vbit_width = 0.02 from (0:inf);
 
-  // odd polynomial c1 x + c3 x^3 + c5 x^5 + c7 x^7 inside +-span and its tangent beyond
+  // x^n inside +-span and its tangent beyond
   // A fitted polynomial can turn back outside its sweep, which gives the cell false operating points.
-  analog function real odd_tangent;
-    input x, c1, c3, c5, c7, span;
-    real x, c1, c3, c5, c7, span, inside;
+  // The power is a product, because pow() of a negative or zero base has no clean derivative.
+  analog function real tangent_power;
+    input x, n, span;
+    real x, span, inside, below;
+    integer n, k;
     begin
       inside = min(max(x, -span), span);
-      odd_tangent = c1 * inside + c3 * pow(inside, 3) + c5 * pow(inside, 5) + c7 * pow(inside, 7)
-        + (c1 + 3 * c3 * pow(inside, 2) + 5 * c5 * pow(inside, 4) + 7 * c7 * pow(inside, 6)) * (x - inside);
+      below = 1;
+      for (k = 1; k < n; k = k + 1)
+        below = below * inside;
+      tangent_power = below * inside + n * below * (x - inside);
     end
   endfunction
 
-  real code, s, g1, g3, g5, g7, go1, go3, go5, gcm, ta, tb2, tp, cin, kin, tk, cout, vd, id, vod, vocm, io;
+  real code, s, g1, g3, g5, g7, go1, go3, go5, x12, x14, x21, x23, gcm, ta, tb2, tp, cin, kin, tk, cout, vd, id, vod, vocm, io;
 
   analog begin
     // code from its bits
@@ -83,6 +93,10 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
     go1 = go1_0 + go1_1 * s + go1_2 * s * s;
     go3 = go3_0 + go3_1 * s + go3_2 * s * s;
     go5 = go5_0 + go5_1 * s + go5_2 * s * s;
+    x12 = x12_0 + x12_1 * s + x12_2 * s * s;
+    x14 = x14_0 + x14_1 * s + x14_2 * s * s;
+    x21 = x21_0 + x21_1 * s + x21_2 * s * s;
+    x23 = x23_0 + x23_1 * s + x23_2 * s * s;
     gcm = gcm_0 + gcm_1 * s;
     ta = ta_0 + ta_1 * s + ta_2 * s * s;
     tb2 = tb2_0 + tb2_1 * s + tb2_2 * s * s;
@@ -92,14 +106,18 @@ module gm_cell_model(inp, inn, outp, outn, vcm, c5, c4, c3, c2, c1, c0);
     tk = max(tk_0 + tk_1 * s + tk_2 * s * s, pole_min);
     cout = cout_0 + cout_1 * s;
 
-    // differential output current, an odd polynomial of the input
+    // differential output current, an odd polynomial of the input, and its cross terms with the output
     vd = V(inp, inn);
-    id = odd_tangent(vd, g1, g3, g5, g7, in_span);
+    vod = V(outp, outn);
+    id = g1 * tangent_power(vd, 1, in_span) + g3 * tangent_power(vd, 3, in_span)
+      + g5 * tangent_power(vd, 5, in_span) + g7 * tangent_power(vd, 7, in_span)
+      + tangent_power(vd, 1, in_span) * (x12 * tangent_power(vod, 2, out_span) + x14 * tangent_power(vod, 4, out_span))
+      + tangent_power(vd, 2, in_span) * (x21 * tangent_power(vod, 1, out_span) + x23 * tangent_power(vod, 3, out_span));
 
     // output conductance, an odd polynomial of the output, and the common-mode loop
-    vod = V(outp, outn);
     vocm = (V(outp) + V(outn)) / 2;
-    io = odd_tangent(vod, go1, go3, go5, 0, out_span);
+    io = go1 * tangent_power(vod, 1, out_span) + go3 * tangent_power(vod, 3, out_span)
+      + go5 * tangent_power(vod, 5, out_span);
     I(outp) <+ -id + io + gcm * (vocm - V(vcm));
     I(outn) <+ id - io + gcm * (vocm - V(vcm));
 

@@ -42,8 +42,11 @@ SLOPE_CODES = range(64)
 SLOPE_POINTS = 31
 # knees of the transfer to choose from, inside the sweep
 TRANSFER_KNEES = tuple(np.round(np.arange(0.2, SWEEP_SPAN + 1e-6, 0.01), 3))
-# small-signal figures of the cell deck at each code, and the degree of each one's law in the tail current
-LAWS = {"gcm": 1, "cout": 1, "ta": 2, "tb2": 2, "tp": 2, "cin": 2, "kin": 2, "tk": 2}
+# cross terms of input and output swing, x{m}{n} of vd^m vod^n, odd in the two together
+CROSS_POWERS = ((1, 2), (1, 4), (2, 1), (2, 3))
+# figures of the cell deck at each code, and the degree of each one's law in the tail current
+LAWS = {"gcm": 1, "cout": 1, "ta": 2, "tb2": 2, "tp": 2, "cin": 2, "kin": 2, "tk": 2,
+        **{f"x{m}{n}": 2 for m, n in CROSS_POWERS}}
 # shortest time constant of a fitted pole, ten times above the 200 MHz top of the sweep; a pole beyond
 # it lies outside the band and can fit at any time, negative ones too (fast_hot)
 POLE_FLOOR = 1 / (2 * math.pi * 2e9)
@@ -81,7 +84,7 @@ def read_sweep(path):
 
 
 def odd_tangent(v, order, knee):
-    """v to the odd power order inside +-knee, continued along its tangent beyond."""
+    """v to the power order inside +-knee, continued along its tangent beyond."""
     v = np.asarray(v, dtype=float)
     inside = np.clip(v, -knee, knee)
     return inside**order + order * inside**(order - 1) * (v - inside)
@@ -169,6 +172,28 @@ def polynomial_model(coefficients, code, v, knee=SWEEP_SPAN):
     scale = tail_scale(code)
     return sum(sum(c * scale**power for power, c in enumerate(coefficients[order])) * odd_tangent(v, order, knee)
                for order in coefficients)
+
+
+def cross_current(output, cross):
+    """Return (vod, current) of the cross term: the output sweep at V_in less the one at 0 and less the
+    current at zero output, each sweep (vod, i) on the same points."""
+    (vod, current0), (vod_in, current_in) = output, cross
+    if len(vod) != len(vod_in) or not np.allclose(vod, vod_in, atol=1e-9):
+        raise MeasureError("the output sweeps at 0 and at V_in are not on the same points")
+    zero = np.argmin(np.abs(vod))
+    if abs(vod[zero]) > 1e-9:
+        raise MeasureError("the output sweep has no point at 0 V")
+    return vod, current_in - current_in[zero] - current0
+
+
+def fit_cross(v_in, vod, current):
+    """Fit current = sum x{m}{n} v_in^m vod^n over CROSS_POWERS by least squares; return {name: value}."""
+    if not v_in > 0:
+        raise MeasureError(f"V_in {v_in} V, not positive")
+    columns = np.stack([v_in**m * np.asarray(vod, dtype=float)**n for m, n in CROSS_POWERS], axis=1)
+    scale = np.max(np.abs(columns), axis=0)
+    solution, *_ = np.linalg.lstsq(columns / scale, current, rcond=None)
+    return {f"x{m}{n}": float(value) for (m, n), value in zip(CROSS_POWERS, solution / scale)}
 
 
 def read_admittances(path):
@@ -310,10 +335,19 @@ def characterise(folder, header, netlist):
     cell = figures_of(run_deck(render(CELL_DECK.read_text(), folder, header, netlist), folder, "cell.sp"))
     transfer, knee, errors = fit_transfer({code: read_sweep(folder / f"transfer_{code}") for code in CODES})
     print(f"model_bench: transfer polynomial up to {1e3 * knee:.0f} mV, tangent beyond", flush=True)
-    output, output_errors = fit_polynomial({code: read_sweep(folder / f"output_{code}") for code in CODES},
-                                           OUTPUT_ORDERS, direction=-1)
+    outputs = {code: read_sweep(folder / f"output_{code}") for code in CODES}
+    output, output_errors = fit_polynomial(outputs, OUTPUT_ORDERS, direction=-1)
     small_signal = {code: {"gcm": figure(cell, f"gcm_{code}"), "cout": figure(cell, f"cout_{code}")}
                     for code in CODES}
+
+    # cross term of input and output swing at the reference's V_in
+    v_in = figure(cell, "ladder_vin")
+    crosses = {code: cross_current(outputs[code], read_sweep(folder / f"cross_{code}")) for code in CODES}
+    for code, (vod, current) in crosses.items():
+        small_signal[code].update(fit_cross(v_in, vod, current))
+    largest = max(CODES, key=lambda code: np.max(np.abs(crosses[code][1])))
+    print(f"model_bench: cross term of input and output swing up to {1e6 * np.max(np.abs(crosses[largest][1])):.3g} uA "
+          f"(code {largest}) at {1e3 * v_in:.3g} mV", flush=True)
     admittance_errors = {}
     for code in CODES:
         f, y21, y11 = read_admittances(folder / f"admittance_{code}")

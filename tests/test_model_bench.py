@@ -384,3 +384,51 @@ def test_row_limit_reads_the_locked_fit_limit(tmp_path):
         model_bench.row_limit("model_fit", garbled)
     with pytest.raises(MeasureError):
         model_bench.row_limit("model_fit", tmp_path / "missing.toml")
+
+
+OUTPUT_VOLTS = np.linspace(-0.3, 0.3, 25)
+
+
+def test_cross_term_known_answer():
+    print("taking a known cross term of 84 mV and the output swing apart from the two output sweeps")
+    v_in = 0.084
+    known = {"x12": -5.8e-5, "x14": -1.0e-4, "x21": -1.3e-4, "x23": 4.0e-4}
+    cross = sum(known[f"x{m}{n}"] * v_in**m * OUTPUT_VOLTS**n for m, n in model_bench.CROSS_POWERS)
+    output = -1e-5 * OUTPUT_VOLTS - 2e-4 * OUTPUT_VOLTS**3
+    # the sweep at V_in carries the transfer's current at zero output as well
+    vod, current = model_bench.cross_current((OUTPUT_VOLTS, output), (OUTPUT_VOLTS, 44.6e-6 + output + cross))
+    assert np.allclose(current, cross, atol=1e-12)
+    fitted = model_bench.fit_cross(v_in, vod, current)
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6)
+    # -0.7 uA at 300 mV, as the extracted cell at fast_hot and code 13
+    assert cross[-1] == pytest.approx(-0.71e-6, rel=0.05)
+
+
+def test_cross_term_needs_matching_sweeps():
+    output = (OUTPUT_VOLTS, -1e-5 * OUTPUT_VOLTS)
+    with pytest.raises(MeasureError):
+        model_bench.cross_current(output, (OUTPUT_VOLTS[:-1], -1e-5 * OUTPUT_VOLTS[:-1]))
+    shifted = OUTPUT_VOLTS + 0.01
+    with pytest.raises(MeasureError):
+        model_bench.cross_current((shifted, -1e-5 * shifted), (shifted, -1e-5 * shifted))
+    with pytest.raises(MeasureError):
+        model_bench.fit_cross(0, OUTPUT_VOLTS, np.zeros_like(OUTPUT_VOLTS))
+
+
+def test_tangent_beyond_the_knee():
+    print("continuing v^3 beyond a knee of 0.2 V")
+    assert model_bench.odd_tangent(0.1, 3, 0.2) == pytest.approx(1e-3)
+    assert model_bench.odd_tangent(0.3, 3, 0.2) == pytest.approx(0.008 + 3 * 0.04 * 0.1)
+    assert model_bench.odd_tangent(-0.3, 3, 0.2) == pytest.approx(-(0.008 + 3 * 0.04 * 0.1))
+    # an even power runs on upwards on both sides
+    assert model_bench.odd_tangent(-0.3, 2, 0.2) == pytest.approx(0.04 + 2 * 0.2 * 0.1)
+
+
+def test_transfer_fit_picks_a_knee_for_a_flat_top():
+    print("fitting a transfer that saturates inside the sweep, like slow_cold")
+    sweeps = {code: (VOLTS, 1e-4 * model_bench.tail_scale(code) * np.tanh(VOLTS / 0.08)) for code in model_bench.CODES}
+    _, knee_all, errors_knee = model_bench.fit_transfer(sweeps)
+    _, errors_plain = model_bench.fit_polynomial(sweeps)
+    assert knee_all < 0.3
+    assert max(errors_knee.values()) < 0.8 * max(errors_plain.values())
