@@ -40,6 +40,8 @@ SWEEP_SPAN = 0.3
 # codes and points of the sweep where a fitted slope must keep its sign
 SLOPE_CODES = range(64)
 SLOPE_POINTS = 31
+# span and relative tolerance of the transfer's points near zero, which cover the replica's V_in
+TRANSFER_NEAR = (0.1, 0.01)
 # knees of the transfer to choose from, inside the sweep
 TRANSFER_KNEES = tuple(np.round(np.arange(0.2, SWEEP_SPAN + 1e-6, 0.01), 3))
 # cross terms of input and output swing, x{m}{n} of vd^m vod^n, odd in the two together
@@ -102,7 +104,7 @@ def _slope_columns(code, v, orders):
                     axis=1)
 
 
-def fit_polynomial(sweeps, orders=TRANSFER_ORDERS, direction=1, knee=SWEEP_SPAN):
+def fit_polynomial(sweeps, orders=TRANSFER_ORDERS, direction=1, knee=SWEEP_SPAN, near=None):
     """Fit odd coefficients, each a quadratic in the tail current, to sweeps {code: (v, i)}.
 
     Return (coefficients[order] = (c0, c1, c2), errors[code] in percent of that run's full scale).
@@ -110,7 +112,9 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS, direction=1, knee=SWEEP_SPAN)
     The fit is minimax: it makes the largest error over every run, each in its own full scale (the
     largest current of its sweep), as small as it can be, since the limit bounds that largest error.
     The slope is held to the sign of direction up to the knee at every code from 0 to 63, so the
-    polynomial never turns back.
+    polynomial never turns back. With near = (span, tolerance), every point inside +-span is held
+    within that fraction of its own current, so the small-signal slope and the replica's level stay
+    true while the large-signal error takes the rest.
     """
     if direction not in (1, -1):
         raise MeasureError(f"direction {direction}, not 1 or -1")
@@ -118,13 +122,17 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS, direction=1, knee=SWEEP_SPAN)
         raise MeasureError(f"knee {knee} V, not inside the sweep's +-{SWEEP_SPAN} V")
     if len(sweeps) < LAW_DEGREE + 2:
         raise MeasureError(f"{len(sweeps)} runs, at least {LAW_DEGREE + 2} are needed")
-    rows, targets = [], []
+    rows, targets, near_rows, near_limits = [], [], [], []
     for code, (v, current) in sorted(sweeps.items()):
         full_scale = np.max(np.abs(current))
         if not full_scale > 0:
             raise MeasureError(f"code {code}: no output current")
         rows.append(_law_columns(code, v, orders, knee) / full_scale)
         targets.append(current / full_scale)
+        if near:
+            inside = (np.abs(v) <= near[0] + 1e-9) & (v != 0)
+            near_rows.append(_law_columns(code, v[inside], orders, knee) / full_scale)
+            near_limits.append((current[inside] / full_scale, near[1] * np.abs(current[inside]) / full_scale))
     matrix, target = np.vstack(rows), np.concatenate(targets)
 
     # minimise the bound t on |matrix x - target|, with the columns scaled to one for the solver
@@ -139,6 +147,15 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS, direction=1, knee=SWEEP_SPAN)
     slopes /= np.max(np.abs(slopes), axis=1, keepdims=True)
     bounds = np.vstack([bounds, np.hstack([slopes, np.zeros((len(slopes), 1))])])
     limits = np.concatenate([target, -target, np.zeros(len(slopes))])
+
+    # hold the points near zero to their own current
+    if near:
+        near_matrix = np.vstack(near_rows) / column_scale
+        near_target = np.concatenate([target for target, _ in near_limits])
+        near_width = np.concatenate([width for _, width in near_limits])
+        zeros = np.zeros((len(near_matrix), 1))
+        bounds = np.vstack([bounds, np.hstack([near_matrix, zeros]), np.hstack([-near_matrix, zeros])])
+        limits = np.concatenate([limits, near_target + near_width, near_width - near_target])
 
     cost = np.zeros(scaled.shape[1] + 1)
     cost[-1] = 1
@@ -161,8 +178,18 @@ def fit_transfer(sweeps):
 
     Where the pairs steer their whole current inside the sweep (slow_cold), the transfer flattens
     faster than a seventh-order polynomial can, and a knee below the sweep's end follows it closer.
+    Every point up to the replica's V_in is held within TRANSFER_NEAR of its own current, since the
+    minimax fit alone lifts g1 by up to 3% above the cell's slope, which the filter follows.
     """
-    fits = [(fit_polynomial(sweeps, TRANSFER_ORDERS, 1, knee), knee) for knee in TRANSFER_KNEES]
+    fits = []
+    for knee in TRANSFER_KNEES:
+        try:
+            fits.append((fit_polynomial(sweeps, TRANSFER_ORDERS, 1, knee, TRANSFER_NEAR), knee))
+        except MeasureError:
+            continue
+    if not fits:
+        raise MeasureError(f"no knee holds the transfer within {100 * TRANSFER_NEAR[1]:.3g}% inside "
+                           f"+-{1e3 * TRANSFER_NEAR[0]:.0f} mV")
     (coefficients, errors), knee = min(fits, key=lambda fit: max(fit[0][1].values()))
     return coefficients, knee, errors
 

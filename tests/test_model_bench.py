@@ -432,3 +432,22 @@ def test_transfer_fit_picks_a_knee_for_a_flat_top():
     _, errors_plain = model_bench.fit_polynomial(sweeps)
     assert knee_all < 0.3
     assert max(errors_knee.values()) < 0.8 * max(errors_plain.values())
+
+
+def test_points_near_zero_hold_their_own_current():
+    print("holding a compressing transfer within 0.01% of its own current inside +-100 mV")
+    sweeps = {code: (VOLTS, 1e-4 * model_bench.tail_scale(code) * np.tanh(VOLTS / 0.2)) for code in model_bench.CODES}
+
+    def worst_near(coefficients):
+        inside = (np.abs(VOLTS) <= 0.1 + 1e-9) & (VOLTS != 0)
+        return max(np.max(np.abs(model_bench.polynomial_model(coefficients, code, VOLTS[inside])
+                                 / current[inside] - 1)) for code, (_, current) in sweeps.items())
+
+    free, free_errors = model_bench.fit_polynomial(sweeps)
+    held, held_errors = model_bench.fit_polynomial(sweeps, near=(0.1, 1e-4))
+    assert worst_near(free) > 2e-3
+    assert worst_near(held) < 1e-4 + 1e-8
+    # the large-signal error pays for it
+    assert max(held_errors.values()) > 5 * max(free_errors.values())
+    with pytest.raises(MeasureError):
+        model_bench.fit_polynomial(sweeps, near=(0.1, 0.0))
