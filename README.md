@@ -197,8 +197,10 @@ estimates in cells/biquad.sp stand for the wires between cells, which are not dr
 ## Model
 
 The behavioural model is Verilog-A in model/, compiled by OpenVAF (`make model`). gm_cell_model is the
-integrator cell. Its differential output current is an odd polynomial of the input to seventh order, and
-its output conductance an odd polynomial of the output to fifth order. Its transconductance against
+integrator cell. Its differential output current is an odd polynomial of the input to seventh order, with
+cross terms of the input and the output swing, and its output conductance an odd polynomial of the output
+to fifth order. Each polynomial runs on along its tangent beyond the span where it was fitted, so that it
+cannot turn back and give the cell a false operating point. Its transconductance against
 frequency is Gm (1 + t_a s + t_b2 s^2) / (1 + t_p s), which holds the excess phase and the rise in
 magnitude that the cell's lead capacitors give near 100 MHz. Its input admittance is
 C_in s + k_in s^2 / (1 + t_k s), whose second term is the negative input conductance of the loaded
@@ -211,8 +213,11 @@ model/filter_cell.sp puts the model cell at a fixed code into the filter's own n
 The model bench (`scripts/model_bench.py`, the bench `model`) takes every parameter from its own runs
 at the corner. The cell deck (benches/model_cell.sp) sweeps the extracted cell's transfer and output
 characteristic over +-300 mV at 16 codes from 4 to 59, on both sides of every step of bit 3, and its
-admittances from 1 to 200 MHz. The comparator bench's deck gives the offset. The polynomials are fitted
-minimax, each run in its own full scale, and the largest error is model_fit. The model is then
+admittances from 1 to 200 MHz, and the output characteristic once more with the reference's V_in at the
+input for the cross terms. The comparator bench's deck gives the offset. The polynomials are fitted
+minimax, each run in its own full scale, and the largest error is model_fit. Their slopes keep one sign
+at every code from 0 to 63, the transfer's points up to 100 mV are held within 1% of their own current,
+and the transfer's polynomial ends at the knee (0.20 to 0.30 V) that fits best. The model is then
 calibrated through cal_sar in d_cosim against the kit's ladder, its filter is swept in AC at the code
 that it finds, and its cutoff is compared with that of the transistors, calibrated up to DONE in the same
 bench (model_agreement). `make level-sweep` runs the model filter alone from 100 to 300 mVpp at 4 MHz and

@@ -98,5 +98,73 @@ most, trapezoidal integration and a gmin of 1e-10 all stopped in the same place 
 ideal capacitor on the ladder's top node, or an ideal copy of VREF there in place of ref_buffer, ran at
 slow_hot (258.8 mV, against 257.6 mV with the buffer at typ) but not at fast_hot, and a kit capacitor
 of 1 pF there did not help at either. The fault therefore lies in the model cell fitted to the widened
-cell at those codes, most likely its output polynomial, whose conductance can turn negative away from
-the fitted range (Droop against loss, Gain sweep). The rows stand in signoff/pending.
+cell at those codes.
+
+### Cause of the time step failure
+
+The output polynomial fitted to the widened cell has a negative fifth-order term at the replica's codes
+(go5 = -41 uS/V^4 at code 13 of fast_hot). Its current therefore turns back near 1.3 V of output swing
+and crosses zero again near 2.7 V. With the cell's outputs shorted by the reset switch, the operating
+point settled on that false root (-0.65 V and 2.05 V on the two outputs), and when the reset opened the
+negative conductance beyond the turn ran away, which the solver reported on vdd#branch. With the fifth-order
+term set to zero in a copy of the deck the run finished (benches/model_gain.sp at fast_hot and code 13,
+copied from `signoff sim signoff/majolica.toml model --corner fast_hot --samples 0 -j 1`), which is why
+neither the edge, the step, the integration method nor the ladder's top node changed anything.
+
+### Fixes
+
+| Attempt | Change | Effect |
+|---|---|---|
+| 1 | Every polynomial of the model cell runs on along its tangent beyond the span of its sweep, and the minimax fit holds each slope to one sign up to that span at every code from 0 to 63 | the replica's deck runs at every corner; the fit at slow_cold rose to 1.11%, because the slope constraint binds where the pairs steer their whole current |
+| 2 | As 1, with the transfer's polynomial ending at a knee chosen from 0.20 to 0.30 V and its tangent beyond | fit 0.61% at slow_cold (knee 0.23 V), 0.43% at fast_hot |
+| 3 | As 2, with the cross term of input and output swing (vd vod^2, vd vod^4, vd^2 vod, vd^2 vod^3), from the output sweep repeated at the ladder's V_in | replica at fast_hot 4.26% to 3.63%, at slow_hot 3.14% to 3.02% |
+| 4 | As 3, with every transfer point up to 100 mV held within 1% of its own current | g1 within about 1% of the cell's slope; filter at fast_hot 2.48% to 0.69% |
+
+A seventh-order polynomial over the whole +-300 mV cannot fit slow_cold within 1% even with free
+coefficients at each code (0.99% at code 8), since the transfer there flattens to 3% of its small-signal
+slope at 300 mV. The knee keeps the polynomial in the region where it can follow the cell and continues
+with a straight line where the cell is nearly flat. A cubic law in the tail current did not help there
+(1.11%). Holding the points near zero tighter than 1% costs too much of the fit at slow_cold (0.6% gave 1.62%).
+
+At fast_hot and code 13 the cell's differential current at 84.6 mV of input falls by 0.71 uA more at
++300 mV of output than the input and output sweeps alone give (0.37 uA at 250 mV, 1.25 uA at 350 mV),
+because the outer pairs run in the linear region there (The fast_hot corner). The DC common-mode current
+of the cell at 300 mV of swing is -0.84 uA, a 4 mV fall of the output common mode through the 217 uS
+loop. A 15 mV rise of the output common mode lowers the output loss at 300 mV from 6.08 to 5.45 uA.
+These figures come from copies of the cell deck at fast_hot and code 13.
+
+The figures of each attempt (`signoff sim signoff/majolica.toml model --corner X --samples 0 -j 1`, or
+`-j 2` for the five corners together):
+
+| Attempt | Corner | Fit | Whole | Filter, same code | Replica, same code |
+|---|---|---|---|---|---|
+| 2 | typ | 0.36% | 1.32% | +0.70% | +2.05% |
+| 2 | slow_hot | 0.28% | 1.09% | +2.20% | +3.14% |
+| 2 | slow_cold | 0.61% | 1.68% | +1.68% | +0.30% |
+| 2 | fast_cold | 0.60% | 0.84% | +1.94% | +1.61% |
+| 2 | fast_hot | 0.43% | 4.83% | +2.48% | +4.26% |
+| 3 | slow_hot | 0.28% | 1.09% | +2.20% | +3.02% |
+| 3 | fast_hot | 0.43% | 2.43% | +2.48% | +3.63% |
+| 4 | typ | 0.38% | 1.69% | +0.32% | +2.02% |
+| 4 | slow_hot | 0.28% | 0.33% | +1.82% | +2.78% |
+| 4 | slow_cold | 0.84% | 0.84% | +0.84% | +0.33% |
+| 4 | fast_cold | 0.79% | 0.02% | +0.02% | +0.99% |
+| 4 | fast_hot | 0.43% | 4.02% | +0.69% | +2.41% |
+
+With attempt 4, model_fit, model_filter_agreement and model_agreement meet their limits at every corner
+but fast_hot, where model_agreement reads 4.02% against 3%. The model calibrates to code 10 there against
+the transistors' 12, because its replica still integrates 2.41% more. Before attempt 4 the filter's error
+cancelled part of the replica's, so the whole figure met its limit (2.43%) while both parts missed.
+
+### Replica, what is left
+
+A deck with both replicas side by side on their own ladders, bias chain and phase drivers (fast_hot,
+code 13, model of attempt 2) shows the rest. The transistor replica starts to integrate about 0.45 ns
+later than the model, which is 4.3 mV (1.6%) at the end of the reference period, and it gains 2.6 mV
+after INT opens, so at the strobe the delay costs only about 0.6%. Its slope is 1.5% lower at 100 to
+160 mV of swing, where neither the loss nor the cross term acts, and 4.2% lower at the end. Of the
+difference in slope, the cross term accounts for about 0.9% of swing and the transfer at 84 mV, which
+the fit of attempt 2 placed 0.6% high, for part of the rest. The delay is most likely the transmission
+gates, which conduct only once INT or INTB is a threshold past VCM, against the model's switch at half
+the supply. The model's common-mode loop still holds the output common mode at VCM, while the
+transistor replica's moves by about 2 mV at fast_hot.

@@ -29,3 +29,9 @@ comes from the polynomial's order, which the specification fixes at seven.
 
 The planted fault tests/faults/dac_bit3_weight.patch gives bit 3 of tail_dac four units instead of eight.
 The law cannot follow it, and the fit error rose to 8.8% at typ in a patched copy of the cell deck.
+
+Once the cascodes were widened, the minimax fit read 1.004% at slow_cold, and a free seventh-order fit at
+each code left 0.99% there. The transfer's polynomial now ends at a knee chosen from 0.20 to 0.30 V and
+runs on along its tangent to the sweep's end, which gave 0.61% at slow_cold (knee 0.23 V). With the
+points up to 100 mV held within 1% of their own current, so that g1 follows the cell's slope, the fit
+reads 0.28% to 0.84% over the five corners (Model against transistors, Fixes).
