@@ -37,8 +37,18 @@ OUTPUT_ORDERS = (1, 3, 5)
 # each coefficient is a quadratic in the tail current
 LAW_DEGREE = 2
 SWEEP_SPAN = 0.3
-# small-signal figures of the cell deck at each code, and the degree of each one's law in the tail current
-LAWS = {"gcm": 1, "cout": 1, "ta": 2, "tb2": 2, "tp": 2, "cin": 2, "kin": 2, "tk": 2}
+# codes and points of the sweep where a fitted slope must keep its sign
+SLOPE_CODES = range(64)
+SLOPE_POINTS = 31
+# span and relative tolerance of the transfer's points near zero, which cover the replica's V_in
+TRANSFER_NEAR = (0.1, 0.01)
+# knees of the transfer to choose from, inside the sweep
+TRANSFER_KNEES = tuple(np.round(np.arange(0.2, SWEEP_SPAN + 1e-6, 0.01), 3))
+# cross terms of input and output swing, x{m}{n} of vd^m vod^n, odd in the two together
+CROSS_POWERS = ((1, 2), (1, 4), (2, 1), (2, 3))
+# figures of the cell deck at each code, and the degree of each one's law in the tail current
+LAWS = {"gcm": 1, "cout": 1, "ta": 2, "tb2": 2, "tp": 2, "cin": 2, "kin": 2, "tk": 2,
+        **{f"x{m}{n}": 2 for m, n in CROSS_POWERS}}
 # shortest time constant of a fitted pole, ten times above the 200 MHz top of the sweep; a pole beyond
 # it lies outside the band and can fit at any time, negative ones too (fast_hot)
 POLE_FLOOR = 1 / (2 * math.pi * 2e9)
@@ -75,27 +85,54 @@ def read_sweep(path):
     return v, current
 
 
-def _law_columns(code, v, orders):
+def odd_tangent(v, order, knee):
+    """v to the power order inside +-knee, continued along its tangent beyond."""
+    v = np.asarray(v, dtype=float)
+    inside = np.clip(v, -knee, knee)
+    return inside**order + order * inside**(order - 1) * (v - inside)
+
+
+def _law_columns(code, v, orders, knee):
     scale = tail_scale(code)
-    return np.stack([scale**power * v**order for order in orders for power in range(LAW_DEGREE + 1)], axis=1)
+    return np.stack([scale**power * odd_tangent(v, order, knee) for order in orders for power in range(LAW_DEGREE + 1)],
+                    axis=1)
 
 
-def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
+def _slope_columns(code, v, orders):
+    scale = tail_scale(code)
+    return np.stack([scale**power * order * v**(order - 1) for order in orders for power in range(LAW_DEGREE + 1)],
+                    axis=1)
+
+
+def fit_polynomial(sweeps, orders=TRANSFER_ORDERS, direction=1, knee=SWEEP_SPAN, near=None):
     """Fit odd coefficients, each a quadratic in the tail current, to sweeps {code: (v, i)}.
 
     Return (coefficients[order] = (c0, c1, c2), errors[code] in percent of that run's full scale).
+    The polynomial holds inside +-knee and runs on along its tangent beyond, as in the model.
     The fit is minimax: it makes the largest error over every run, each in its own full scale (the
     largest current of its sweep), as small as it can be, since the limit bounds that largest error.
+    The slope is held to the sign of direction up to the knee at every code from 0 to 63, so the
+    polynomial never turns back. With near = (span, tolerance), every point inside +-span is held
+    within that fraction of its own current, so the small-signal slope and the replica's level stay
+    true while the large-signal error takes the rest.
     """
+    if direction not in (1, -1):
+        raise MeasureError(f"direction {direction}, not 1 or -1")
+    if not 0 < knee <= SWEEP_SPAN:
+        raise MeasureError(f"knee {knee} V, not inside the sweep's +-{SWEEP_SPAN} V")
     if len(sweeps) < LAW_DEGREE + 2:
         raise MeasureError(f"{len(sweeps)} runs, at least {LAW_DEGREE + 2} are needed")
-    rows, targets = [], []
+    rows, targets, near_rows, near_limits = [], [], [], []
     for code, (v, current) in sorted(sweeps.items()):
         full_scale = np.max(np.abs(current))
         if not full_scale > 0:
             raise MeasureError(f"code {code}: no output current")
-        rows.append(_law_columns(code, v, orders) / full_scale)
+        rows.append(_law_columns(code, v, orders, knee) / full_scale)
         targets.append(current / full_scale)
+        if near:
+            inside = (np.abs(v) <= near[0] + 1e-9) & (v != 0)
+            near_rows.append(_law_columns(code, v[inside], orders, knee) / full_scale)
+            near_limits.append((current[inside] / full_scale, near[1] * np.abs(current[inside]) / full_scale))
     matrix, target = np.vstack(rows), np.concatenate(targets)
 
     # minimise the bound t on |matrix x - target|, with the columns scaled to one for the solver
@@ -103,9 +140,26 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
     scaled = matrix / column_scale
     ones = np.ones((len(target), 1))
     bounds = np.vstack([np.hstack([scaled, -ones]), np.hstack([-scaled, -ones])])
+
+    # keep the slope's sign at every code up to the knee
+    grid = np.linspace(0, knee, SLOPE_POINTS)
+    slopes = -direction * np.vstack([_slope_columns(code, grid, orders) for code in SLOPE_CODES]) / column_scale
+    slopes /= np.max(np.abs(slopes), axis=1, keepdims=True)
+    bounds = np.vstack([bounds, np.hstack([slopes, np.zeros((len(slopes), 1))])])
+    limits = np.concatenate([target, -target, np.zeros(len(slopes))])
+
+    # hold the points near zero to their own current
+    if near:
+        near_matrix = np.vstack(near_rows) / column_scale
+        near_target = np.concatenate([target for target, _ in near_limits])
+        near_width = np.concatenate([width for _, width in near_limits])
+        zeros = np.zeros((len(near_matrix), 1))
+        bounds = np.vstack([bounds, np.hstack([near_matrix, zeros]), np.hstack([-near_matrix, zeros])])
+        limits = np.concatenate([limits, near_target + near_width, near_width - near_target])
+
     cost = np.zeros(scaled.shape[1] + 1)
     cost[-1] = 1
-    result = linprog(cost, A_ub=bounds, b_ub=np.concatenate([target, -target]),
+    result = linprog(cost, A_ub=bounds, b_ub=limits,
                      bounds=[(None, None)] * scaled.shape[1] + [(0, None)], method="highs")
     if result.status != 0:
         raise MeasureError(f"the minimax fit did not finish: {result.message}")
@@ -113,18 +167,60 @@ def fit_polynomial(sweeps, orders=TRANSFER_ORDERS):
 
     width = LAW_DEGREE + 1
     coefficients = {order: tuple(solution[width * k:width * (k + 1)]) for k, order in enumerate(orders)}
-    errors = {code: float(100 * np.max(np.abs(polynomial_model(coefficients, code, v) - current))
+    errors = {code: float(100 * np.max(np.abs(polynomial_model(coefficients, code, v, knee) - current))
                           / np.max(np.abs(current)))
               for code, (v, current) in sweeps.items()}
     return coefficients, errors
 
 
-def polynomial_model(coefficients, code, v):
-    """The odd polynomial of v with its coefficients at this code's tail current."""
+def fit_transfer(sweeps):
+    """Fit the transfer at every knee of TRANSFER_KNEES; return (coefficients, knee, errors) of the best.
+
+    Where the pairs steer their whole current inside the sweep (slow_cold), the transfer flattens
+    faster than a seventh-order polynomial can, and a knee below the sweep's end follows it closer.
+    Every point up to the replica's V_in is held within TRANSFER_NEAR of its own current, since the
+    minimax fit alone lifts g1 by up to 3% above the cell's slope, which the filter follows.
+    """
+    fits = []
+    for knee in TRANSFER_KNEES:
+        try:
+            fits.append((fit_polynomial(sweeps, TRANSFER_ORDERS, 1, knee, TRANSFER_NEAR), knee))
+        except MeasureError:
+            continue
+    if not fits:
+        raise MeasureError(f"no knee holds the transfer within {100 * TRANSFER_NEAR[1]:.3g}% inside "
+                           f"+-{1e3 * TRANSFER_NEAR[0]:.0f} mV")
+    (coefficients, errors), knee = min(fits, key=lambda fit: max(fit[0][1].values()))
+    return coefficients, knee, errors
+
+
+def polynomial_model(coefficients, code, v, knee=SWEEP_SPAN):
+    """The odd polynomial of v with its coefficients at this code's tail current, along its tangent beyond the knee."""
     scale = tail_scale(code)
-    v = np.asarray(v, dtype=float)
-    return sum(sum(c * scale**power for power, c in enumerate(coefficients[order])) * v**order
+    return sum(sum(c * scale**power for power, c in enumerate(coefficients[order])) * odd_tangent(v, order, knee)
                for order in coefficients)
+
+
+def cross_current(output, cross):
+    """Return (vod, current) of the cross term: the output sweep at V_in less the one at 0 and less the
+    current at zero output, each sweep (vod, i) on the same points."""
+    (vod, current0), (vod_in, current_in) = output, cross
+    if len(vod) != len(vod_in) or not np.allclose(vod, vod_in, atol=1e-9):
+        raise MeasureError("the output sweeps at 0 and at V_in are not on the same points")
+    zero = np.argmin(np.abs(vod))
+    if abs(vod[zero]) > 1e-9:
+        raise MeasureError("the output sweep has no point at 0 V")
+    return vod, current_in - current_in[zero] - current0
+
+
+def fit_cross(v_in, vod, current):
+    """Fit current = sum x{m}{n} v_in^m vod^n over CROSS_POWERS by least squares; return {name: value}."""
+    if not v_in > 0:
+        raise MeasureError(f"V_in {v_in} V, not positive")
+    columns = np.stack([v_in**m * np.asarray(vod, dtype=float)**n for m, n in CROSS_POWERS], axis=1)
+    scale = np.max(np.abs(columns), axis=0)
+    solution, *_ = np.linalg.lstsq(columns / scale, current, rcond=None)
+    return {f"x{m}{n}": float(value) for (m, n), value in zip(CROSS_POWERS, solution / scale)}
 
 
 def read_admittances(path):
@@ -191,7 +287,7 @@ def fit_law(values, degree=1):
     return tuple(float(c) for c in np.polyfit(tail_scale(codes), [values[code] for code in codes], degree)[::-1])
 
 
-def model_lines(transfer, output, laws, cell_figures, offset_v, vdd):
+def model_lines(transfer, output, laws, cell_figures, offset_v, vdd, knee=SWEEP_SPAN):
     """Return model_params.inc: the .model cards, the switches and VCM."""
     cell = [f"units0={UNITS0}"]
     for order in TRANSFER_ORDERS:
@@ -202,6 +298,8 @@ def model_lines(transfer, output, laws, cell_figures, offset_v, vdd):
     for name in laws:
         cell += [f"{name}_{power}={value:.8g}" for power, value in enumerate(laws[name])]
     cell.append(f"pole_min={POLE_FLOOR:.6g}")
+    cell.append(f"in_span={knee:.6g}")
+    cell.append(f"out_span={SWEEP_SPAN:.6g}")
     cell.append(f"vbit={vdd / 2:.6g}")
     lines = ["* model parameters fitted by scripts/model_bench.py from this corner's block runs",
              ".model gm_fit gm_cell_model"]
@@ -256,17 +354,27 @@ def comparator_deck(header, netlist):
 def characterise(folder, header, netlist):
     """Run the cell deck and fit it.
 
-    Return the fitted transfer, output characteristic and small-signal laws, the cell bench's
+    Return the fitted transfer and its knee, the output characteristic and small-signal laws, the cell bench's
     switch and ladder figures, the transfer's fit errors by code and the output characteristic's
     worst fit error.
     """
     print("model_bench: characterising the cell", flush=True)
     cell = figures_of(run_deck(render(CELL_DECK.read_text(), folder, header, netlist), folder, "cell.sp"))
-    transfer, errors = fit_polynomial({code: read_sweep(folder / f"transfer_{code}") for code in CODES})
-    output, output_errors = fit_polynomial({code: read_sweep(folder / f"output_{code}") for code in CODES},
-                                           OUTPUT_ORDERS)
+    transfer, knee, errors = fit_transfer({code: read_sweep(folder / f"transfer_{code}") for code in CODES})
+    print(f"model_bench: transfer polynomial up to {1e3 * knee:.0f} mV, tangent beyond", flush=True)
+    outputs = {code: read_sweep(folder / f"output_{code}") for code in CODES}
+    output, output_errors = fit_polynomial(outputs, OUTPUT_ORDERS, direction=-1)
     small_signal = {code: {"gcm": figure(cell, f"gcm_{code}"), "cout": figure(cell, f"cout_{code}")}
                     for code in CODES}
+
+    # cross term of input and output swing at the reference's V_in
+    v_in = figure(cell, "ladder_vin")
+    crosses = {code: cross_current(outputs[code], read_sweep(folder / f"cross_{code}")) for code in CODES}
+    for code, (vod, current) in crosses.items():
+        small_signal[code].update(fit_cross(v_in, vod, current))
+    largest = max(CODES, key=lambda code: np.max(np.abs(crosses[code][1])))
+    print(f"model_bench: cross term of input and output swing up to {1e6 * np.max(np.abs(crosses[largest][1])):.3g} uA "
+          f"(code {largest}) at {1e3 * v_in:.3g} mV", flush=True)
     admittance_errors = {}
     for code in CODES:
         f, y21, y11 = read_admittances(folder / f"admittance_{code}")
@@ -279,7 +387,7 @@ def characterise(folder, header, netlist):
     laws = {name: fit_law({code: small_signal[code][name] for code in CODES}, degree)
             for name, degree in LAWS.items()}
     cell_figures = {name: figure(cell, name) for name in ("switch_ron", "cswitch", "ladder_vcm")}
-    return transfer, output, laws, cell_figures, errors, max(output_errors.values())
+    return transfer, knee, output, laws, cell_figures, errors, max(output_errors.values())
 
 
 def comparator_offset(folder, header, netlist):
@@ -485,7 +593,7 @@ def main(argv=None):
             link_built(folder, source)
 
         # block runs and fit
-        transfer, output, laws, cell_figures, errors, output_error = characterise(folder, header, netlist)
+        transfer, knee, output, laws, cell_figures, errors, output_error = characterise(folder, header, netlist)
         worst = max(errors, key=errors.get)
         print(f"model_bench: fit error {errors[worst]:.3f}% at code {worst}", flush=True)
 
@@ -502,7 +610,7 @@ def main(argv=None):
 
         # the comparator's offset completes the model
         offset_v = comparator_offset(folder, header, netlist)
-        params = model_lines(transfer, output, laws, cell_figures, offset_v, vdd)
+        params = model_lines(transfer, output, laws, cell_figures, offset_v, vdd, knee)
         (folder / "model_params.inc").write_text(params)
 
         # model: calibrate through cal_sar, then AC at its code

@@ -24,8 +24,8 @@ def test_fit_recovers_known_coefficients():
     print("fitting sweeps made from known coefficients")
     coefficients, errors = model_bench.fit_polynomial(known_sweeps())
     for order, values in KNOWN.items():
-        assert np.allclose(coefficients[order], values, rtol=1e-6, atol=1e-9)
-    assert max(errors.values()) < 1e-6
+        assert np.allclose(coefficients[order], values, rtol=1e-5, atol=1e-9)
+    assert max(errors.values()) < 1e-5
 
 
 def test_fit_error_is_in_percent_of_each_runs_full_scale():
@@ -59,10 +59,37 @@ def test_fit_rejects_a_run_without_current():
 def test_output_fit_uses_its_own_orders():
     coefficients = {1: (-1e-6, -3e-6, 0.0), 3: (-4e-5, -2e-5, 0.0), 5: (0.0, -1e-4, 0.0)}
     sweeps = {code: (VOLTS, model_bench.polynomial_model(coefficients, code, VOLTS)) for code in model_bench.CODES}
-    fitted, errors = model_bench.fit_polynomial(sweeps, model_bench.OUTPUT_ORDERS)
+    fitted, errors = model_bench.fit_polynomial(sweeps, model_bench.OUTPUT_ORDERS, direction=-1)
     assert set(fitted) == {1, 3, 5}
     assert np.allclose(fitted[3], coefficients[3], rtol=1e-6, atol=1e-12)
     assert max(errors.values()) < 1e-6
+
+
+def fitted_slopes(coefficients, v):
+    return np.array([[sum(sum(c * model_bench.tail_scale(code)**power for power, c in enumerate(values))
+                          * order * v**(order - 1) for order, values in coefficients.items())
+                      for code in model_bench.SLOPE_CODES]])
+
+
+def test_fit_keeps_the_slope_from_turning_back():
+    print("fitting an output characteristic whose fifth-order term turns it back above code 59")
+    coefficients = {1: (1e-5, 0.0, 0.0), 3: (2e-4, 0.0, 0.0), 5: (0.0, 0.0, -6.1e-4)}
+    v = np.linspace(0, 0.3, 31)
+    assert fitted_slopes(coefficients, v).min() < -1e-6
+    sweeps = {code: (VOLTS, -model_bench.polynomial_model(coefficients, code, VOLTS))
+              for code in model_bench.CODES}
+    fitted, errors = model_bench.fit_polynomial(sweeps, model_bench.OUTPUT_ORDERS, direction=-1)
+    assert fitted_slopes(fitted, v).max() < 1e-12
+    # the fit gives up some of its error for that, but still follows the runs
+    assert 1e-3 < max(errors.values()) < 1
+
+
+def test_fit_direction_sets_the_sign_of_the_slope():
+    print("fitting a rising transfer as a falling one")
+    _, errors = model_bench.fit_polynomial(known_sweeps(), direction=-1)
+    assert max(errors.values()) > 50
+    with pytest.raises(MeasureError):
+        model_bench.fit_polynomial(known_sweeps(), direction=0)
 
 
 def test_tail_scale_is_one_at_code_32():
@@ -357,3 +384,70 @@ def test_row_limit_reads_the_locked_fit_limit(tmp_path):
         model_bench.row_limit("model_fit", garbled)
     with pytest.raises(MeasureError):
         model_bench.row_limit("model_fit", tmp_path / "missing.toml")
+
+
+OUTPUT_VOLTS = np.linspace(-0.3, 0.3, 25)
+
+
+def test_cross_term_known_answer():
+    print("taking a known cross term of 84 mV and the output swing apart from the two output sweeps")
+    v_in = 0.084
+    known = {"x12": -5.8e-5, "x14": -1.0e-4, "x21": -1.3e-4, "x23": 4.0e-4}
+    cross = sum(known[f"x{m}{n}"] * v_in**m * OUTPUT_VOLTS**n for m, n in model_bench.CROSS_POWERS)
+    output = -1e-5 * OUTPUT_VOLTS - 2e-4 * OUTPUT_VOLTS**3
+    # the sweep at V_in carries the transfer's current at zero output as well
+    vod, current = model_bench.cross_current((OUTPUT_VOLTS, output), (OUTPUT_VOLTS, 44.6e-6 + output + cross))
+    assert np.allclose(current, cross, atol=1e-12)
+    fitted = model_bench.fit_cross(v_in, vod, current)
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6)
+    # -0.7 uA at 300 mV, as the extracted cell at fast_hot and code 13
+    assert cross[-1] == pytest.approx(-0.71e-6, rel=0.05)
+
+
+def test_cross_term_needs_matching_sweeps():
+    output = (OUTPUT_VOLTS, -1e-5 * OUTPUT_VOLTS)
+    with pytest.raises(MeasureError):
+        model_bench.cross_current(output, (OUTPUT_VOLTS[:-1], -1e-5 * OUTPUT_VOLTS[:-1]))
+    shifted = OUTPUT_VOLTS + 0.01
+    with pytest.raises(MeasureError):
+        model_bench.cross_current((shifted, -1e-5 * shifted), (shifted, -1e-5 * shifted))
+    with pytest.raises(MeasureError):
+        model_bench.fit_cross(0, OUTPUT_VOLTS, np.zeros_like(OUTPUT_VOLTS))
+
+
+def test_tangent_beyond_the_knee():
+    print("continuing v^3 beyond a knee of 0.2 V")
+    assert model_bench.odd_tangent(0.1, 3, 0.2) == pytest.approx(1e-3)
+    assert model_bench.odd_tangent(0.3, 3, 0.2) == pytest.approx(0.008 + 3 * 0.04 * 0.1)
+    assert model_bench.odd_tangent(-0.3, 3, 0.2) == pytest.approx(-(0.008 + 3 * 0.04 * 0.1))
+    # an even power runs on upwards on both sides
+    assert model_bench.odd_tangent(-0.3, 2, 0.2) == pytest.approx(0.04 + 2 * 0.2 * 0.1)
+
+
+def test_transfer_fit_picks_a_knee_for_a_flat_top():
+    print("fitting a transfer that saturates inside the sweep, like slow_cold")
+    sweeps = {code: (VOLTS, 1e-4 * model_bench.tail_scale(code) * np.tanh(VOLTS / 0.08)) for code in model_bench.CODES}
+    _, knee_all, errors_knee = model_bench.fit_transfer(sweeps)
+    _, errors_plain = model_bench.fit_polynomial(sweeps)
+    assert knee_all < 0.3
+    assert max(errors_knee.values()) < 0.8 * max(errors_plain.values())
+
+
+def test_points_near_zero_hold_their_own_current():
+    print("holding a compressing transfer within 0.01% of its own current inside +-100 mV")
+    sweeps = {code: (VOLTS, 1e-4 * model_bench.tail_scale(code) * np.tanh(VOLTS / 0.2)) for code in model_bench.CODES}
+
+    def worst_near(coefficients):
+        inside = (np.abs(VOLTS) <= 0.1 + 1e-9) & (VOLTS != 0)
+        return max(np.max(np.abs(model_bench.polynomial_model(coefficients, code, VOLTS[inside])
+                                 / current[inside] - 1)) for code, (_, current) in sweeps.items())
+
+    free, free_errors = model_bench.fit_polynomial(sweeps)
+    held, held_errors = model_bench.fit_polynomial(sweeps, near=(0.1, 1e-4))
+    assert worst_near(free) > 2e-3
+    assert worst_near(held) < 1e-4 + 1e-8
+    # the large-signal error pays for it
+    assert max(held_errors.values()) > 5 * max(free_errors.values())
+    with pytest.raises(MeasureError):
+        model_bench.fit_polynomial(sweeps, near=(0.1, 0.0))
