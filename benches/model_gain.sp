@@ -45,14 +45,18 @@ tran 0.1n 150n 0 0.5n
 * at the end of the reference period, where the ac bench reads the transistors' replica
 let swing = v(repp) - v(repn)
 let threshold = v(vtp) - v(vtn)
+let input = v(vip) - v(vin)
 meas tran vrep find swing at=140n
 meas tran vthr find threshold at=140n
 meas tran vint find swing at=124.9n
+meas tran vin find input at=140n
 let vrep_mv = vrep * 1e3
 let vthr_mv = vthr * 1e3
 let vint_mv = vint * 1e3
+let vin_mv = vin * 1e3
 echo "vrep_mv = $&vrep_mv"
 echo "vthr_mv = $&vthr_mv"
 echo "vint_mv = $&vint_mv"
+echo "vin_mv = $&vin_mv"
 .endc
 .end

@@ -64,7 +64,8 @@ LEVEL_COLUMNS = ["corner", "tone_mhz", "vpp_mv", "gain_db", "thd_db", "peaking_s
 
 # gain sweep: factors on the model cell's output conductance, which divide its DC gain
 GAIN_SCALES = (0.25, 0.5, 1, 2, 4, 8)
-GAIN_COLUMNS = ["corner", "code", "scale", "gain_db", "vrep_mv", "vthr_mv", "f3db_mhz", "fcal_mhz", "failure"]
+GAIN_COLUMNS = ["corner", "code", "scale", "gain_db", "vrep_mv", "vthr_mv", "vin_mv", "f3db_mhz", "fcal_mhz",
+                "failure"]
 
 
 def tail_scale(code, units0=UNITS0):
@@ -516,15 +517,18 @@ def cell_gain_db(params, code):
 def gain_row(corner, code, factor, gain_db, figures, f3db_hz):
     """One row of gain_sweep.csv: the cutoff that the calibration would reach, from one code's figures.
 
-    cal_sar scales Gm until the replica's swing meets the threshold, and the cutoff follows Gm, so the
-    cutoff at the code is scaled by the threshold over the swing.
+    cal_sar scales Gm until the replica's ramp from its preset -V_in meets the threshold, and the cutoff
+    follows Gm, so the cutoff at the code is scaled by the ramp that the threshold needs over the ramp
+    reached.
     """
-    vrep, vthr = figure(figures, "vrep_mv"), figure(figures, "vthr_mv")
-    if not vrep > 0 or not vthr > 0 or not f3db_hz > 0:
-        raise MeasureError(f"swing {vrep} mV, threshold {vthr} mV and cutoff {f3db_hz} Hz must be positive")
+    vrep, vthr, vin = figure(figures, "vrep_mv"), figure(figures, "vthr_mv"), figure(figures, "vin_mv")
+    if not vrep > 0 or not vthr > 0 or not vin > 0 or not f3db_hz > 0:
+        raise MeasureError(f"swing {vrep} mV, threshold {vthr} mV, input {vin} mV and cutoff {f3db_hz} Hz "
+                           "must be positive")
     return {"corner": corner, "code": code, "scale": factor, "gain_db": round(gain_db, 3),
-            "vrep_mv": round(vrep, 4), "vthr_mv": round(vthr, 4), "f3db_mhz": round(f3db_hz / 1e6, 5),
-            "fcal_mhz": round(f3db_hz / 1e6 * vthr / vrep, 5), "failure": ""}
+            "vrep_mv": round(vrep, 4), "vthr_mv": round(vthr, 4), "vin_mv": round(vin, 4),
+            "f3db_mhz": round(f3db_hz / 1e6, 5),
+            "fcal_mhz": round(f3db_hz / 1e6 * (vthr + vin) / (vrep + vin), 5), "failure": ""}
 
 
 def gain_sweep(folder, header, netlist, corner, code, params):

@@ -349,18 +349,21 @@ def test_cell_gain_known_answer():
         model_bench.params_of("+ g1_0=fast\n")
 
 
-def test_gain_row_scales_the_cutoff_by_the_missing_swing():
-    print("a swing 2% short of the threshold lifts the cutoff by 2%")
-    row = model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": 245.0, "vthr_mv": 249.9}, 40e6)
-    assert row["fcal_mhz"] == pytest.approx(40.0 * 249.9 / 245.0, rel=1e-5)
+def test_gain_row_scales_the_cutoff_by_the_missing_ramp():
+    print("a ramp 2% short of the threshold's ramp from the preset lifts the cutoff by 2%")
+    figures = {"vrep_mv": 243.3, "vthr_mv": 250.0, "vin_mv": 85.0}
+    row = model_bench.gain_row("typ", 20, 1, 36.0, figures, 40e6)
+    assert row["fcal_mhz"] == pytest.approx(40.0 * 335.0 / 328.3, rel=1e-5)
+    assert row["fcal_mhz"] == pytest.approx(40.8164, rel=1e-4)
     assert row["f3db_mhz"] == pytest.approx(40.0)
     # the threshold and the swing swapped give the opposite error
-    swapped = model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": 249.9, "vthr_mv": 245.0}, 40e6)
+    swapped = model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": 250.0, "vthr_mv": 243.3, "vin_mv": 85.0}, 40e6)
     assert swapped["fcal_mhz"] < 40.0 < row["fcal_mhz"]
+    for missing in ("vrep_mv", "vthr_mv", "vin_mv"):
+        with pytest.raises(MeasureError):
+            model_bench.gain_row("typ", 20, 1, 36.0, {k: v for k, v in figures.items() if k != missing}, 40e6)
     with pytest.raises(MeasureError):
-        model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": 245.0}, 40e6)
-    with pytest.raises(MeasureError):
-        model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": -245.0, "vthr_mv": 249.9}, 40e6)
+        model_bench.gain_row("typ", 20, 1, 36.0, {"vrep_mv": -245.0, "vthr_mv": 249.9, "vin_mv": 85.0}, 40e6)
 
 
 def test_signed_error_keeps_its_sign():
