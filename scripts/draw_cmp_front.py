@@ -201,8 +201,11 @@ class Bank:
         self.y = 0.0
         self.terminals = []
         self.width_of = [slot[0].w if slot[0] else slot[1] for slot in slots]
-        self.length_of = [UNIT_LENGTH[slot[0].l] if slot[0] else slot[2] for slot in slots]
+        self.length_of = [self.unit_length(slot[0]) if slot[0] else slot[2] for slot in slots]
         self.pitch = [width + 0.5 for width in self.width_of]
+
+    def unit_length(self, resistor):
+        return UNIT_LENGTH[resistor.l]
 
     @property
     def keys(self):
@@ -252,13 +255,14 @@ class Bank:
         for resistor, positions in chains.values():
             order = [positions[step] for step in range(len(positions))]
             for step, (first, second) in enumerate(zip(order, order[1:])):
-                side = 2 if step % 2 == 0 else 3
-                low, high = sorted((first, second))
-                y = heads[first][side]
-                rect(cell, METAL[1], heads[low][0] + 0.02, y - 0.15, heads[high][1] - 0.02, y + 0.15)
+                self.join(cell, heads, first, second, heads[first][2 if step % 2 == 0 else 3])
             for index, net in ((order[0], resistor.ends[0]), (order[-1], resistor.ends[1])):
                 left, right_x, _, top = heads[index]
                 self.terminal(cell, snap((left + right_x) / 2), top, net)
+
+    def join(self, cell, heads, first, second, y):
+        low, high = sorted((first, second))
+        rect(cell, METAL[1], heads[low][0] + 0.02, y - 0.15, heads[high][1] - 0.02, y + 0.15)
 
     def terminal(self, cell, x, y, net):
         y = snap(y)
