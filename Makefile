@@ -13,10 +13,10 @@ include logic/Makefile.inc
 include model/Makefile.inc
 
 # Draw gm_cell from its schematic, extract it and merge its fingers, and draw ref_ladder, strongarm, cmp_front,
-# tail_dac and cgm_bias
+# tail_dac, cgm_bias and ref_buffer
 layout: build/gds/gm_cell.gds build/merged/gm_cell.spice build/gds/ref_ladder.gds build/gds/strongarm.gds \
 	build/gds/cmp_front.gds build/gds/tail_dac.gds build/merged/tail_dac.spice build/gds/cgm_bias.gds \
-	build/merged/cgm_bias.spice
+	build/merged/cgm_bias.spice build/gds/ref_buffer.gds
 
 build/gds/gm_cell.gds: scripts/draw_gm_cell.py scripts/cell_netlist.py cells/gm_cell.sp
 	$(LAYOUT_PYTHON) scripts/draw_gm_cell.py --netlist cells/gm_cell.sp --out $@
@@ -40,6 +40,10 @@ build/gds/tail_dac.gds: scripts/draw_tail_dac.py scripts/draw_cmp_front.py scrip
 build/gds/cgm_bias.gds: scripts/draw_cgm_bias.py scripts/draw_tail_dac.py scripts/draw_cmp_front.py scripts/draw_strongarm.py \
 		scripts/kit_layout.py scripts/cell_netlist.py cells/cgm_bias.sp
 	$(LAYOUT_PYTHON) scripts/draw_cgm_bias.py --netlist cells/cgm_bias.sp --out $@
+
+build/gds/ref_buffer.gds: scripts/draw_ref_buffer.py scripts/draw_tail_dac.py scripts/draw_cmp_front.py \
+		scripts/draw_strongarm.py scripts/kit_layout.py scripts/cell_netlist.py cells/ref_buffer.sp
+	$(LAYOUT_PYTHON) scripts/draw_ref_buffer.py --netlist cells/ref_buffer.sp --out $@
 
 # Magic writes every finger as a device, which makes the whole-circuit benches ten times slower
 build/merged/gm_cell.spice: build/gds/gm_cell.gds scripts/merge_fingers.py signoff/gm_cell.toml
