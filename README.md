@@ -190,8 +190,9 @@ cmp_front is drawn by `scripts/draw_cmp_front.py` (`make layout`) with its pairs
 tail_dac is drawn by `scripts/draw_tail_dac.py` (`make layout`) with the 78 unit sources of the offset and the six bits in one common-centroid array inside a ring of dummies, each unit's cascode beside it, and signed off in `signoff/tail_dac.toml` on its worst differential nonlinearity over the 64 codes at the five corners (doc/notes/tail_dac_layout.md, doc/tail_dac_layout.png).
 cgm_bias is drawn by `scripts/draw_cgm_bias.py` (`make layout`) with its 1:4 pair in common centroid between dummies and its bent rppd beside it, and signed off in `signoff/cgm_bias.toml` on its start-up time from the dead state and from either rail at the five corners (doc/notes/cgm_bias_layout.md, doc/cgm_bias_layout.png).
 The extracted netlists of both, with their parallel fingers merged (`scripts/merge_fingers.py`), stand in every whole-circuit bench.
-signoff labels these figures "on the schematic" because ref_buffer is not drawn. The 20 fF node
-estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
+ref_buffer is drawn by `scripts/draw_ref_buffer.py` (`make layout`) with its pair as a quad, its mirror and degeneration resistors in common centroid between dummies and its Miller capacitor above the pass device, and signed off in `signoff/ref_buffer.toml` on its loop's phase margin with the drawn ladder at the five corners (doc/notes/ref_buffer_layout.md, doc/ref_buffer_layout.png). Its extracted netlist stands in every whole-circuit bench and the comparator bench.
+signoff labels the whole-circuit figures "on the schematic" because the whole circuit has no layout of its
+own: the 20 fF node estimates in cells/biquad.sp stand for the wires between cells, which are not drawn.
 `signoff/pending` lists every row that is still missed, with its reason.
 
 ## Model
