@@ -92,7 +92,8 @@ VREF by 7.7 fF, since VREF also runs to XMS. Neither matters at the loop's frequ
 
 signoff/majolica.toml and signoff/cmp_front.toml give ref_buffer its layout, so every whole-circuit bench
 and the comparator bench simulate Magic's extraction. It is simulated as Magic writes it, with every
-finger a device (46 elements), because the operating points converged without merging the fingers.
+finger a device (46 elements), because every run below converged with the fingers apart, the ac bench's
+response decks at codes 20 and 32 among them.
 
 | Figure at typ | ref_buffer schematic | ref_buffer extracted |
 |---|---|---|
@@ -107,3 +108,14 @@ finger a device (46 elements), because the operating points converged without me
 
 Both columns are `signoff sim signoff/majolica.toml ac wake_load --corner typ --samples 0 -j 2`, the
 first on the commit before the block was drawn. The second took 265 s of user time for both benches.
+
+`signoff sim signoff/majolica.toml startup powerdown --corner slow_hot --samples 0 -j 1`, the start-up
+row's worst corner, read a start-up of 0.3425 us against 0.3413 us with the schematic and a power-down
+current of 0.0739 uA against 0.0737 uA at 85 C. The other corners, the mismatch samples and the other
+whole-circuit benches were not run.
+
+With the buffer drawn, every cell of the comparator bench is extracted. `signoff run -j 2
+signoff/cmp_front.toml` read a systematic offset of 0.079 to 0.324 mV at four corners and 0.551 mV at
+slow_hot against 1 mV, and a memory of 0.0095 to 0.040 mV (slow_hot) against 0.3 mV. The offsets are
+those read with the schematic buffer, and the largest memory moved from 0.044 mV at slow_cold to
+0.040 mV at slow_hot, within the 0.02 mV step of the bench's search.
