@@ -166,10 +166,13 @@ def source(bench, extracted):
     if bench == "cell":
         return "extracted gm_cell" if "gm_cell" in extracted else "schematic gm_cell"
     if bench in WHOLE_CIRCUIT or bench in BLOCKS:
-        drawn = [cell for cell in BLOCKS.get(bench, CELLS) if cell in extracted]
+        cells = BLOCKS.get(bench, CELLS)
+        drawn = [cell for cell in cells if cell in extracted]
         if not drawn:
             return "schematic"
         names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+        if len(drawn) == len(cells):
+            return f"extracted {names}"
         return f"extracted {names}, other blocks schematic"
     if bench in OTHER_SOURCES:
         return OTHER_SOURCES[bench]

@@ -192,6 +192,15 @@ def test_sources_name_every_extracted_cell():
     assert datasheet.source("ref_buffer_loop", drawn) == "extracted ref_ladder, other blocks schematic"
 
 
+def test_sources_with_every_block_drawn_name_no_schematic():
+    print("a bench whose blocks are all drawn names no schematic block")
+    drawn = set(datasheet.CELLS)
+    assert datasheet.source("ac", drawn) == ("extracted gm_cell, ref_ladder, strongarm, cmp_front, tail_dac, cgm_bias "
+                                             "and ref_buffer")
+    assert datasheet.source("comparator", drawn) == "extracted ref_ladder, cmp_front, strongarm and ref_buffer"
+    assert datasheet.source("ref_buffer_loop", drawn - {"ref_buffer"}) == "extracted ref_ladder, other blocks schematic"
+
+
 
 def test_drawn_cells_count_as_extracted(tmp_path):
     config = tmp_path / "config.toml"

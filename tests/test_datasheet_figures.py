@@ -177,7 +177,7 @@ def test_main_draws_every_curve_small(tmp_path):
     text = sheet.read_text()
     assert "\nold\n" not in text and text.count("run 9") == 4 and "(datasheet/level_sweep.png)" in text
     assert "(datasheet/wakes.png)" in text
-    assert "extracted gm_cell, ref_ladder, strongarm, cmp_front, tail_dac and cgm_bias, other blocks schematic" in text
+    assert "extracted gm_cell, ref_ladder, strongarm, cmp_front, tail_dac, cgm_bias and ref_buffer)" in text
 
 
 def test_main_fails_without_the_level_sweep(tmp_path, capsys):
