@@ -31,16 +31,45 @@ ISTEP 0 da pwl(0 0 1.5u 0 1.501u 0.2u)
 VR rtop 0 0.1
 XRS rtop 0 0 rppd w=1u l=23u b=1
 
-.ic v(xa.vbp)={vdd} v(xa.vbn)=0 v(xa.kick)={vdd}
-.ic v(xb.vbp)=0 v(xb.vbn)=0 v(xb.kick)=0 v(xb.nr)=0
-.ic v(xc.vbp)={vdd} v(xc.vbn)={vdd} v(xc.kick)={vdd} v(xc.nr)={vdd}
+* held during the operating point, not with uic, which left the kit's transistors with charges
+* that did not match these voltages; the dead copy takes its power-down operating point
+.ic v(xa.vbp)={vdd} v(xa.vbn)=0
+.ic v(xb.vbp)=0 v(xb.vbn)=0 v(xb.kick)=0 v(xb.nr)=0 v(xb.ns)=0
+.ic v(xc.vbp)={vdd} v(xc.vbn)={vdd} v(xc.kick)={vdd} v(xc.nr)={vdd} v(xc.ns)={vdd}
 
 .csparam vsup={vdd}
 
 .control
 set num_threads=1
 save i(vma) i(vmb) i(vmc) i(vsa) i(vsb) i(vsc) i(vr) v(da) v(en)
-tran 0.2n 2.4u 0 1n uic
+save v(vdda) v(iref_a) v(xa.vbn) v(xa.vbp) v(xa.nr) v(xa.kick) v(xa.ns)
+save v(vddb) v(iref_b) v(xb.vbn) v(xb.vbp) v(xb.nr) v(xb.kick) v(xb.ns)
+save v(vddc) v(iref_c) v(xc.vbn) v(xc.vbp) v(xc.nr) v(xc.kick) v(xc.ns)
+tran 0.2n 2.4u 0 1n
+
+* EN and every node of each copy, for scripts/bias_node_figures.py
+wrdata bias_startup_all_en.txt v(en)
+wrdata bias_startup_dead_supply.txt v(vdda)
+wrdata bias_startup_dead_iref.txt v(iref_a)
+wrdata bias_startup_dead_vbn.txt v(xa.vbn)
+wrdata bias_startup_dead_vbp.txt v(xa.vbp)
+wrdata bias_startup_dead_nr.txt v(xa.nr)
+wrdata bias_startup_dead_kick.txt v(xa.kick)
+wrdata bias_startup_dead_ns.txt v(xa.ns)
+wrdata bias_startup_vss_supply.txt v(vddb)
+wrdata bias_startup_vss_iref.txt v(iref_b)
+wrdata bias_startup_vss_vbn.txt v(xb.vbn)
+wrdata bias_startup_vss_vbp.txt v(xb.vbp)
+wrdata bias_startup_vss_nr.txt v(xb.nr)
+wrdata bias_startup_vss_kick.txt v(xb.kick)
+wrdata bias_startup_vss_ns.txt v(xb.ns)
+wrdata bias_startup_vdd_supply.txt v(vddc)
+wrdata bias_startup_vdd_iref.txt v(iref_c)
+wrdata bias_startup_vdd_vbn.txt v(xc.vbn)
+wrdata bias_startup_vdd_vbp.txt v(xc.vbp)
+wrdata bias_startup_vdd_nr.txt v(xc.nr)
+wrdata bias_startup_vdd_kick.txt v(xc.kick)
+wrdata bias_startup_vdd_ns.txt v(xc.ns)
 
 * final currents before the step
 meas tran ia_fin avg i(vma) from=1.3u to=1.45u

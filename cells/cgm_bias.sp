@@ -16,14 +16,13 @@ XM5 IREF VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=4  $ same as XM3, drain near VBN
 XMP1 VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ switch, holds mirror off
 XMN1 VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, holds core off
 
-* start-up kick, precharged while EN is low
-* KICK is charged while EN is low and pulls VBP down once EN rises. The core current then
-* discharges it through XMN4, after which no branch of the kick conducts.
-* The enable switch sits above XMN2, so KICK keeps its charge when EN rises and the kick acts.
-* NS then jumps from VSS towards VBP and lifts KICK through XMN2's channel, to 1.50 V for about
-* 11 ns at fast_cold, until XMN4 discharges it.
-XMP2 KICK EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ precharge switch
-XMN3 VBP EN NS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1    $ opens the kick path in power-down, long L for leakage
-XMN2 NS KICK VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1    $ weak, 1/L limits the kick current
-XMN4 KICK VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1   $ discharges KICK within ns once VBN is up
+* start-up kick
+* KICK is held at VDD by XMP2 while VBN is low, so XMN2 pulls VBP down as soon as EN rises, and XMN4
+* pulls KICK low once the core runs. No node of the kick floats, so none is lifted above VDD.
+* XMN3 sits below XMN2, so NS falls at EN's rise and couples KICK and VBP downwards.
+XMP2 KICK VSS VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1   $ 0.36 to 0.90 uA, the only current left once the core runs
+XMN2 VBP KICK NS VSS sg13_lv_nmos w=0.5u l=16u ng=1    $ 3 to 9 uA, so VBP falls slowly and VBN stays near VSS
+XMN3 NS EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1     $ enable, long L for leakage
+XMN4 KICK VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1    $ a quarter of W/L of XM1, trips well below the core current
+XMN5 VSS NS VSS VSS sg13_lv_nmos w=1u l=1u ng=1       $ 15 fF on NS, so EN's edge lifts it by under 20 mV from VDD
 .ends cgm_bias

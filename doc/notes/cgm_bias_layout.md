@@ -12,7 +12,7 @@ doc/notes/strongarm_layout.md with no mirrored nets. The floorplan runs from VSS
 | ptap | substrate ties over the full width |
 | pair | a dummy, two fingers of XM2, XM1, two fingers of XM2, a dummy, then XR1 beside them |
 | ptap | ties |
-| nmos_0 | XMN1, XMN3, XMN2, XMN4 |
+| nmos_0 | XMN1, XMN2, XMN3, XMN4, XMN5 |
 | ptap, ntap | ties below the well |
 | pmos_0 | XM3, XM4 and XM5, four fingers each |
 | ntap | ties |
@@ -25,7 +25,7 @@ of the same size. The dummies have every terminal on VSS, and LVS leaves them ou
 XR1 is the kit's rppd PCell drawn with the schematic's one bend (1 um by 23 um a leg), so both of its
 heads lie at the bottom and the drawn resistor is the one that the schematic simulates. To draw it, the
 PCell reader of scripts/kit_layout.py passes a resistor's bends to the PCell and sizes a resistor from
-its body, since it has no active area. cells/cgm_bias.sp was not changed.
+its body, since it has no active area.
 
 doc/cgm_bias_layout.png is drawn by `scripts/layout_png.py --gds build/gds/cgm_bias.gds --out
 doc/cgm_bias_layout.png --width 700 --height 600`.
@@ -35,41 +35,45 @@ doc/cgm_bias_layout.png --width 700 --height 600`.
 `signoff run -j 1 signoff/cgm_bias.toml` runs KLayout's DRC, Magic's extraction (capacitance only),
 netgen's LVS and the start-up row on the extracted block at the five corners of the specification. The
 bench is benches/bias_startup.sp, the deck of the whole-circuit row bias_startup, which already holds
-three copies of the block alone (started dead, from VSS and from VDD). It ended in SIGNOFF PASS after
-24 s on one core, with 22 s of user and 1.4 s of system time.
+three copies of the block alone (started dead, from VSS and from VDD). Its post script
+scripts/bias_node_figures.py adds the rows node_over_vdd and node_under_vss on the excursions of the
+internal nodes. With the kick of the note Start-up kick without overshoot, `signoff run
+signoff/cgm_bias.toml` (default jobs) ended in SIGNOFF FAIL on node_under_vss only, after 14 s, with
+29.4 s of user and 2.7 s of system time.
 
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | match, 11 devices and the rppd of the schematic |
-| Size | 63.1 um by 53.3 um, 3,362 um2 |
-| Wiring | 160.0 fF in 41 capacitors |
+| LVS | match, 12 devices and the rppd of the schematic |
+| Size | 63.1 um by 54.1 um, 3,412 um2 |
+| Wiring | 192.4 fF in 41 capacitors |
 
-| Corner | t_bias_us | t_bias_us, schematic |
-|---|---|---|
-| typ | 0.0295 | 0.0219 |
-| slow_hot | 0.0144 | 0.0131 |
-| slow_cold | 0.0681 | 0.0518 |
-| fast_cold | 0.0493 | 0.0396 |
-| fast_hot | 0.0110 | 0.0101 |
+| Corner | t_bias_us | t_bias_us, schematic | node_over_vdd_mv | node_under_vss_mv |
+|---|---|---|---|---|
+| typ | 0.1165 | 0.1133 | 33.5 | 61.3 |
+| slow_hot | 0.1834 | 0.1707 | 34.4 | 51.5 |
+| slow_cold | 0.1133 | 0.1046 | 37.0 | 80.8 |
+| fast_cold | 0.0685 | 0.0665 | 32.1 | 73.2 |
+| fast_hot | 0.1430 | 0.1357 | 20.7 | 33.7 |
 
 The row holds the start-up to 0.4 us. The schematic column is `signoff sim signoff/cgm_bias.toml
-bias_startup --schematic --samples 0 -j 2`. The wiring adds about a third to the start-up time at typ
-and slow_cold, where the kick has the least margin, and leaves it a sixth of the limit.
+bias_startup --schematic --samples 0 -j 1`. The wiring adds under a tenth to the start-up time. It
+couples the fall of VBP into VBN through 21 fF, which takes VBN below the 50 mV of node_under_vss at
+four corners (14 to 42 mV in the schematic).
 
 The totals below were read from the run's netlist (build/signoff/cgm_bias/netlists/cgm_bias.spice)
 with net_totals of scripts/wiring_caps.py:
 
 | Net | Wiring |
 |---|---|
-| VBP | 76.7 fF |
-| VBN | 54.2 fF |
-| NR | 15.6 fF |
+| VBP | 81.7 fF |
+| VBN | 58.4 fF |
+| KICK | 22.8 fF |
+| NR | 15.5 fF |
 | IREF | 13.4 fF |
-| KICK | 11.5 fF |
-| EN | 8.3 fF |
-| NS | 2.4 fF |
-| ENB | 2.5 fF |
+| EN | 13.2 fF |
+| NS | 9.7 fF |
+| ENB | 4.6 fF |
 
 ## In the whole circuit
 

@@ -51,7 +51,8 @@ of half XMP2's width, its drain and source on KICK and its gate on ENB, took the
 and held KICK at 1.42 V at fast_cold. With the dummy, XMN2 at 1 um by 0.13 um and XMN3 at 0.5 um by 1 um,
 so that NS stays lower while XMN3 sets the kick current, KICK reached 1.35 V from the dead and VSS starts
 and 1.41 V from VDD. bias_startup stayed at 0.043 us or less in both. Neither reached 1.32 V, and neither
-is in the netlist, so the overshoot stays open.
+is in the netlist. The kick was then redesigned so that no node of it floats, as described in the note
+Start-up kick without overshoot.
 
 ## Not run
 
