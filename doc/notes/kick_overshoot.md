@@ -85,9 +85,14 @@ slow_cold, fast_cold and fast_hot, as before to the last digit but at fast_hot (
 - IREF dips 0.25 to 0.31 V below VSS in the bench, where it drives a 2 um by 1 um diode. In the whole
   circuit it drives the tail_dac diodes (over 60 um2 of gate), which were not probed. IREF is a port, so it
   is left out of the two figures and printed as iref_min_v.
-- In the whole circuit the copy started from VDD settles later. `signoff sim signoff/majolica.toml startup
-  bias_startup --corner fast_cold --samples 0 -j 2` read 0.392 us for the startup row (0.297 us before),
-  with IREF settling in 0.27 us against 0.17 us. The kick engages again while VBN undershoots to about
-  0.2 V on its way down from VDD. The other corners of the startup row were not run with this netlist.
+- In the whole circuit the copy started from VDD settles later, and the startup row is missed.
+  `signoff sim signoff/majolica.toml startup bias_startup --corner fast_cold --samples 0 -j 2` read
+  0.392 us (0.297 us before), with IREF settling in 0.27 us against 0.17 us, and `signoff sim
+  signoff/majolica.toml startup --corner slow_hot --samples 0 -j 2` read 0.588 us against the 0.4 us of
+  the row (0.331 us before), with the bias lines of the copy from VDD settling in 0.42 to 0.43 us and
+  those of the copy from VSS in 0.20 to 0.22 us. The kick engages again while VBN undershoots to about
+  0.2 V on its way down from VDD (seen in the bias_startup copy from VDD). A kick that rises slowly
+  once enabled (more capacitance on KICK, or a weaker XMP2) should stop this, since KICK already sits at
+  VDD at the end of a power-down. It was not tried. typ, slow_cold and fast_hot were not run.
 - KICK still couples 2.9 fF of wiring from EN, which lifts it by 21 to 37 mV in the extracted cell.
 - The power-down edge, outside the figures, takes NS and NR to about -0.16 V below VSS.
