@@ -34,17 +34,17 @@ XRS rtop 0 0 rppd w=1u l=23u b=1
 * held during the operating point, not with uic, which left the kit's transistors with charges
 * that did not match these voltages; the dead copy takes its power-down operating point
 .ic v(xa.vbp)={vdd} v(xa.vbn)=0
-.ic v(xb.vbp)=0 v(xb.vbn)=0 v(xb.kick)=0 v(xb.nr)=0 v(xb.ns)=0
-.ic v(xc.vbp)={vdd} v(xc.vbn)={vdd} v(xc.kick)={vdd} v(xc.nr)={vdd} v(xc.ns)={vdd}
+.ic v(xb.vbp)=0 v(xb.vbn)=0 v(xb.kick)=0 v(xb.nr)=0 v(xb.ns)=0 v(xb.nv)=0
+.ic v(xc.vbp)={vdd} v(xc.vbn)={vdd} v(xc.kick)={vdd} v(xc.nr)={vdd} v(xc.ns)={vdd} v(xc.nv)={vdd}
 
 .csparam vsup={vdd}
 
 .control
 set num_threads=1
 save i(vma) i(vmb) i(vmc) i(vsa) i(vsb) i(vsc) i(vr) v(da) v(en)
-save v(vdda) v(iref_a) v(xa.vbn) v(xa.vbp) v(xa.nr) v(xa.kick) v(xa.ns)
-save v(vddb) v(iref_b) v(xb.vbn) v(xb.vbp) v(xb.nr) v(xb.kick) v(xb.ns)
-save v(vddc) v(iref_c) v(xc.vbn) v(xc.vbp) v(xc.nr) v(xc.kick) v(xc.ns)
+save v(vdda) v(iref_a) v(xa.vbn) v(xa.vbp) v(xa.nr) v(xa.kick) v(xa.ns) v(xa.nv)
+save v(vddb) v(iref_b) v(xb.vbn) v(xb.vbp) v(xb.nr) v(xb.kick) v(xb.ns) v(xb.nv)
+save v(vddc) v(iref_c) v(xc.vbn) v(xc.vbp) v(xc.nr) v(xc.kick) v(xc.ns) v(xc.nv)
 tran 0.2n 2.4u 0 1n
 
 * EN and every node of each copy, for scripts/bias_node_figures.py
@@ -56,6 +56,7 @@ wrdata bias_startup_dead_vbp.txt v(xa.vbp)
 wrdata bias_startup_dead_nr.txt v(xa.nr)
 wrdata bias_startup_dead_kick.txt v(xa.kick)
 wrdata bias_startup_dead_ns.txt v(xa.ns)
+wrdata bias_startup_dead_nv.txt v(xa.nv)
 wrdata bias_startup_vss_supply.txt v(vddb)
 wrdata bias_startup_vss_iref.txt v(iref_b)
 wrdata bias_startup_vss_vbn.txt v(xb.vbn)
@@ -63,6 +64,7 @@ wrdata bias_startup_vss_vbp.txt v(xb.vbp)
 wrdata bias_startup_vss_nr.txt v(xb.nr)
 wrdata bias_startup_vss_kick.txt v(xb.kick)
 wrdata bias_startup_vss_ns.txt v(xb.ns)
+wrdata bias_startup_vss_nv.txt v(xb.nv)
 wrdata bias_startup_vdd_supply.txt v(vddc)
 wrdata bias_startup_vdd_iref.txt v(iref_c)
 wrdata bias_startup_vdd_vbn.txt v(xc.vbn)
@@ -70,6 +72,7 @@ wrdata bias_startup_vdd_vbp.txt v(xc.vbp)
 wrdata bias_startup_vdd_nr.txt v(xc.nr)
 wrdata bias_startup_vdd_kick.txt v(xc.kick)
 wrdata bias_startup_vdd_ns.txt v(xc.ns)
+wrdata bias_startup_vdd_nv.txt v(xc.nv)
 
 * final currents before the step
 meas tran ia_fin avg i(vma) from=1.3u to=1.45u

@@ -63,11 +63,11 @@ XLCN_LO ln_lo 0 cap_cmim w=15u l=15u
 .ic v(outp_hi)={vdd} v(outn_hi)={vdd} v(xcore_hi.xflt.xb1.n1p)={vdd} v(xcore_hi.xflt.xb1.n1n)={vdd} v(xcore_hi.xflt.midp)={vdd} v(xcore_hi.xflt.midn)={vdd}
 + v(xcore_hi.xflt.xb2.n1p)={vdd} v(xcore_hi.xflt.xb2.n1n)={vdd} v(xcore_hi.repp)={vdd} v(xcore_hi.repn)={vdd} v(vbn_hi)={vdd} v(vbp_hi)={vdd}
 + v(vbc_hi)={vdd} v(xcore_hi.iref)={vdd} v(xcore_hi.xbias.vbn)={vdd} v(xcore_hi.xbias.vbp)={vdd} v(xcore_hi.xbias.kick)={vdd} v(xcore_hi.xbias.nr)={vdd} v(xcore_hi.xbias.ns)={vdd}
-+ v(xcore_hi.xbias.ns)={vdd} v(xcore_hi.repcp)={vdd} v(xcore_hi.repcn)={vdd}
++ v(xcore_hi.xbias.nv)={vdd} v(xcore_hi.repcp)={vdd} v(xcore_hi.repcn)={vdd}
 .ic v(outp_lo)=0 v(outn_lo)=0 v(xcore_lo.xflt.xb1.n1p)=0 v(xcore_lo.xflt.xb1.n1n)=0 v(xcore_lo.xflt.midp)=0 v(xcore_lo.xflt.midn)=0
 + v(xcore_lo.xflt.xb2.n1p)=0 v(xcore_lo.xflt.xb2.n1n)=0 v(xcore_lo.repp)=0 v(xcore_lo.repn)=0 v(vbn_lo)=0 v(vbp_lo)=0
 + v(vbc_lo)=0 v(xcore_lo.iref)=0 v(xcore_lo.xbias.vbn)=0 v(xcore_lo.xbias.vbp)=0 v(xcore_lo.xbias.kick)=0 v(xcore_lo.xbias.nr)=0 v(xcore_lo.xbias.ns)=0
-+ v(xcore_lo.xbias.ns)=0 v(xcore_lo.repcp)=0 v(xcore_lo.repcn)=0
++ v(xcore_lo.xbias.nv)=0 v(xcore_lo.repcp)=0 v(xcore_lo.repcn)=0
 
 .control
 set num_threads=1

@@ -17,6 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "cgm_bias"
 VSS_NETS = ("VSS", "VSS", "VSS")
 
+# EN innermost and KICK outermost, three spines apart, because EN's edge coupled into KICK lifts
+# KICK above VDD while only the weak XMP2 holds it
+SPINE_ORDER = ["EN", "VBN", "IREF", "VBP", "KICK"]
+
 # the kit's rppd PCell with bends: body from y = 0, heads below it, in um
 RESISTOR_MARGIN = 0.20
 RESISTOR_BELOW = 0.61
@@ -128,7 +132,7 @@ def build(netlist, out):
     ports, devices, passives = read_text(Path(netlist).read_text())
     print(f"read {len(devices)} devices and {len(passives)} resistor of {CELL} from {netlist}", flush=True)
     parts = plan(devices, passives)
-    front.draw(floorplan(parts), ports, Mirror([]), out, CELL, spine_order=[], joins={}, beside_logic=[])
+    front.draw(floorplan(parts), ports, Mirror([]), out, CELL, spine_order=SPINE_ORDER, joins={}, beside_logic=[])
 
 
 def main():

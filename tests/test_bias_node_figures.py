@@ -15,7 +15,7 @@ import bias_node_figures  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.32
-NODES = ("kick", "nr", "ns", "vbn", "vbp")
+NODES = ("kick", "nr", "ns", "nv", "vbn", "vbp")
 TIME = np.linspace(0.0, 2.4e-6, 4801)
 
 
