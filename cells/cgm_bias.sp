@@ -29,4 +29,5 @@ XMN5 VSS NS VSS VSS sg13_lv_nmos w=1u l=1u ng=1       $ 15 fF on NS, so EN's edg
 XMN6 VBP KICK NV VSS sg13_lv_nmos w=0.5u l=4u ng=1     $ half of XMN2, into the XM1 diode
 XMN7 NV EN VBN VSS sg13_lv_nmos w=0.3u l=0.5u ng=1     $ enable, as XMN3
 XMN8 VSS KICK VSS VSS sg13_lv_nmos w=2u l=2u ng=1      $ about 40 fF on KICK, so EN's edge lifts it by about 20 mV
+XMN9 VSS NV VSS VSS sg13_lv_nmos w=1u l=1u ng=1       $ as XMN5, for NV
 .ends cgm_bias

@@ -24,7 +24,7 @@ def test_netlist_is_read_with_its_resistor():
     print("reading cells/cgm_bias.sp")
     ports, devices, passives = layout.read_text(project_text())
     assert ports == ["IREF", "EN", "ENB", "VDD", "VSS"]
-    assert len(devices) == 15
+    assert len(devices) == 16
     (resistor,) = passives
     assert (resistor.name, resistor.ends, resistor.bends) == ("XR1", ("NR", "VSS"), 1)
     assert (resistor.w, resistor.l) == (pytest.approx(1.0), pytest.approx(23.0))
@@ -35,7 +35,7 @@ def test_plan_finds_the_pair_and_its_resistor():
     parts = project_plan()
     assert (parts["unit"].name, parts["scaled"].name, parts["resistor"].name) == ("XM1", "XM2", "XR1")
     assert [device.name for device in parts["other"]] == ["XM3", "XM4", "XM5", "XMP1", "XMN1", "XMP2", "XMN2", "XMN3", "XMN4",
-                                                          "XMN5", "XMN6", "XMN7", "XMN8"]
+                                                          "XMN5", "XMN6", "XMN7", "XMN8", "XMN9"]
 
 
 def test_a_pair_of_another_ratio_fails():

@@ -12,12 +12,16 @@ doc/notes/strongarm_layout.md with no mirrored nets. The floorplan runs from VSS
 | ptap | substrate ties over the full width |
 | pair | a dummy, two fingers of XM2, XM1, two fingers of XM2, a dummy, then XR1 beside them |
 | ptap | ties |
-| nmos_0 | XMN1, XMN2, XMN3, XMN4, XMN5 |
+| nmos_0 | XMN1 to XMN9 |
 | ptap, ntap | ties below the well |
 | pmos_0 | XM3, XM4 and XM5, four fingers each |
 | ntap | ties |
 | pmos_1 | XMP1, XMP2 |
 | ntap | ties |
+
+Every net that runs between rows has a Metal5 spine. The spines take their slots in the order EN, VBN,
+IREF, VBP, KICK, so that EN's spine and KICK's lie three slots apart. Beside each other, they coupled 5.5
+fF from EN into KICK, which lifted KICK 70 to 78 mV above VDD at EN's rise.
 
 The pair row holds five one-finger pieces of 4 um by 4 um, XM1 in the middle and two of XM2's fingers
 on either side, so both devices have their centroid on XM1 and every finger of the pair has a neighbour
@@ -37,43 +41,45 @@ netgen's LVS and the start-up row on the extracted block at the five corners of 
 bench is benches/bias_startup.sp, the deck of the whole-circuit row bias_startup, which already holds
 three copies of the block alone (started dead, from VSS and from VDD). Its post script
 scripts/bias_node_figures.py adds the rows node_over_vdd and node_under_vss on the excursions of the
-internal nodes. With the kick of the note Start-up kick without overshoot, `signoff run
-signoff/cgm_bias.toml` (default jobs) ended in SIGNOFF FAIL on node_under_vss only, after 14 s, with
-29.4 s of user and 2.7 s of system time.
+internal nodes. With the kick of the note Start-up kick without overshoot, `signoff run -j 2
+signoff/cgm_bias.toml` ended in SIGNOFF PASS after 18 s, with 31.7 s of user and 2.0 s of system time.
 
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | match, 12 devices and the rppd of the schematic |
-| Size | 63.1 um by 54.1 um, 3,412 um2 |
-| Wiring | 192.4 fF in 41 capacitors |
+| LVS | match, 16 devices and the rppd of the schematic |
+| Size | 63.1 um by 54.9 um, 3,463 um2 |
+| Wiring | 203.5 fF in 49 capacitors |
 
-| Corner | t_bias_us | t_bias_us, schematic | node_over_vdd_mv | node_under_vss_mv |
-|---|---|---|---|---|
-| typ | 0.1165 | 0.1133 | 33.5 | 61.3 |
-| slow_hot | 0.1834 | 0.1707 | 34.4 | 51.5 |
-| slow_cold | 0.1133 | 0.1046 | 37.0 | 80.8 |
-| fast_cold | 0.0685 | 0.0665 | 32.1 | 73.2 |
-| fast_hot | 0.1430 | 0.1357 | 20.7 | 33.7 |
+| Corner | t_bias_us | t_bias_us, schematic | node_over_vdd_mv | node_over_vdd_mv, schematic | node_under_vss_mv | node_under_vss_mv, schematic |
+|---|---|---|---|---|---|---|
+| typ | 0.0483 | 0.0479 | 11.5 | 15.2 | 41.3 | 8.3 |
+| slow_hot | 0.0490 | 0.0513 | 9.5 | 13.2 | 42.9 | 3.4 |
+| slow_cold | 0.0664 | 0.0625 | 9.2 | 13.1 | 41.1 | 8.2 |
+| fast_cold | 0.0660 | 0.0651 | 14.2 | 18.0 | 35.5 | 4.6 |
+| fast_hot | 0.0507 | 0.0508 | 11.8 | 15.3 | 32.7 | 8.9 |
 
-The row holds the start-up to 0.4 us. The schematic column is `signoff sim signoff/cgm_bias.toml
-bias_startup --schematic --samples 0 -j 1`. The wiring adds under a tenth to the start-up time. It
-couples the fall of VBP into VBN through 21 fF, which takes VBN below the 50 mV of node_under_vss at
-four corners (14 to 42 mV in the schematic).
+The row holds the start-up to 0.4 us and the excursions to 50 mV. The schematic column is `signoff sim
+signoff/cgm_bias.toml bias_startup --schematic --samples 0 -j 2`. The wiring couples 24 fF between VBN
+and VBP, which no longer matters, since XMN6 feeds VBN while VBP falls. In the extracted cell the lowest
+node is KICK of the copy started from VSS: ENB's track in the nmos_0 row runs beside KICK's and couples 3.6
+fF, so the fall of ENB at EN's rise takes KICK, still near VSS and with little capacitance, 33 to 43 mV
+below VSS. The highest node is VBP of the copy started dead.
 
 The totals below were read from the run's netlist (build/signoff/cgm_bias/netlists/cgm_bias.spice)
 with net_totals of scripts/wiring_caps.py:
 
 | Net | Wiring |
 |---|---|
-| VBP | 81.7 fF |
-| VBN | 58.4 fF |
-| KICK | 22.8 fF |
-| NR | 15.5 fF |
+| VBP | 87.4 fF |
+| VBN | 60.6 fF |
+| KICK | 20.7 fF |
+| NR | 15.6 fF |
+| EN | 14.5 fF |
 | IREF | 13.4 fF |
-| EN | 13.2 fF |
-| NS | 9.7 fF |
-| ENB | 4.6 fF |
+| NV | 9.6 fF |
+| NS | 8.2 fF |
+| ENB | 7.6 fF |
 
 ## In the whole circuit
 
