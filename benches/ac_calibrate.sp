@@ -39,7 +39,7 @@ XBEN en ens vddb 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcore.iref)
-save v(xcore.repp) v(xcore.repn) v(rep_int)
+save v(xcore.repp) v(xcore.repn) v(rep_int) v(xcore.int)
 * steps of 2 ns at most moved the replica's comparison voltages by 0.1 mV of 250 mV against 0.5 ns
 tran 0.1n 1.56u 0 2n uic
 
@@ -58,12 +58,19 @@ let code = code + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(c
 echo "code = $&code"
 
 * replica swing at the end of the last reference period, and the code it integrated at
+* The period's end is read on INT at the replica's switches, behind core's two drivers, which
+* delay it by about 0.4 ns from cal_sar's REP_INT, so that the reading and the model's share an event.
 let swing = v(xcore.repp) - v(xcore.repn)
-meas tran tint when v(rep_int)=$&half fall=last
+meas tran tint when v(xcore.int)=$&half fall=last
 let tread = tint - 0.1n
 meas tran rep_swing find swing at=$&tread
 let rep_swing_mv = rep_swing * 1e3
 echo "rep_swing_mv = $&rep_swing_mv"
+* the same swing held on C_R where cal_sar strobes the comparator, in the second half of p4
+let thold = tint + 15n
+meas tran rep_held find swing at=$&thold
+let rep_held_mv = rep_held * 1e3
+echo "rep_held_mv = $&rep_held_mv"
 let rep_code = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0

@@ -25,7 +25,7 @@ VEN en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 
 * replica and comparator
 XREP vip vin vcm repp repn rep_rst rep_ofs rep_int code5 code4 code3 code2 code1 code0 vdd 0 replica_model
-+ ron={switch_ron} cswitch={switch_cap}
++ ron={switch_ron} cswitch={switch_cap} cswitch_on={switch_on_cap} cpreset={preset_cap}
 NCMP repp repn vtp vtn cmp vdd cmp_fit
 
 * cal_sar in d_cosim

@@ -65,6 +65,20 @@ VTFS tfs 0 dc 0.7 ac 0
 XTFN tfc 0 tfs 0 sg13_lv_nmos w=8u l=0.5u ng=2
 XTFP tfc vdd tfs vdd sg13_lv_pmos w=8u l=0.3u ng=2
 
+* the same switch closed, both sides driven together, for its channel and overlap capacitance
+VTOS tos 0 dc 0.7 ac 0
+XTON tos vdd tos 0 sg13_lv_nmos w=8u l=0.5u ng=2
+XTOP tos 0 tos vdd sg13_lv_pmos w=8u l=0.3u ng=2
+
+* the replica's preset network on one side of C_R as it stands while C_R integrates: the preset
+* switch open with its tap side held, and its half-size dummies closed
+VTPV tpv 0 0.7
+VTPS tps 0 dc 0.7 ac 0
+XTPN tps 0 tpv 0 sg13_lv_nmos w=32u l=0.5u ng=8
+XTPP tps vdd tpv vdd sg13_lv_pmos w=32u l=0.3u ng=8
+XTDN tps vdd tps 0 sg13_lv_nmos w=16u l=0.5u ng=4
+XTDP tps 0 tps vdd sg13_lv_pmos w=16u l=0.3u ng=4
+
 .control
 set num_threads=1
 
@@ -144,5 +158,19 @@ alter vtfs ac = 1
 ac lin 1 40meg 40meg
 let cswitch = -imag(i(vtfs)) / (2*pi*40e6)
 echo "cswitch = $&cswitch"
+
+* capacitance of one closed signal switch, both sides together
+alter vtfs ac = 0
+alter vtos ac = 1
+ac lin 1 40meg 40meg
+let cswitch_on = -imag(i(vtos)) / (2*pi*40e6)
+echo "cswitch_on = $&cswitch_on"
+
+* capacitance of the preset network on one side of C_R
+alter vtos ac = 0
+alter vtps ac = 1
+ac lin 1 40meg 40meg
+let cpreset = -imag(i(vtps)) / (2*pi*40e6)
+echo "cpreset = $&cpreset"
 .endc
 .end

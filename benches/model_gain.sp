@@ -33,7 +33,7 @@ VC1 c1 0 {bit1*vdd}
 VC0 c0 0 {bit0*vdd}
 
 XREP vip vin vcm repp repn rst ofs int c5 c4 c3 c2 c1 c0 vdd 0 replica_model
-+ ron={switch_ron} cswitch={switch_cap}
++ ron={switch_ron} cswitch={switch_cap} cswitch_on={switch_on_cap} cpreset={preset_cap}
 
 .control
 pre_osdi gm_cell.osdi
@@ -42,13 +42,14 @@ set num_threads=1
 tran 0.1n 150n 0 0.5n
 
 * swing and threshold where cal_sar strobes the comparator, in the second half of p4, and the swing
-* at the end of the reference period, where the ac bench reads the transistors' replica
+* at the end of the reference period, 0.1 ns before INT falls through half the supply, where the ac
+* bench reads the transistors' replica
 let swing = v(repp) - v(repn)
 let threshold = v(vtp) - v(vtn)
 let input = v(vip) - v(vin)
 meas tran vrep find swing at=140n
 meas tran vthr find threshold at=140n
-meas tran vint find swing at=124.9n
+meas tran vint find swing at=124.95n
 meas tran vin find input at=140n
 let vrep_mv = vrep * 1e3
 let vthr_mv = vthr * 1e3

@@ -1,12 +1,12 @@
 * filter
 
 * node capacitors of both sections
-* Capacitors come from scripts/filter_caps.py --input-cap 106e-15 --output-cap 93e-15 --gain 61 --trim 1.068.
+* Capacitors come from scripts/filter_caps.py --input-cap 106e-15 --output-cap 93e-15 --gain 61 --trim 1.0695.
 * The gain predistorts both sections for the cell's DC gain at a node. The trim scales every node so
 * that the calibrated cutoff at typ is 40 MHz (doc/notes/droop_against_loss.md).
 * The cmfb bench loads its nodes from these parameters too.
-.param b1_cf1=2.083p b1_cg1=0.900p b1_cf2=0.159p b1_cg2=0.238p
-.param b2_cf1=0.876p b2_cg1=0.900p b2_cf2=0.418p b2_cg2=0.329p
+.param b1_cf1=2.0869p b1_cg1=0.9000p b1_cf2=0.1599p b1_cg2=0.2378p
+.param b2_cf1=0.8783p b2_cg1=0.9000p b2_cf2=0.4196p b2_cg2=0.3295p
 
 .subckt filter INP INN OUTP OUTN VCM VBN VBP VBC EN ENB VDD VSS
 

@@ -212,11 +212,13 @@ open stands in ``signoff/pending``.
        the cell's gain: 44.4, 41.96, 39.13 and 39.11 MHz at 23.2, 29.7, 35.9 and 45 dB. Droop and the
        filter's own loss cancel only near V_thr/V_in = 2.5.
      - serious
-     - V_thr/V_in is 3 and C_R 5.2 pF, which took two codes off slow_hot and fast_hot. The gain sweep of the
-       model shows the droop still about 1.7 times the filter's loss, and a ratio of 2 compressed the
-       triplet's Gm, so the dependence is reduced and not cancelled (doc/notes/droop_against_loss.md).
-     - ``cutoff``, ``cutoff_corner_spread`` at five corners, ``make gain-sweep``, open item
-       ``droop_against_loss``
+     - V_thr/V_in is 3, since a ratio of 2 compressed the triplet's Gm. C_R is preset to -V_in from the
+       input taps, so the preset's decay in the offset period cancels the ramp's loss in the reference
+       period to first order, and C_R is 4.07 pF in all. The five corners calibrate within 39.29 to
+       40.82 MHz, where the hot corners sat 4 to 6% above typ before; the rest is one DAC step
+       (doc/notes/droop_against_loss.md, Preset of C_R).
+     - ``cutoff``, ``cutoff_corner_spread`` at five corners, ``reset_residue`` against the preset, open
+       items ``droop_against_loss`` (gain sweep not rerun) and ``cutoff_centre``
    * - 30
      - At ff, 1.14 V, 85 C the outer pairs run in the linear region whatever VBC is. The cell's gain falls
        to 23.2 dB, its excess phase leaves the typical profile by 6.1 degrees, the filter calibrates to
@@ -248,10 +250,13 @@ open stands in ``signoff/pending``.
        THD (-36.3 dB) disagrees with the transistors' (-43.3 dB).
      - moderate
      - The model bench prints the filter's and the replica's errors at the transistors' codes, and rows hold
-       each within 2%. Both miss (3.7% and 3.5% at the fast corners), the replica's large-signal loss is
-       not modelled, and THD is not compared at the same code (doc/notes/model_agreement.md).
-     - ``model_agreement``, ``model_filter_agreement`` and ``model_replica_agreement`` (open), open item
-       ``model_thd_same_code``
+       each within 2%. The model's replica takes the capacitance of its closed switches and of the preset
+       network from the transistors, and both replicas are read at the same event, so the filter reads
+       0.11% to 1.59% and the replica 0.31% to 1.78% over the five corners, and the whole 0.11% to 2.76%
+       (doc/notes/model_agreement.md). THD at the same code was compared before the cascodes were widened
+       and differs by up to 6 dB (doc/notes/level_sweep.md).
+     - ``model_agreement``, ``model_filter_agreement`` and ``model_replica_agreement``, open item
+       ``model_thd_fast_cold``
    * - 34
      - ref_ladder's top segment was trimmed with the benches' 1 kOhm in series with VREF, and the string
        drew about 70 uA through it. From an ideal source VCM rose from 0.700 V to 0.753 V, and the wake
@@ -282,7 +287,9 @@ open stands in ``signoff/pending``.
    * - 37
      - cgm_bias's start-up kick node rises to 1.50 V for about 11 ns at fast_cold with a 1.32 V supply.
      - moderate
-     - Open. Three attempts (a capacitor on KICK, a half-width dummy on KICK, and the dummy with resized
-       kick devices) held the node at 1.33 to 1.42 V but stopped the kick or left it above the supply
-       from one of the starting states (doc/notes/startup_code32.md).
-     - open item ``kick_overshoot``
+     - The kick's gate is held at VDD by a weak always-on PMOS and pulled down by XMN4 once VBN rises, so
+       no node of the kick floats; the bias_startup bench prints the highest node above VDD and the lowest
+       below VSS during start-up, and the start-up takes 0.30 to 0.36 us from each starting state
+       (doc/notes/kick_overshoot.md). IREF still dips below VSS into the bench's diode (open item
+       ``iref_undershoot``).
+     - ``node_over_vdd`` and ``node_under_vss`` of signoff/cgm_bias.toml, ``startup``

@@ -1,8 +1,11 @@
 * replica model
 * The model cell gm_fit (a .model of gm_cell_model that the deck defines) with the replica's C_R,
-* its common-mode and dummy caps and its switches, each a resistor ron when closed with cswitch at
-* each side.
+* its common-mode and dummy caps and its switches, each a resistor ron when closed. The model bench
+* measures three capacitances on the transistors: cswitch at one side of an open signal switch,
+* cswitch_on of a closed one (both sides together), and cpreset of the preset network on one side of
+* C_R while C_R integrates (the open preset switch and its closed half-size dummies).
 .subckt replica_model VIP VIN VCM OUTP OUTN RST OFS INT C5 C4 C3 C2 C1 C0 VDD VSS ron=1k cswitch=0
++ cswitch_on=0 cpreset=0
 
 * cell
 NCELL GIP GIN CELLP CELLN VCM C5 C4 C3 C2 C1 C0 gm_fit
@@ -33,14 +36,16 @@ SXN CELLN OUTP OFS VSS replica_switch
 SDP CELLP DUMP HOLD VSS replica_switch
 SDN CELLN DUMN HOLD VSS replica_switch
 
-* switch capacitance, by the number of switch sides on each node
+* switch capacitance, by the switch sides on each node while C_R integrates
+* In the offset and reference periods one switch between a cell output and a side of C_R is
+* closed, and half its capacitance sits at each end; the cell's input has its INT switch closed.
 * The ladder side is left out, because the 2 pF tap capacitors swamp it.
-CJIP GIP VSS {2*cswitch}
-CJIN GIN VSS {2*cswitch}
-CJCP CELLP VSS {4*cswitch}
-CJCN CELLN VSS {4*cswitch}
-CJOP OUTP VSS {3*cswitch}
-CJON OUTN VSS {3*cswitch}
+CJIP GIP VSS {cswitch + cswitch_on/2}
+CJIN GIN VSS {cswitch + cswitch_on/2}
+CJCP CELLP VSS {3*cswitch + cswitch_on/2}
+CJCN CELLN VSS {3*cswitch + cswitch_on/2}
+CJOP OUTP VSS {cswitch + cswitch_on/2 + cpreset}
+CJON OUTN VSS {cswitch + cswitch_on/2 + cpreset}
 CJDP DUMP VSS {cswitch}
 CJDN DUMN VSS {cswitch}
 

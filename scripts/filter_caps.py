@@ -96,8 +96,8 @@ def main(argv=None):
         for node, total in zip(("node 1", "node 2"), totals):
             floating, ground = node_caps(total, INPUTS[node], args.input_cap, args.output_cap, args.wire_cap,
                                          args.trim, MIN_GROUND[node])
-            print(f"{section} {node}: {total * 1e12:.3f} pF in all, floating {floating * 1e12:.3f} pF, "
-                  f"to VSS {ground * 1e12:.3f} pF a side "
+            print(f"{section} {node}: {total * 1e12:.4f} pF in all, floating {floating * 1e12:.4f} pF, "
+                  f"to VSS {ground * 1e12:.4f} pF a side "
                   f"(squares of {cmim_side_um(floating):.2f} um and {cmim_side_um(ground):.2f} um)")
     drawn = replica_cap(args.output_cap, args.switch_cap)
     print(f"replica C_R: {drawn * 1e12:.3f} pF (square of {cmim_side_um(drawn):.2f} um)")

@@ -307,6 +307,7 @@ def model_lines(transfer, output, laws, cell_figures, offset_v, vdd, knee=SWEEP_
     lines += [f"+ {word}" for word in cell]
     lines.append(f".model cmp_fit comparator_model vos={offset_v:.6g}")
     lines.append(f".param switch_ron={cell_figures['switch_ron']:.6g} switch_cap={cell_figures['cswitch']:.6g} "
+                 f"switch_on_cap={cell_figures['cswitch_on']:.6g} preset_cap={cell_figures['cpreset']:.6g} "
                  f"ladder_vcm={cell_figures['ladder_vcm']:.8g}")
     return "\n".join(lines) + "\n"
 
@@ -387,7 +388,8 @@ def characterise(folder, header, netlist):
     print(f"model_bench: admittances fitted within {100 * admittance_errors[worst]:.3g}% (code {worst})", flush=True)
     laws = {name: fit_law({code: small_signal[code][name] for code in CODES}, degree)
             for name, degree in LAWS.items()}
-    cell_figures = {name: figure(cell, name) for name in ("switch_ron", "cswitch", "ladder_vcm")}
+    cell_figures = {name: figure(cell, name) for name in ("switch_ron", "cswitch", "cswitch_on", "cpreset",
+                                                          "ladder_vcm")}
     return transfer, knee, output, laws, cell_figures, errors, max(output_errors.values())
 
 
@@ -661,6 +663,7 @@ def main(argv=None):
         replica = figures_of(run_deck(render(MODEL_GAIN.read_text(), folder, header, netlist), folder,
                                       "model_gain.sp"))
         replica_error = signed_error_pct(figure(replica, "vint_mv"), figure(calibration, "rep_swing_mv"))
+        held_error = signed_error_pct(figure(replica, "vrep_mv"), figure(calibration, "rep_held_mv"))
     except (MeasureError, OSError, np.linalg.LinAlgError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -679,6 +682,7 @@ def main(argv=None):
     print(f"replica_code = {replica_code}")
     print(f"filter_error_signed_pct = {filter_error:.6g}")
     print(f"replica_error_signed_pct = {replica_error:.6g}")
+    print(f"replica_held_error_signed_pct = {held_error:.6g}")
     print(f"filter_error_pct = {abs(filter_error):.6g}")
     print(f"replica_error_pct = {abs(replica_error):.6g}")
     return 0

@@ -150,7 +150,8 @@ def test_model_code_needs_done_and_code():
 
 def test_model_lines_turn_the_output_slope_into_a_conductance():
     output = {1: (-1e-6, -2e-6, 0.0), 3: (0.0, 0.0, 0.0), 5: (0.0, 0.0, 0.0)}
-    figures = {"switch_ron": 820.0, "cswitch": 1.2e-14, "ladder_vcm": 0.7}
+    figures = {"switch_ron": 820.0, "cswitch": 1.2e-14, "cswitch_on": 8.1e-14, "cpreset": 1.9e-13,
+               "ladder_vcm": 0.7}
     laws = {"gcm": (1e-4, 2e-4), "cout": (1.4e-13, 1e-14), "ta": (4.7e-10, 0.0, 0.0), "tb2": (-5e-20, 0.0, 0.0),
             "tp": (4.2e-10, 0.0, 1e-11), "cin": (2.6e-13, 2e-14, 0.0), "kin": (3e-23, 0.0, 0.0),
             "tk": (3.9e-10, 0.0, 0.0)}
@@ -159,6 +160,8 @@ def test_model_lines_turn_the_output_slope_into_a_conductance():
     assert "+ g1_1=0.00061" in text
     assert "vos=-1e-05" in text
     assert "switch_ron=820" in text
+    assert "switch_on_cap=8.1e-14" in text
+    assert "preset_cap=1.9e-13" in text
     assert "+ vbit=0.6" in text
     assert f"+ pole_min={model_bench.POLE_FLOOR:.6g}" in text
     assert "+ tp_2=1e-11" in text

@@ -158,3 +158,21 @@ tap voltage and so differs between the VIN and VIP sides. Half-size dummy switch
 driven by the opposite phase, take it up: 0.08 to 0.33 mV at the five corners (`signoff sim
 signoff/majolica.toml reset_residue --corner CORNER`). Their gate capacitance adds about 80 fF to C_R,
 so the switch load in scripts/filter_caps.py is now 120 fF and C_R is drawn at 3.61 pF.
+
+With the dummies and the filter trim at 1.068, the whole configuration (`signoff run
+signoff/majolica.toml` in a copy of the project) gave:
+
+| Corner | Code | Cutoff | Group delay | Reset residue |
+|---|---|---|---|---|
+| typ | 20 | 39.29 MHz | -1.48% | 0.13 mV |
+| slow_hot | 42 | 40.21 MHz | -3.35% | 0.24 mV |
+| slow_cold | 41 | 39.64 MHz | -3.80% | 0.24 mV |
+| fast_cold | 8 | 40.82 MHz | +4.04% | 0.09 mV |
+| fast_hot | 10 | 39.65 MHz | +4.08% | 0.34 mV |
+
+The 12 mismatch
+samples at typ read 38.45 to 40.92 MHz, the gain at 40 MHz after the wake -3.13 dB at typ and -2.85 dB
+at fast_cold, and THD at code 4 -40.81 dB. The corners span 3.9%, which the +-2% of cutoff_corner_spread
+misses by 0.02 MHz at fast_cold, where one DAC step is 4.5%. The trim of 1.068 centres that span in the
+cutoff window rather than typ in the 0.5% of cutoff_centre, since one step at typ is 2.9%.
+`make gain-sweep` was not run with the preset.

@@ -168,3 +168,53 @@ the fit of attempt 2 placed 0.6% high, for part of the rest. The delay is most l
 gates, which conduct only once INT or INTB is a threshold past VCM, against the model's switch at half
 the supply. The model's common-mode loop still holds the output common mode at VCM, while the
 transistor replica's moves by about 2 mV at fast_hot.
+
+## After C_R was preset to -V_in
+
+With the replica's C_R preset to -V_in through 32 um switches with half-size dummies, the model bench
+(`signoff sim signoff/majolica.toml model --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0
+-j 5`, extracted gm_cell) read model_agreement 3.57% to 5.65% and model_replica_agreement 2.49% to 7.21%
+(worst fast_hot), while model_fit (0.28% to 0.84%) and model_filter_agreement (0.11% to 1.56%) were met.
+The model calibrated 2 to 6 codes below the transistors.
+
+Cause, found at typ with the transistors' calibration deck and the model's replica deck side by side at
+code 21, both with their waveforms written out:
+
+- Both presets and both offset periods agree within 1 mV (-83.7 against -84.5 mV at the end of the
+  reset, -78.4 against -78.3 mV at the end of the offset period).
+- Over the reference period the model ramps about 5% faster: 266.8 mV held at the strobe against the
+  transistors' 253.9 mV. The cell's DC output current at V_in = 84.5 mV and code 21 (45.9 uA at no
+  output swing, 43.3 uA at 250 mV) is the same in both, so the difference is capacitance.
+- The model gave the preset switch one open switch side (11.8 fF). On the transistors, the open 32 um
+  preset switch with its closed half-size dummies loads each side of C_R with 192.5 fF, and a closed
+  8 um signal switch holds 81.3 fF of channel and overlap capacitance against 23.6 fF for its two open
+  sides (ac runs of these devices alone at typ, 40 MHz).
+- The ac bench read the transistors' swing 0.1 ns before cal_sar's REP_INT falls, while the replica's
+  switches see INT behind core's two inverters, about 0.4 ns later; the reading missed 3.7 mV of
+  ramp that the comparator still sees (250.4 mV read, 254.1 mV 0.5 ns after REP_INT falls).
+
+Fixes (attempt 5):
+
+- benches/model_cell.sp measures cswitch_on (a closed signal switch, both sides together) and cpreset
+  (the preset network on one side of C_R while C_R integrates), scripts/model_bench.py passes them as
+  switch_on_cap and preset_cap, and model/replica.sp puts half a closed switch at each end of the switch
+  that is closed while C_R integrates, and cpreset on each side of C_R.
+- benches/ac_calibrate.sp reads the end of the reference period 0.1 ns before INT at the replica's
+  switches falls through half the supply, and benches/model_gain.sp reads the model 0.1 ns before its
+  INT does. Both benches also print the swing held at the strobe (rep_held_mv, and vrep_mv of the model),
+  and the model bench prints their difference as replica_held_error_signed_pct, which no row holds.
+
+| Attempt | Corner | Fit | Whole | Filter, same code | Replica, same code | Replica, held |
+|---|---|---|---|---|---|---|
+| 5 | typ | 0.38% | 0.31% | +0.31% | +0.95% | +1.33% |
+| 5 | slow_hot | 0.28% | 2.52% | +1.59% | +1.32% | +1.80% |
+| 5 | slow_cold | 0.84% | 2.76% | +0.88% | -1.16% | -0.75% |
+| 5 | fast_cold | 0.79% | 0.11% | -0.11% | -0.31% | +0.17% |
+| 5 | fast_hot | 0.43% | 1.07% | +1.07% | +1.78% | +2.09% |
+
+(`signoff sim signoff/majolica.toml model --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0
+-j 5`, extracted gm_cell, filter trim 1.068.) All four model rows are met at the five corners. The model
+calibrates to the transistors' code at typ and at both fast corners, and 3 to 4 codes low at the slow
+corners, where the whole figure (2.52% and 2.76%) keeps the least margin to its 3%. With the preset
+switch's capacitance only, before the reading was moved, the replica figures were 2.14% at typ, 2.89%
+at fast_hot and 0.63% at fast_cold (the same command at those three corners).

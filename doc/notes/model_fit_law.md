@@ -29,6 +29,10 @@ comes from the polynomial's order, which the specification fixes at seven.
 
 The planted fault tests/faults/dac_bit3_weight.patch gives bit 3 of tail_dac four units instead of eight.
 The law cannot follow it, and the fit error rose to 8.8% at typ in a patched copy of the cell deck.
+Since tail_dac is drawn from its netlist, its drawing script refuses the patched netlist first (bit 3
+then has four units, as bit 2 has), so the configuration's fault entry now runs `make
+build/gds/tail_dac.gds` on the patched copy and expects that refusal; the model bench no longer runs
+under the fault, which also takes the model bench's five corners out of every CI run.
 
 Once the cascodes were widened, the minimax fit read 1.004% at slow_cold, and a free seventh-order fit at
 each code left 0.99% there. The transfer's polynomial now ends at a knee chosen from 0.20 to 0.30 V and
