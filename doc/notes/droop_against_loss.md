@@ -176,3 +176,25 @@ at fast_cold, and THD at code 4 -40.81 dB. The corners span 3.9%, which the +-2%
 misses by 0.02 MHz at fast_cold, where one DAC step is 4.5%. The trim of 1.068 centres that span in the
 cutoff window rather than typ in the 0.5% of cutoff_centre, since one step at typ is 2.9%.
 `make gain-sweep` was not run with the preset.
+
+## Trim for the corner window
+
+The five corners at the trim of 1.068 span 40.82/39.29 = 1.039, inside the window's 40.8/39.2 = 1.041,
+so a common scale of every filter node fits them: the trim moves no code, since the replica's C_R does not
+change, and every cutoff moves by the same factor. The window takes a scale of 0.9978 to 0.9995 of the
+cutoffs; the trim of 1.0695 (node caps now written to 0.1 fF by scripts/filter_caps.py) gives 0.9986.
+The clean-clone `.ci/run` of commit 6bdf6f7 gave:
+
+| Corner | Code | Cutoff | Group delay |
+|---|---|---|---|
+| typ | 20 | 39.23 MHz | -1.50% |
+| slow_hot | 42 | 40.17 MHz | -3.36% |
+| slow_cold | 41 | 39.59 MHz | -3.81% |
+| fast_cold | 8 | 40.77 MHz | +4.04% |
+| fast_hot | 10 | 39.59 MHz | +4.07% |
+
+cutoff_corner_spread is met with 0.03 MHz to spare at each end (typ against 39.2 MHz, fast_cold against
+40.8 MHz); the margin is what one DAC step at fast_cold (4.5%) leaves, not a design margin. The 12
+mismatch samples at typ read 38.03 to 40.56 MHz, the gain at 40 MHz after the wake -3.14 dB at typ and
+-2.86 dB at fast_cold, and cutoff_centre still misses (39.23 MHz at typ against 39.8 to 40.2 MHz).
+
