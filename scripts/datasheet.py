@@ -22,7 +22,7 @@ SPEC_END = "<!-- end of specification -->"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Benches by what they simulate
-WHOLE_CIRCUIT = {"ac", "wake", "thd", "thd_low_code", "powerdown", "startup", "cmfb"}
+WHOLE_CIRCUIT = {"ac", "wake", "wake_load", "thd", "thd_low_code", "powerdown", "startup", "cmfb"}
 CELLS = ("gm_cell", "ref_ladder", "strongarm", "cmp_front", "tail_dac", "cgm_bias", "ref_buffer")
 BLOCKS = {"comparator": ("ref_ladder", "cmp_front", "strongarm", "ref_buffer"), "bias_startup": ("cgm_bias",),
           "reset_residue": ("gm_cell", "ref_ladder", "tail_dac", "ref_buffer"),
