@@ -107,3 +107,21 @@ and the configuration of cmp_front with its two planted faults.
 | thd | 5 | | 150 s (fast_hot) |
 | wake | 5 | | 126 s (fast_hot), 148 s with the tone from enable |
 | model | 5, and 5 under its planted fault | | 143 s (fast_hot) |
+
+## With every block drawn
+
+The clean-clone `.ci/run` of commit be653a9 passed in 2,197 s with 13,836 core-seconds (226.98 minutes
+of user and 3.62 of system time, 8 cores, 8 signoff jobs), over the 11,000 budget. signoff's rows of
+signoff/majolica.toml took 1,525 s of that and its three planted faults 105 s; cmp_front's two planted
+faults took 222 s. The run before it, of commit 6bdf6f7, had stopped after signoff/majolica.toml on a
+pending row that no longer failed, at 12,194 core-seconds. Since the run of 716d364 (11,092), every
+whole-circuit bench simulates the extracted tail_dac, cgm_bias and ref_buffer as well, and the model bench
+runs to its end at all five corners, where it had stopped early or failed at three of them. The planted
+DAC fault no longer reruns the model bench (its drawing refuses the patched netlist).
+
+The run folders give no CPU time a deck; their file times at typ, under 8 jobs, put one ac calibration
+at about 186 s, the thd bench at 234 s, the wake bench at 274 s, the wake_load bench at 147 s (its first
+calibration shared with the ac bench) and the model bench's own decks at 154 s, 96 s of it the comparator
+offset deck. These are wall times beside seven other runs, not CPU times. No cut was made in this
+round, and the budget stays open (signoff/pending, ci_time).
+
