@@ -215,8 +215,9 @@ open stands in ``signoff/pending``.
      - V_thr/V_in is 3, since a ratio of 2 compressed the triplet's Gm. C_R is preset to -V_in from the
        input taps, so the preset's decay in the offset period cancels the ramp's loss in the reference
        period to first order, and C_R is 4.07 pF in all. The five corners calibrate within 39.29 to
-       40.82 MHz, where the hot corners sat 4 to 6% above typ before; the rest is one DAC step
-       (doc/notes/droop_against_loss.md, Preset of C_R).
+       40.82 MHz, where the hot corners sat 4 to 6% above typ before; the rest is one DAC step. The
+       filter trim of 1.0695 scales that span into the +-2% window: 39.23 to 40.77 MHz
+       (doc/notes/droop_against_loss.md, Preset of C_R and Trim for the corner window).
      - ``cutoff``, ``cutoff_corner_spread`` at five corners, ``reset_residue`` against the preset, open
        items ``droop_against_loss`` (gain sweep not rerun) and ``cutoff_centre``
    * - 30

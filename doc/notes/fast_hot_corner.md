@@ -267,3 +267,18 @@ That trim puts typ inside the cutoff_centre window and the crossing above 37.6 M
 40 MHz at fast_hot then misses the function row (at most -2.65 dB) by less than 0.001 dB. The crossing's
 cutoff and the function row at fast_hot leave no trim with room at both ends, so the trim stays at
 1.0845.
+
+### The crossing with C_R preset to -V_in
+
+With C_R preset to -V_in and the filter trim at 1.0695, the crossing fast_hot_high (ff, 1.32 V, 85 C,
+fast passives) calibrates to code 7 and 37.43 MHz, below the cutoff row's 37.6 MHz, with 3.63% of group
+delay and 60.3 MHz uncalibrated (`signoff sim studies/crossings.toml ac --corner fast_hot_high --samples
+0 -j 1`, commit 09d78d8, extracted blocks). At the trim of 1.068 it would read about 37.48 MHz, since the
+trim moves no code. Before the preset the hot corners calibrated high, which held this crossing above
+the limit (37.75 MHz at the trim of 1.06). What is left is the DAC's step at code 7: the tail current is
+I_u (15 + code), so one step there is about 4.5% of the cutoff, and the search's result lies anywhere
+within one step of the ideal code. The five locked corners and the 12 samples at typ meet the cutoff
+row; this crossing does not, and stands in signoff/pending (crossing_fast_hot_high). A finer step at the
+low codes (a larger fixed share of the tail current, or a seventh bit) is the direction left; neither was
+tried.
+
