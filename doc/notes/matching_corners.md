@@ -31,3 +31,58 @@ fast_hot sample misses it, as the nominal run does. The codes stay inside 4 to 5
 cutoff row does not hold the fast corners and mismatch together while fast_hot calibrates 8.6% above
 typ, so these misses are listed in signoff/pending as matching_fast_corners.
 
+## With C_R preset to -V_in and every block drawn
+
+`make matching JOBS=7` at commit 09d78d8 (C_R preset to -V_in, filter trim 1.0695, every block but the
+replica's switches and capacitors extracted; run folder build/studies/matching, 21 minutes on 7 cores,
+8,280 core-seconds):
+
+| Corner | Nominal code | Nominal cutoff | Sample codes | Sample cutoffs | Sample group-delay deviation |
+|---|---|---|---|---|---|
+| slow_hot | 42 | 40.18 MHz | 41 to 45 (sigma 1.3) | 39.33 to 41.15 MHz (sigma 0.59 MHz) | -4.60 to -2.80% |
+| fast_cold | 8 | 40.77 MHz | 7 to 8 (sigma 0.5) | 39.09 to 40.52 MHz (sigma 0.50 MHz) | +1.98 to +4.54% |
+| fast_hot | 10 | 39.59 MHz | 10 to 12 (sigma 0.8) | 38.61 to 41.46 MHz (sigma 0.91 MHz) | +3.03 to +4.69% |
+
+Every one of the 36 samples meets the cutoff limits (37.6 to 42.4 MHz) and the group-delay limit (5%),
+and every code stays inside 4 to 59. The nearest to a limit are sample 3 at fast_hot (41.46 MHz and
+4.69%) and sample 9 at slow_hot (-4.60%). The study exits non-zero because cutoff_centre, a typ row, is
+judged at these corners too. Each sample:
+
+| Corner | Sample | Code | Cutoff | Group-delay deviation |
+|---|---|---|---|---|
+| slow_hot | 1 | 44 | 40.68 MHz | -3.03% |
+| slow_hot | 2 | 43 | 40.90 MHz | -3.08% |
+| slow_hot | 3 | 45 | 41.15 MHz | -2.80% |
+| slow_hot | 4 | 42 | 40.35 MHz | -3.59% |
+| slow_hot | 5 | 42 | 39.96 MHz | -3.59% |
+| slow_hot | 6 | 41 | 39.39 MHz | -4.26% |
+| slow_hot | 7 | 44 | 40.12 MHz | -3.88% |
+| slow_hot | 8 | 41 | 39.63 MHz | -3.79% |
+| slow_hot | 9 | 41 | 39.33 MHz | -4.60% |
+| slow_hot | 10 | 42 | 39.53 MHz | -3.90% |
+| slow_hot | 11 | 43 | 39.95 MHz | -4.44% |
+| slow_hot | 12 | 42 | 40.02 MHz | -3.55% |
+| fast_cold | 1 | 8 | 40.48 MHz | +4.27% |
+| fast_cold | 2 | 7 | 40.52 MHz | +4.53% |
+| fast_cold | 3 | 8 | 40.10 MHz | +4.48% |
+| fast_cold | 4 | 7 | 40.14 MHz | +3.45% |
+| fast_cold | 5 | 8 | 40.43 MHz | +3.90% |
+| fast_cold | 6 | 7 | 39.09 MHz | +2.62% |
+| fast_cold | 7 | 8 | 39.53 MHz | +3.51% |
+| fast_cold | 8 | 8 | 40.52 MHz | +3.78% |
+| fast_cold | 9 | 7 | 39.45 MHz | +2.63% |
+| fast_cold | 10 | 8 | 39.45 MHz | +3.03% |
+| fast_cold | 11 | 8 | 39.67 MHz | +1.98% |
+| fast_cold | 12 | 7 | 40.15 MHz | +4.54% |
+| fast_hot | 1 | 12 | 41.10 MHz | +4.33% |
+| fast_hot | 2 | 11 | 41.24 MHz | +4.50% |
+| fast_hot | 3 | 12 | 41.46 MHz | +4.69% |
+| fast_hot | 4 | 10 | 40.08 MHz | +3.92% |
+| fast_hot | 5 | 10 | 39.37 MHz | +3.95% |
+| fast_hot | 6 | 10 | 39.09 MHz | +3.23% |
+| fast_hot | 7 | 11 | 39.89 MHz | +3.82% |
+| fast_hot | 8 | 10 | 39.51 MHz | +4.09% |
+| fast_hot | 9 | 10 | 39.37 MHz | +3.15% |
+| fast_hot | 10 | 10 | 38.61 MHz | +3.54% |
+| fast_hot | 11 | 11 | 40.08 MHz | +3.03% |
+| fast_hot | 12 | 10 | 39.32 MHz | +3.89% |
