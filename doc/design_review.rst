@@ -218,8 +218,8 @@ open stands in ``signoff/pending``.
        40.82 MHz, where the hot corners sat 4 to 6% above typ before; the rest is one DAC step. The
        filter trim of 1.0695 scales that span into the +-2% window: 39.23 to 40.77 MHz
        (doc/notes/droop_against_loss.md, Preset of C_R and Trim for the corner window).
-     - ``cutoff``, ``cutoff_corner_spread`` at five corners, ``reset_residue`` against the preset, open
-       items ``droop_against_loss`` (gain sweep not rerun) and ``cutoff_centre``
+     - ``cutoff``, ``cutoff_corner_spread`` at five corners, ``reset_residue`` against the preset,
+       ``make gain-sweep`` at typ (39.58 to 40.24 MHz from 22.6 to 52.7 dB), open item ``cutoff_centre``
    * - 30
      - At ff, 1.14 V, 85 C the outer pairs run in the linear region whatever VBC is. The cell's gain falls
        to 23.2 dB, its excess phase leaves the typical profile by 6.1 degrees, the filter calibrates to

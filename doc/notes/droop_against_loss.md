@@ -175,7 +175,7 @@ samples at typ read 38.45 to 40.92 MHz, the gain at 40 MHz after the wake -3.13 
 at fast_cold, and THD at code 4 -40.81 dB. The corners span 3.9%, which the +-2% of cutoff_corner_spread
 misses by 0.02 MHz at fast_cold, where one DAC step is 4.5%. The trim of 1.068 centres that span in the
 cutoff window rather than typ in the 0.5% of cutoff_centre, since one step at typ is 2.9%.
-`make gain-sweep` was not run with the preset.
+`make gain-sweep` was not run with the preset at this point; see Gain sweep with the preset.
 
 ## Trim for the corner window
 
@@ -197,4 +197,28 @@ cutoff_corner_spread is met with 0.03 MHz to spare at each end (typ against 39.2
 40.8 MHz); the margin is what one DAC step at fast_cold (4.5%) leaves, not a design margin. The 12
 mismatch samples at typ read 38.03 to 40.56 MHz, the gain at 40 MHz after the wake -3.14 dB at typ and
 -2.86 dB at fast_cold, and cutoff_centre still misses (39.23 MHz at typ against 39.8 to 40.2 MHz).
+
+## Gain sweep with the preset
+
+The gain sweep's configuration was run at typ alone (`signoff sim studies/gain_sweep.toml gain_sweep
+--corner typ --samples 0 -j 1`, then `scripts/model_bench.py --gather`, commit 09d78d8, the model with
+the replica's switch and preset capacitances of Model against transistors, After C_R was preset), the
+corner the review names; the other four corners of `make gain-sweep` were not run. The model calibrates
+to code 20, as the transistors do, and the cutoff that calibration reaches is:
+
+| Output conductance | Gain | Replica at the strobe | Filter's cutoff | Cutoff that calibration reaches |
+|---|---|---|---|---|
+| x0.25 | 52.7 dB | 257.6 mV | 40.06 MHz | 39.59 MHz |
+| x0.5 | 46.6 dB | 255.5 mV | 39.84 MHz | 39.60 MHz |
+| x1 (fitted) | 40.6 dB | 251.5 mV | 39.35 MHz | 39.58 MHz |
+| x2 | 34.6 dB | 244.0 mV | 38.48 MHz | 39.59 MHz |
+| x4 | 28.6 dB | 230.3 mV | 36.99 MHz | 39.71 MHz |
+| x8 | 22.6 dB | 207.9 mV | 34.80 MHz | 40.24 MHz |
+
+(V_thr = 253.5 mV, V_in = 84.5 mV; the calibrated cutoff is the filter's cutoff times (V_thr + V_in)
+over (swing + V_in), since the swing starts at -V_in.) Over 22.6 to 52.7 dB, which holds the cell gains
+of the five corners (25.4 to 45.6 dB at the cell bench), the calibrated cutoff stays within 39.58 to
+40.24 MHz, +-0.82% about its middle; from 28.6 dB up it moves by 0.33%. The droop and the filter's loss
+now cancel to first order, and the rise below 28 dB is their second-order remainder. This meets the
++-1% that the review asks at typ, so droop_against_loss is off the open items.
 
