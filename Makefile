@@ -97,13 +97,13 @@ clean:
 # doc/notes/level_sweep.md (also thd-same-code), doc/notes/droop_against_loss.md, doc/notes/load_mode.md and
 # doc/notes/vcm_source_resistance.md
 JOBS ?= 8
-CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs
+CROSSINGS := fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs,slow_hot_high,fast_hot_wcs
 
 .PHONY: crossings matching level-sweep gain-sweep load-paths vref-source thd-same-code
 
-# Run the short benches and the ac bench at the crossings of the specification's ranges
+# Run the short benches, the ac bench and the wake bench at the crossings of the specification's ranges
 crossings: all
-	signoff sim studies/crossings.toml cell cmfb comparator reset_residue startup ac --corner $(CROSSINGS) \
+	signoff sim studies/crossings.toml cell cmfb comparator reset_residue startup ac wake --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/studies/crossings
 
 # Sweep the model filter's input level at the four corners; results go into doc/notes/level_sweep.md

@@ -255,7 +255,7 @@ nothing and only writes "LVS not supported on this platform". Its KLayout DRC is
 
 ## Studies
 
-Seven studies are too long for CI. `make crossings` runs the short benches and the ac bench at the
+Seven studies are too long for CI. `make crossings` runs the short benches, the ac bench and the wake bench at the
 crossings of the supply, temperature and passive ranges (studies/crossings.toml), and `make matching`
 calibrates 12 mismatch samples at slow_hot, fast_cold and fast_hot. `make level-sweep` sweeps the model's
 input level, and `make gain-sweep` divides the model cell's gain in steps and records the cutoff that

@@ -25,6 +25,25 @@ The cell at fast and hot transistors now moves whole-filter rows. At fast_hot_lo
 
 The table under "Results" below is from the earlier cells (schematic, before the resize and the comparator fix), kept for comparison.
 
+## Hot crossings with the passives against the transistors
+
+Two further crossings were added to studies/crossings.toml: slow_hot_high (ss, 1.32 V, 85 C, wcs
+passives) and fast_hot_wcs (ff, 1.14 V, 85 C, wcs passives). The ac and wake benches were run there on
+the whole circuit with every drawn block extracted (`signoff sim studies/crossings.toml ac wake --corner
+slow_hot_high,fast_hot_wcs --samples 0`, commit 4b19272 with the two corners added):
+
+| Figure | Limit | slow_hot_high | fast_hot_wcs |
+|---|---|---|---|
+| ac.code | 4 to 59 | 34 | 34 |
+| ac.f3db_mhz | 37.6 to 42.4 MHz | 37.28 missed | 42.60 missed |
+| ac.gd_dev_pct | at most 5 % | 4.90 | 3.03 |
+| wake.code | 4 to 59 | 34 | 34 |
+| wake.fc_gain_db | -3.45 to -2.65 dB | -3.506 missed | -2.579 missed |
+| wake.t_ready_us | at most 2 us | 1.600 | 1.525 |
+| wake.replica_mv | at least 200 mV | 255.9 | 254.5 |
+
+Both crossings missed the cutoff and function rows. The cause and the repair are in the note Cascode bias over supply.
+
 ## How it was run
 
 build/scratch/cross/cross.toml holds the [spice] options, cells and benches of signoff/majolica.toml, the crossings below and copies of the project's limits. It does not include signoff/majolica.limits.toml. The build folder is not tracked, so the configuration must be made again from signoff/majolica.toml for another run. From the project root, run one bench at a time:
