@@ -5,7 +5,7 @@ The plan was reviewed before design work. Concrete cases were worked through it 
 and only faults that a failing case showed were kept. Entries 1 to 11 come from the first review and
 entry 12 from a second one. Entries 13 to 17 come from a review of the work that followed the first
 transistor run, entries 18 to 27 from the findings of that run itself, entry 28 from a later mismatch run, and
-entries 29 to 37 from a review of the landed design after the drawn cell. The table keeps each fault with its
+entries 29 to 37 from a review of the landed design after the drawn cell, and entry 38 from a later crossing run. The table keeps each fault with its
 failing case, its severity, the fix that the design carries, and the signoff row or bench that covers it.
 Rows are named as in ``signoff/majolica.toml`` and ``signoff/majolica.limits.toml``. A row that is still
 open stands in ``signoff/pending``.
@@ -161,8 +161,8 @@ open stands in ``signoff/pending``.
      - At ff, 1.14 V and 85 C, VBC fell to 0.77 V and the centre pair left saturation, so the cell gain fell
        to 23.4 dB and its phase deviation rose to 3.4 degrees.
      - serious
-     - VBC comes from a copy of the cascode on a narrow bottom diode, whose VGS rises when hot, so the centre
-       pair keeps at least 75 mV. The outer pairs share VGS(outer) - VDSAT(outer) - VDSAT(cascode) with
+     - VBC came from a copy of the cascode on a narrow bottom diode, whose VGS rises when hot, so the centre
+       pair kept at least 75 mV (replaced, entry 38). The outer pairs share VGS(outer) - VDSAT(outer) - VDSAT(cascode) with
        the cascodes, which no VBC changes (doc/notes/cascode_bias.md).
      - ``make crossings`` (cell bench at fast_hot_low), open item ``crossing_fast_hot_cell``
    * - 23
@@ -296,3 +296,9 @@ open stands in ``signoff/pending``.
        (doc/notes/kick_overshoot.md). IREF still dips below VSS into the bench's diode (open item
        ``iref_undershoot``).
      - ``node_over_vdd`` and ``node_under_vss`` of signoff/cgm_bias.toml, ``startup``
+   * - 38
+     - Calibrated cutoff 37.28 MHz at ss, 1.32 V, 85 C and 42.60 MHz at ff, 1.14 V, 85 C, slow passives.
+       VBC followed the supply.
+     - minor
+     - VBC follows VCM through a follower and a cascode diode.
+     - ``make crossings``
