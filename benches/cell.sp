@@ -31,7 +31,7 @@ CVCM vcm 0 10p
 VIP inp vcm dc 0 ac 0.5
 VIN inn vcm dc 0 ac -0.5
 
-XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc vcm en enb vdd 0 tail_dac
+XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc en enb vdd 0 tail_dac
 XDUT inp inn outp outn outp outn vcm vbn vbp vbc en enb vdd 0 gm_cell
 
 * biquad 1 node 1: C1, caps to VSS and wiring
@@ -57,14 +57,13 @@ set gain_low = 1000
 set worst_dev = 0
 set worst_excess = 0
 
-* excess phase at typ, code 32 (this bench at typ on the extracted gm_cell, VBC from the VCM-referenced
-* cascode replica)
+* excess phase at typ, code 32 (this bench at typ on the extracted gm_cell, cascodes at 117 um)
 let typical = vector(5)
-let typical[0] = 0.6485
-let typical[1] = 0.6796
-let typical[2] = 0.7387
-let typical[3] = 0.7575
-let typical[4] = 0.7099
+let typical[0] = 1.0398
+let typical[1] = 1.1946
+let typical[2] = 1.3930
+let typical[3] = 1.5451
+let typical[4] = 1.6180
 compose freqs values 30e6 50e6 70e6 90e6 110e6
 
 * sweep codes 0, 32 and 63

@@ -24,7 +24,7 @@ RC3 c3s c3 100
 RC2 c2s c2 100
 RC1 c1s c1 100
 RC0 c0s c0 100
-XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc vcm en enb vdd 0 tail_dac
+XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc en enb vdd 0 tail_dac
 
 * common mode from the ladder tap
 VVCM vcms 0 0.7

@@ -30,7 +30,7 @@ CVCM vcm 0 10p
 
 * bias from the project's own blocks, with the core's bias line estimates
 XBIAS iref en enb vdd 0 cgm_bias
-XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc vcm en enb vdd 0 tail_dac
+XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc en enb vdd 0 tail_dac
 XWBN vbn 0 cparasitic c=50f
 XWBP vbp 0 cparasitic c=50f
 XWBC vbc 0 cparasitic c=50f

@@ -18,7 +18,7 @@ XLAD vlad vcm vtp vtn vip vin en enb vdd 0 ref_ladder
 
 * bias current from the constant-gm reference and the DAC
 XBIAS iref en enb vdd 0 cgm_bias
-XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc vcm en enb vdd 0 tail_dac
+XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc en enb vdd 0 tail_dac
 
 * code and enable drive
 VC5 c5s 0 {vdd}

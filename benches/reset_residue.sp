@@ -20,7 +20,7 @@ XB3 c3 code_lo vdd 0 sg13g2_buf_1
 XB2 c2 code_hi vdd 0 sg13g2_buf_1
 XB1 c1 code_hi vdd 0 sg13g2_buf_1
 XB0 c0 code_lo vdd 0 sg13g2_buf_1
-XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc vcm en enb vdd 0 tail_dac
+XDAC iref c5 c4 c3 c2 c1 c0 vbn vbp vbc en enb vdd 0 tail_dac
 
 * precharge of C_R to the full comparison swing through a kit transmission gate
 VPP pre_p 0 {0.7+0.125}

@@ -7,9 +7,6 @@ VENB enb 0 0
 * fixed reference of ten units, as cgm_bias gives it
 IREF vdd iref 10u
 
-* common mode of the ladder tap, for the cascode replica
-VCM vcm 0 0.7
-
 * code from one swept source, each bit a kit-level voltage
 * The sweep steps half-way between integers, so floor() never sits on an edge.
 VCODE code 0 0
@@ -20,7 +17,7 @@ BC3 c3 0 V = {vdd}*(floor(V(code)/8) - 2*floor(V(code)/16))
 BC4 c4 0 V = {vdd}*(floor(V(code)/16) - 2*floor(V(code)/32))
 BC5 c5 0 V = {vdd}*(floor(V(code)/32) - 2*floor(V(code)/64))
 
-XDUT iref c5 c4 c3 c2 c1 c0 vbn vbp vbc vcm en enb vdd 0 tail_dac
+XDUT iref c5 c4 c3 c2 c1 c0 vbn vbp vbc en enb vdd 0 tail_dac
 
 * copy of the output diode, its drain held at VBN, so it carries the DAC's current
 EOUT dout 0 vbn 0 1

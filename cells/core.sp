@@ -37,7 +37,7 @@ XKA CLKC CLKCB VDD VSS sg13g2_inv_2
 * The ladder draws its current from VDD through ref_buffer, so the VREF pin carries no DC
 * current and the taps do not depend on the reference's source resistance.
 XBIAS IREF ENA ENB VDD VSS cgm_bias
-XDAC IREF C5 C4 C3 C2 C1 C0 VBN VBP VBC VCM ENA ENB VDD VSS tail_dac
+XDAC IREF C5 C4 C3 C2 C1 C0 VBN VBP VBC ENA ENB VDD VSS tail_dac
 XRBUF VREF VLAD VLAD ENA ENB VDD VSS ref_buffer
 XLAD VLAD VCM VTP VTN VIP VIN ENA ENB VDD VSS ref_ladder
 

@@ -1,5 +1,5 @@
 * tail_dac
-.subckt tail_dac IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBN VBP VBC VCM EN ENB VDD VSS
+.subckt tail_dac IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBN VBP VBC EN ENB VDD VSS
 
 * reference diode and mirrors
 * 7:7 fingers of 1.5 um by 3 um, so the PMOS reference holds ten units of I_u = 1 uA.
@@ -81,21 +81,14 @@ XP2 VBP VBC RT VSS sg13_lv_nmos w=24u l=0.3u ng=8
 XP3 VBP VBP VDD VDD sg13_lv_pmos w=96.2u l=2u ng=37
 
 * cascode replica for VBC
-* VBC = VCM - VGS(XQ3) + VGS(XQ2) holds the cell's pair drains at a fixed margin above the outer
-* pairs' common source, so neither the supply nor the code moves the split of the headroom between
-* the outer pairs and the cascodes. The margin is the log of the two density ratios, about 0.12 V
-* hot and 0.085 V cold, which follows the outer pairs' weak-inversion VDSAT.
-* The feed runs at 38 uA because only XQ1 lifts VBC back after the cells' common mode has pulled it
-* down through the lead capacitors at start-up. The sink comes from the same gate line, so the
-* follower's share does not change with the feed's.
-XQ5 VPQ IREF VSS VSS sg13_lv_nmos w=6u l=3u ng=4           ; four fingers of XR1, 5.7 uA
-XQ4 VPQ VPQ VDD VDD sg13_lv_pmos w=48u l=1u ng=16          ; weak inversion, so XQ1 keeps its current at 0.2 V
-XQ1 VBC VPQ VDD VDD sg13_lv_pmos w=288u l=1u ng=96         ; six times XQ4
-XQ2 VBC VBC QR VSS sg13_lv_nmos w=6u l=0.3u ng=2           ; the cascode's L at five times its density at code 32
-XQ3 QF VCM QR VSS sg13_lv_nmos w=120u l=0.6u ng=20         ; the outer pairs' L and finger at 0.6 of their density at code 32
-XQ7 QS VPQ VDD VDD sg13_lv_pmos w=48u l=1u ng=16           ; copy of XQ4 for the sink
-XQ8 QS QS VSS VSS sg13_lv_nmos w=6u l=3u ng=4
-XQ6 QR QS VSS VSS sg13_lv_nmos w=57u l=3u ng=38            ; 9.5 times XQ8, the feed plus 20 uA for XQ3
+* Fed from VPR, not VBP, because a VBP feed let VBC and VBP latch at zero current.
+* The narrow bottom diode runs in strong inversion, so its VGS rises when hot and offsets the
+* falling VT of the fast corners (VBC 0.97 V at ff, 1.14 V, 85 C against 0.84 V with 1.5 um).
+* The stack runs at 36 uA because only XQ1 lifts VBC back after the cells' common mode has
+* pulled it down through the lead capacitors at start-up.
+XQ1 VBC VPR VDD VDD sg13_lv_pmos w=46.8u l=2u ng=36
+XQ2 VBC VBC QD VSS sg13_lv_nmos w=12u l=0.3u ng=4
+XQ3 QD QD VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=2
 
 * power-down clamps
 XZ1 VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -103,9 +96,4 @@ XZ2 VBC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XZ3 VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XZ4 VPR EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XZ5 VPC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XZ6 VPQ EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* follower switch
-* VCM rises to VREF in power-down, so without it XQ3 would hold QR near 0.93 V and leak through XQ6.
-XZ7 QF ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 .ends tail_dac

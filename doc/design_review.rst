@@ -161,8 +161,8 @@ open stands in ``signoff/pending``.
      - At ff, 1.14 V and 85 C, VBC fell to 0.77 V and the centre pair left saturation, so the cell gain fell
        to 23.4 dB and its phase deviation rose to 3.4 degrees.
      - serious
-     - VBC came from a copy of the cascode on a narrow bottom diode, whose VGS rises when hot, so the centre
-       pair kept at least 75 mV (replaced, entry 38). The outer pairs share VGS(outer) - VDSAT(outer) - VDSAT(cascode) with
+     - VBC comes from a copy of the cascode on a narrow bottom diode, whose VGS rises when hot, so the centre
+       pair keeps at least 75 mV. The outer pairs share VGS(outer) - VDSAT(outer) - VDSAT(cascode) with
        the cascodes, which no VBC changes (doc/notes/cascode_bias.md).
      - ``make crossings`` (cell bench at fast_hot_low), open item ``crossing_fast_hot_cell``
    * - 23
@@ -298,7 +298,7 @@ open stands in ``signoff/pending``.
      - ``node_over_vdd`` and ``node_under_vss`` of signoff/cgm_bias.toml, ``startup``
    * - 38
      - Calibrated cutoff 37.28 MHz at ss, 1.32 V, 85 C and 42.60 MHz at ff, 1.14 V, 85 C, slow passives.
-       VBC followed the supply.
+       VBC follows the supply.
      - minor
-     - VBC follows VCM through a follower and a cascode diode.
+     - None landed. Three attempts failed other rows (open items).
      - ``make crossings``

@@ -29,9 +29,9 @@ def project_plan(text=None):
 def test_netlist_is_read_with_kit_cells():
     print("reading cells/tail_dac.sp")
     ports, devices, instances = layout.read_text(project_text(), layout.latch.read_port_orders(KIT))
-    assert ports == ["IREF", "CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "VBN", "VBP", "VBC", "VCM", "EN",
-                     "ENB", "VDD", "VSS"]
-    assert len(devices) == 52
+    assert ports == ["IREF", "CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "VBN", "VBP", "VBC", "EN", "ENB",
+                     "VDD", "VSS"]
+    assert len(devices) == 45
     assert [one.name for one in instances] == [f"XI{bit}" for bit in range(6)]
     assert instances[3].pins == {"Y": "CODEB3", "A": "CODE3", "VDD": "VDD", "VSS": "VSS"}
 
@@ -44,8 +44,8 @@ def test_plan_finds_every_weight():
     assert [(steer.name, dump.name) for _, steer, dump in parts["bits"]] == [(f"XA{bit}", f"XB{bit}") for bit in range(6)]
     assert (parts["gate"], parts["cascode_gate"]) == ("VPR", "VPC")
     other = {device.name for device in parts["other"]}
-    assert {"XR1", "XR3", "XN1A", "XP3", "XQ1", "XQ6", "XZ6"} <= other
-    assert len(other) == 52 - 14 - 12
+    assert {"XR1", "XR3", "XN1A", "XP3", "XQ1", "XZ5"} <= other
+    assert len(other) == 45 - 14 - 12
 
 
 def test_a_bit_of_the_wrong_weight_fails():

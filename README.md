@@ -9,8 +9,8 @@ process, temperature and code. At every wake a successive-approximation search s
 tail-current DAC so that a replica of the same cell integrates a fraction of the reference for exactly one
 period of the 32 MHz clock. A receiver that stores the code can hand it back at the next wake, and the
 IP then only tracks it by one step, in about 0.6 us. The calibrated cutoff then follows from capacitor
-ratios, a resistor ratio and the clock to within the cutoff row (37.6 to 42.4 MHz) at the five corners,
-the 12 mismatch samples at typ and the seven crossings that were run (results below, and doc/notes/corner_crossings.md for the crossings).
+ratios, a resistor ratio and the clock to within the cutoff row at the five corners and the 12 mismatch
+samples at typ (results below), but not at three hot crossings of supply and passives (signoff/pending).
 
 ```
  VREF                              CLK  EN  RST_N  LOAD  CODE_IN[5:0]

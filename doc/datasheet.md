@@ -6,8 +6,8 @@ current-addition triplet of sg13_lv NMOS pairs with NMOS cascodes, long-channel 
 common-mode feedback. Every time EN rises, the IP trims its own cutoff against the 32 MHz clock and
 reports DONE when the code is set, either by a full search or, from a code that the receiver stored at
 an earlier wake, by one or two tracking steps. The calibrated cutoff then follows from capacitor ratios,
-a resistor ratio and the clock period to within the cutoff row (37.6 to 42.4 MHz) at the five corners,
-the 12 mismatch samples at typ and the seven crossings that were run (results below, and doc/notes/corner_crossings.md for the crossings).
+a resistor ratio and the clock period to within the cutoff row at the five corners and the 12 mismatch
+samples at typ (results below), but not at three hot crossings of supply and passives (signoff/pending).
 
 The corner table, the specification table and the block of curves below are generated. The tables are
 written by `scripts/datasheet.py` (`make datasheet`) and the curves by `scripts/datasheet_figures.py`

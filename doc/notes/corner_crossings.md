@@ -21,7 +21,7 @@ The locked corners cover the slow transistors at low supply, hot and cold, and t
 
 The cell's phase spread is judged against the typical profile, and it misses at every locked corner too (pending cell_phase_spread). The comparator, reset, start-up and common-mode rows are met at every crossing.
 
-The cell at fast and hot transistors now moves whole-filter rows. At fast_hot_low the calibrated cutoff is 44.4 MHz and the group-delay deviation 9.4%, and at fast_hot_high the group-delay deviation is 6.3%. The cell's DC gain is 23.2 dB and 30.3 dB there, so the sections' Q and the replica's integration both drift from their design values, as described below under "gm_cell, fast and hot". The drawn cell has the same bias as the schematic, so the cause is unchanged. fast_hot_low has since become the locked corner fast_hot, so `make crossings` no longer runs it, and its misses stand in signoff/pending under the rows cutoff, group_delay, function, cell_gain and cell_phase_spread (The fast_hot corner). The miss at fast_hot_high was mended with the cascode bias (Hot crossings with the passives against the transistors).
+The cell at fast and hot transistors now moves whole-filter rows. At fast_hot_low the calibrated cutoff is 44.4 MHz and the group-delay deviation 9.4%, and at fast_hot_high the group-delay deviation is 6.3%. The cell's DC gain is 23.2 dB and 30.3 dB there, so the sections' Q and the replica's integration both drift from their design values, as described below under "gm_cell, fast and hot". The drawn cell has the same bias as the schematic, so the cause is unchanged. fast_hot_low has since become the locked corner fast_hot, so `make crossings` no longer runs it, and its misses stand in signoff/pending under the rows cutoff, group_delay, function, cell_gain and cell_phase_spread (The fast_hot corner). The miss at fast_hot_high is listed as crossing_fast_hot_high.
 
 The table under "Results" below is from the earlier cells (schematic, before the resize and the comparator fix), kept for comparison.
 
@@ -42,24 +42,8 @@ slow_hot_high,fast_hot_wcs --samples 0`, commit 4b19272 with the two corners add
 | wake.t_ready_us | at most 2 us | 1.600 | 1.525 |
 | wake.replica_mv | at least 200 mV | 255.9 | 254.5 |
 
-Both crossings missed the cutoff and function rows with VBC from the former cascode replica, whose feed
-ran in the linear region at the low supply. With VBC from the VCM-referenced cascode replica, the trim at
-1.069 and Q predistorted for a gain of 200 (note Cascode bias over supply), `signoff sim
-studies/crossings.toml ac wake --corner
-fast_hot_high,slow_cold_bcs,fast_cold_wcs,typ_wcs,typ_bcs,slow_hot_high,fast_hot_wcs --samples 0` gave:
-
-| Figure | Limit | fast_hot_high | slow_cold_bcs | fast_cold_wcs | typ_wcs | typ_bcs | slow_hot_high | fast_hot_wcs |
-|---|---|---|---|---|---|---|---|---|
-| ac.code | 4 to 59 | 7 | 17 | 25 | 32 | 11 | 33 | 33 |
-| ac.f3db_mhz | 37.6 to 42.4 MHz | 38.46 | 40.50 | 39.65 | 39.66 | 40.09 | 39.40 | 40.61 |
-| ac.gd_dev_pct | at most 5 % | 3.78 | 2.88 | 1.89 | 2.48 | 3.51 | 2.40 | 1.95 |
-| wake.fc_gain_db | -3.45 to -2.65 dB | -3.314 | -2.898 | -3.042 | -3.062 | -2.995 | -3.114 | -2.903 |
-| wake.t_ready_us | at most 2 us | 1.481 | 1.481 | 1.481 | 1.525 | 1.481 | 1.481 | 1.481 |
-| wake.replica_mv | at least 200 mV | 248.1 | 250.8 | 251.9 | 255.3 | 251.2 | 251.2 | 252.7 |
-
-Every row of the two benches is met at every crossing, and the miss at fast_hot_high (37.43 MHz before) is
-gone too. The short benches (cell, cmfb, comparator, reset_residue, startup) were not run again at the
-crossings after the change, so the table under "Present state" is from the former VBC.
+Both crossings missed the cutoff and function rows, and they still do. The cause and three attempts at a
+repair, none of which is in the design, are in the note Cascode bias over supply.
 
 ## How it was run
 

@@ -278,7 +278,7 @@ trim moves no code. Before the preset the hot corners calibrated high, which hel
 the limit (37.75 MHz at the trim of 1.06). What is left is the DAC's step at code 7: the tail current is
 I_u (15 + code), so one step there is about 4.5% of the cutoff, and the search's result lies anywhere
 within one step of the ideal code. The five locked corners and the 12 samples at typ meet the cutoff
-row; this crossing did not. With VBC from the VCM-referenced cascode replica, the trim at 1.069 and Q
-predistorted for a gain of 200 it calibrates to code 7 and 38.46 MHz (note Cascode bias over supply),
-so the cascodes' squeezed headroom, not the DAC step, had set most of the miss.
+row; this crossing does not, and stands in signoff/pending (crossing_fast_hot_high). A finer step at the
+low codes (a larger fixed share of the tail current, or a seventh bit) is the direction left; neither was
+tried.
 

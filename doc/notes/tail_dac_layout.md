@@ -12,8 +12,8 @@ from VSS upwards:
 
 | Rows | Contents |
 |---|---|
-| nmos_0 to nmos_5 | XR1, XR2, XR4, XN1A; XN1B, XP1A; XP1B, XP2, XQ5, XQ2; XQ3, XQ8; XQ6 in two pieces of 19 fingers, XZ1, XZ2, a ptap row below and above each |
-| pmos_0 to pmos_4 | XR3, XR5 and XP3 in two pieces of 19 and 18 fingers, XQ4, XQ1 in two pieces of 48, XQ7, XZ3 to XZ7, an ntap row below and above each |
+| nmos_0 to nmos_2 | XR1, XR2, XR4, XN1A; XN1B, XP1A; XP1B, XP2, XQ2, XQ3, XZ1, XZ2, a ptap row below and above each |
+| pmos_0 to pmos_3 | XR3, XR5 and XP3 in two pieces of 19 and 18 fingers, XQ1 in two pieces of 18, XZ3 to XZ5, an ntap row below and above each |
 | array_dummy | a dummy cascode, 13 dummy units with their dummy cascodes, and a dummy unit |
 | array_0 to array_5 | 13 units a row, each unit's cascode to its right, a dummy at each end, an ntap row after rows 1 and 3 |
 | array_dummy | as below the array |
@@ -52,17 +52,16 @@ doc/tail_dac_layout.png --width 580 --height 1000`.
 
 ## Sign-off
 
-`signoff run -j 1 signoff/tail_dac.toml` runs KLayout's DRC, Magic's extraction (capacitance only),
-netgen's LVS and the DNL row on the extracted block at the five corners of the specification. With the
-VCM-referenced cascode replica it ended in SIGNOFF PASS, on a machine that was also running other
-simulations.
+`signoff run -j 2 signoff/tail_dac.toml` runs KLayout's DRC, Magic's extraction (capacitance only),
+netgen's LVS and the DNL row on the extracted block at the five corners of the specification. It ended
+in SIGNOFF PASS after 39 s on two cores, with 71 s of user and 1.5 s of system time.
 
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | match, 52 devices and 6 kit inverters of the schematic |
-| Size | 95.6 um by 196.7 um, 18,807 um2 |
-| Wiring | 2,101.9 fF in 422 capacitors |
+| LVS | match, 45 devices and 6 kit inverters of the schematic |
+| Size | 95.6 um by 164.3 um, 15,708 um2 |
+| Wiring | 1,761.5 fF in 371 capacitors |
 
 The bench (benches/tail_dac_dnl.sp) feeds IREF with a fixed 10 uA, as cgm_bias gives it, and sweeps
 one source from code 0.5 to 63.5 in steps of 1, from which each CODE input is set to 0 or VDD. A copy of
@@ -73,8 +72,8 @@ swapped sign or a weight off by a factor of 2 cannot pass.
 
 | Corner | dnl_worst_lsb | dnl_worst_lsb, schematic | lsb_ua | range_ratio |
 |---|---|---|---|---|
-| typ | 0.00059 | 0.00061 | 1.086 | 5.199 |
-| slow_hot | 0.00096 | 0.00095 | 1.051 | 5.199 |
+| typ | 0.00057 | 0.00061 | 1.086 | 5.199 |
+| slow_hot | 0.00095 | 0.00095 | 1.051 | 5.199 |
 | slow_cold | 0.00114 | 0.00114 | 1.025 | 5.198 |
 | fast_cold | 0.00056 | 0.00056 | 1.147 | 5.199 |
 | fast_hot | 0.00048 | 0.00048 | 1.108 | 5.199 |
@@ -89,13 +88,13 @@ too. It read a worst DNL of 0.146 LSB on average with a standard deviation of 0.
 
 The totals below were read from the run's netlist (build/signoff/tail_dac/netlists/tail_dac.spice) with
 net_totals of scripts/wiring_caps.py. The largest totals, to every other net, are
-VPR 336.4 fF, VBN 290.6 fF, VPC 260.6 fF, S5 216.6 fF, K5 187.3 fF and VPQ 186.7 fF, and the
-offset's SO carries 142.8 fF.
+VPR 383.9 fF, VBN 267.4 fF, VPC 264.5 fF, S5 216.2 fF and K5 187.1 fF, and the offset's SO carries
+147.9 fF.
 
 ## In the whole circuit
 
 signoff/majolica.toml gives tail_dac its layout, and every whole-circuit bench simulates Magic's
-extraction with its parallel fingers merged by scripts/merge_fingers.py, 682 fingers into 66 devices
+extraction with its parallel fingers merged by scripts/merge_fingers.py, 526 fingers into 59 devices
 (build/merged/tail_dac.spice, written by `make layout`). With the fingers apart, the operating point of
 the ac bench's response deck at code 32 (the uncalibrated cutoff) failed in every stepping method, with
 the schematic tail_dac it converged, and with the merged extraction it converged at codes 20 and 32. The
