@@ -44,8 +44,8 @@ common source, and a diode XQ2 of the cascode's length sits on it, so VBC = VCM 
 The cell's pair drains then sat above the outer pairs' common source by the log of two density ratios,
 which the code did not change. The feed XQ1 mirrored a new gate line VPQ from a weak-inversion diode
 (XQ4), so it kept its current down to about 0.2 V of VDS, and the follower's sink mirrored the same
-line (XQ7, XQ8, XQ6), so the follower's share did not change with the feed's. tail_dac took a VCM port for it. VCM rises to
-VREF in power-down, so a switch (XZ7) opened the follower's drain, and the powerdown bench read 1.605 uA
+line (XQ7, XQ8, XQ6), so the follower's share did not change with the feed's. tail_dac took a VCM port for it.
+VCM rises to VREF in power-down, so a switch (XZ7) opened the follower's drain, and the powerdown bench read 1.605 uA
 at fast_cold and 85 C (`signoff sim signoff/majolica.toml powerdown`), against 2.021 uA without the
 switch and 1.446 uA before the change. The operating point at code 34, from the same DC deck with the
 schematic tail_dac, gave:
@@ -104,16 +104,15 @@ the model, wake_load, thd_low_code and cell benches and the faults, extracted bl
 
 The 12 mismatch samples at typ read 39.28 to 40.45 MHz. The common-mode margins read 57.5 to 67.7 degrees
 for the filter and 60.3 to 71.2 degrees for the replica, and the THD -43.07 dB at worst (fast_cold). That
-run drew 2.021 uA in power-down, which XZ7 then mended as described above. The seven crossings then read 38.46 to 40.61 MHz after
-calibration and -2.898 to -3.314 dB at 40 MHz (`signoff sim studies/crossings.toml ac wake`), all inside
+run drew 2.021 uA in power-down, which XZ7 then mended as described above. The seven crossings then
+read 38.46 to 40.61 MHz after calibration and -2.898 to -3.314 dB at 40 MHz (`signoff sim studies/crossings.toml ac wake`), all inside
 the cutoff and function rows.
 
-The clean-clone `.ci/run` of that commit (dfe5f25, not kept on main) failed three rows that the design
+The clean-clone `.ci/run` of that commit (dfe5f25, taken out again by the next commit) failed three rows that the design
 meets without the change: model_agreement read 3.74% at slow_cold (at most 3%), model_replica_agreement
-2.07% at fast_hot (at most 2%), and thd_lowest_code -39.48 dB at fast_cold (at most -40 dB). The model's
-cell is fitted with the outputs held at VCM, and the model bench's replica and filter no longer agree with
-the transistors as closely once the cascodes have the headroom. At code 4 the outer pairs keep only about
-90 mV at fast_cold, which raises the third harmonic. The run also took 23,063 core-seconds (384.8 minutes
+2.07% at fast_hot (at most 2%), and thd_lowest_code -39.48 dB at fast_cold (at most -40 dB).  Their causes
+were not traced. The DC deck put the outer pairs' VDS at about 90 mV at fast_cold, against 151 mV
+before, which may raise the third harmonic at code 4, and was not checked further. The run also took 23,063 core-seconds (384.8 minutes
 of user and 4.2 of system time, 60.8 minutes on 8 cores), against 13,836 for be653a9. None of the three was
 mended, so the change was taken out and the crossings stay in signoff/pending.
 
