@@ -194,3 +194,35 @@ def read_file(path, name):
 def read_file_elements(path, name):
     with open(path) as handle:
         return read_elements(handle.read(), name)
+
+
+def duplicate_instances(text):
+    """Instance names that appear more than once in one subcircuit, as {subcircuit: [names]}.
+
+    SPICE names are compared without case, as ngspice compares them. A subcircuit that is
+    not closed, a nested .subckt or an .ends outside a subcircuit is an error.
+    """
+    duplicates = {}
+    current = None
+    seen = set()
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f".subckt inside subcircuit {current}")
+            if len(words) < 2:
+                raise NetlistError(".subckt with no name")
+            current = words[1]
+            seen = set()
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends outside a subcircuit")
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            if keyword in seen:
+                duplicates.setdefault(current, []).append(words[0])
+            seen.add(keyword)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current} has no .ends")
+    return duplicates
