@@ -47,7 +47,7 @@ XFLT INP INN OUTP OUTN VCM VBN VBP VBC ENA ENB VDD VSS filter
 * replica and comparator
 XREP VIP VIN VCM REPP REPN REPCP REPCN REPCP REPCN RST RSTB OFS OFSB INT INTB VBN VBP VBC ENA ENB VDD VSS replica
 XFRONT REPP REPN VTP VTN VCM SMP SMPB CMPP CMPN VDD VSS cmp_front
-XSA CMPP CMPN CLKC CMP VDD VSS strongarm
+XLATCH CMPP CMPN CLKC CMP VDD VSS strongarm
 
 * bias line wiring estimates
 XWBN VBN VSS cparasitic c=50f

@@ -302,3 +302,9 @@ open stands in ``signoff/pending``.
      - minor
      - None landed. Three attempts failed other rows (open items).
      - ``make crossings``
+   * - 39
+     - Two instances in core shared the name XSA, the SMP driver and the StrongARM latch.
+     - minor
+     - The latch is now XLATCH; a test reads every subcircuit under cells/ and fails on a repeated
+       instance name.
+     - tests/test_instance_names.py
