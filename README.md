@@ -58,9 +58,10 @@ A duty-cycled receiver can store CODE after each calibration and hand it back at
 LOAD high at the rise of EN, cal_sar applies CODE_IN with the analog enable, waits 13 periods for the
 bias lines, and runs one integrate-and-compare step at CODE_IN. Too much Gm there gives CODE_IN - 1.
 Otherwise a second step at CODE_IN + 1 gives CODE_IN where it finds too much Gm, and CODE_IN + 1
-where it does not. The result is the code of the full search whenever the cutoff has drifted by less
-than one step since the stored calibration, and a stored code that is still right comes back unchanged,
-so the code does not dither from wake to wake. The result saturates at 0 and 63. A larger drift moves
+where it does not. When the cutoff has drifted by less than one step since the stored calibration,
+the result is the code of the full search or one code apart from it: a stored code that is still right
+can come back one code lower, as it did at slow_cold after a power-down of about 1 us, and DONE then
+comes after one step, not two. The result saturates at 0 and 63. A larger drift moves
 the code by one step a wake, and a full search (LOAD low) finds it again at once.
 
 | Mode | LOAD at EN's rise | Sequence in clock periods | DONE after EN |

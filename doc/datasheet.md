@@ -104,15 +104,22 @@ until EN falls, with the replica still powered. EN low clears the synchroniser, 
 search register without a clock edge and powers every analog block down at once. The testbenches keep
 the clock running after DONE, and the power-down current is measured with the clock stopped.
 
+The startup row in the specification table starts the whole circuit with every node at a rail (the
+startup bench runs one copy from VDD and one from VSS). A return after a short power-down, with the core
+enabled, then EN low for 1 us with the supply up, then EN high again, settles later: VBC came within 1%
+of its final value after the row's 0.4 us at typ, slow_hot and slow_cold, so the row fails from that
+state at those corners (signoff/pending).
+
 ### Wake from a loaded code
 
 A receiver that wakes the filter often can store CODE after a calibration and hand it back through
 CODE_IN with LOAD high at the rise of EN. cal_sar then applies CODE_IN with the analog enable, waits 13
 clock periods for the bias lines instead of 16, and runs one step at CODE_IN. Too much Gm there gives
 CODE_IN - 1. Otherwise a second step at CODE_IN + 1 gives CODE_IN where it finds too much Gm, and
-CODE_IN + 1 where it does not. This is the code of the full search whenever the cutoff has drifted by
-less than one step since the stored calibration, and a stored code that is still right comes back
-unchanged, so the code does not dither from wake to wake. The result saturates at 0 and 63. A drift of
+CODE_IN + 1 where it does not. When the cutoff has drifted by less than one step since the stored
+calibration, the result is the code of the full search or one code apart from it: a stored code that is
+still right can come back one code lower, as it did at slow_cold after a power-down of about 1 us, and
+DONE then comes after one step, not two. The result saturates at 0 and 63. A drift of
 more than one step moves the code by one step a wake, so run the full search (LOAD low) after a large
 change of temperature or supply. LOAD passes the same synchroniser as EN, and a change of LOAD or
 CODE_IN while EN is high takes effect at the next wake.
@@ -123,8 +130,9 @@ CODE_IN while EN is high takes effect at the next wake.
 | Loaded code, one step | high | 2 synchroniser, 13 settling at CODE_IN, one step | 20 periods, 0.61 us |
 | Loaded code, two steps | high | 2 synchroniser, 13 settling at CODE_IN, two steps | 25 periods, 0.76 us |
 
-The wake_load bench calibrates with the full search, then wakes from power-down with LOAD high and
-CODE_IN one step above the code found, and reports the time to a settled output, the code and the gain
+The wake_load bench calibrates with the full search, then, in a second run that raises EN 30 ns after the
+supply ramp rather than after a settled power-down, wakes with LOAD high and CODE_IN one step above the
+code found, and reports the time to a settled output, the code and the gain
 at 40 MHz (rows load_wake_time, load_wake_code and load_wake_function). The curve "Wake modes" below
 shows both wakes at typ.
 
