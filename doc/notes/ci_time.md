@@ -125,3 +125,8 @@ calibration shared with the ac bench) and the model bench's own decks at 154 s, 
 offset deck. These are wall times beside seven other runs, not CPU times. No cut was made in this
 round, and the budget stays open (signoff/pending, ci_time).
 
+
+The clean-clone `.ci/run` of commit 22a2748, whose circuits are those of the landed run of 4b19272 with
+one instance renamed, passed in 2,449 s with 15,199 core-seconds (249.40 minutes of user and 3.92 of
+system time, 8 cores, 8 signoff jobs); signoff's rows of signoff/majolica.toml took 1,722 s of that. The
+run did not record where the 1,363 core-seconds more than be653a9's went, and no cut was made.
